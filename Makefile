@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BLOCKS := ota_main ota_aux atten mirror_out bias
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists check test demo clean
+
+all: netlists seq-netlist
+
+netlists: $(NETLISTS)
+
+# LEAF NETLISTS FROM XSCHEM
+# xschem exits 0 on some errors, so the netlist must exist and hold its subcircuit.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* to $@" >&2; exit 1; }
+
+include flow/seq.mk
+
+# SIGN-OFF AND MEASUREMENT TESTS
+check: all
+	@passed=0; failed=0; \
+	for config in $(CONFIGS); do \
+	  if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	if python3 -m pytest -q tests; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+test:
+	python3 -m pytest -q tests
+
+# MISSION PLOT AT TT
+demo: all
+	DUIVI_PLOT=$(CURDIR)/doc/mission_tt.png signoff sim signoff/duivi.toml mission --corner tt --samples 0
+
+clean:
+	rm -rf build

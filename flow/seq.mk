@@ -1,0 +1,25 @@
+SEQ_BUILD := build/seq
+SEQ_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: seq-netlist seq-bench
+
+seq-netlist: $(SEQ_BUILD)/duivi_seq.spice
+
+seq-bench:
+	tb/seq/run.sh
+
+# SYNTHESIS
+$(SEQ_BUILD)/duivi_seq.v: rtl/duivi_seq.sv flow/seq_synth.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(SEQ_BUILD)
+	SEQ_BUILD=$(SEQ_BUILD) TMPDIR=/tmp yosys -q -l $(SEQ_BUILD)/yosys.log -c flow/seq_synth.tcl
+
+# CDL FROM OPENROAD
+$(SEQ_BUILD)/duivi_seq.cdl: $(SEQ_BUILD)/duivi_seq.v flow/seq_cdl.tcl
+	rm -f $@
+	SEQ_BUILD=$(SEQ_BUILD) openroad -no_init -no_splash -exit flow/seq_cdl.tcl > $(SEQ_BUILD)/openroad.log 2>&1
+	@test -s $@ || { echo "openroad wrote no $@, see $(SEQ_BUILD)/openroad.log" >&2; exit 1; }
+
+# NGSPICE NETLIST
+$(SEQ_BUILD)/duivi_seq.spice: $(SEQ_BUILD)/duivi_seq.cdl flow/seq_cdl_to_spice.py
+	python3 flow/seq_cdl_to_spice.py $< $(SEQ_CELLS)/cdl/sg13g2_stdcell.cdl $(SEQ_CELLS)/spice/sg13g2_stdcell.spice $@

@@ -1,0 +1,123 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 40 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 40 -370 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 40 -340 0 0 {name=p3 lab=G}
+C {iopin.sym} 40 -310 0 0 {name=p4 lab=A}
+C {opin.sym} 40 -280 0 0 {name=p5 lab=IOUT}
+C {ipin.sym} 40 -250 0 0 {name=p6 lab=PRE}
+C {ipin.sym} 40 -220 0 0 {name=p7 lab=ENA}
+C {ipin.sym} 40 -190 0 0 {name=p8 lab=ENA_B}
+C {iopin.sym} 40 -160 0 0 {name=p9 lab=VBC}
+C {iopin.sym} 40 -130 0 0 {name=p10 lab=VCLR}
+C {iopin.sym} 40 -100 0 0 {name=p11 lab=VCL}
+C {iopin.sym} 40 -70 0 0 {name=p12 lab=IPRE}
+T {OUTPUT PAIR} 200 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MT1 l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l1 lab=G}
+C {lab_pin.sym} 220 -30 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=N1}
+C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
+T {T1: 49 um2 for sigma(T2/T1) < 1 %, W/L = 1 keeps 1.8 uA in strong inversion} 260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MT1C l=3u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 150 0 0 {name=l5 lab=VBC}
+C {lab_pin.sym} 220 120 0 0 {name=l6 lab=N1}
+C {lab_pin.sym} 220 180 0 0 {name=l7 lab=A}
+C {lab_pin.sym} 220 150 0 0 {name=l8 lab=VDD}
+T {T1C: W/L = 4.7 so Vdsat stays near 0.1 V at 1.8 uA, 42 um2} 260 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MT2 l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 0 0 0 {name=l9 lab=G}
+C {lab_pin.sym} 720 -30 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 720 30 0 0 {name=l11 lab=N2}
+C {lab_pin.sym} 720 0 0 0 {name=l12 lab=VDD}
+T {T2: equal to T1} 760 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 150 0 0 {name=MT2C l=3u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 150 0 0 {name=l13 lab=VBC}
+C {lab_pin.sym} 720 120 0 0 {name=l14 lab=N2}
+C {lab_pin.sym} 720 180 0 0 {name=l15 lab=IOUT}
+C {lab_pin.sym} 720 150 0 0 {name=l16 lab=VDD}
+T {T2C: equal to T1C} 760 130 0 0 0.2 0.2 {}
+T {CASCODE BIAS} 1200 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MBC l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=VBC}
+C {lab_pin.sym} 1220 -30 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VBC}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
+T {VBC diode: W/L = 1/100 at 50 nA puts VBC 0.65 V below VDD, which leaves 0.15 V to 0.3 V across T1} 1260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MBCU l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 150 0 0 {name=l23 lab=ENA}
+C {lab_pin.sym} 1220 120 0 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 1220 180 0 0 {name=l25 lab=VBC}
+C {lab_pin.sym} 1220 150 0 0 {name=l26 lab=VDD}
+T {cascodes off in power-down, minimum size} 1260 130 0 0 0.2 0.2 {}
+T {CLAMP OF G} 200 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MTCL l=28u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 400 0 0 {name=l27 lab=VCLR}
+C {lab_pin.sym} 220 370 0 0 {name=l28 lab=VDD}
+C {lab_pin.sym} 220 430 0 0 {name=l29 lab=VCLR}
+C {lab_pin.sym} 220 400 0 0 {name=l30 lab=VDD}
+T {T1 replica, W/L 1/28: 100 nA (ICLP less the 50 nA of MND) matches T1 at 2.5 uA over tt, ss and ff, the clamp point} 260 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 550 0 0 {name=MND l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 550 0 0 {name=l33 lab=VCL}
+C {lab_pin.sym} 220 520 0 0 {name=l34 lab=VCL}
+C {lab_pin.sym} 220 580 0 0 {name=l35 lab=VCLR}
+C {lab_pin.sym} 220 550 0 0 {name=l36 lab=VSS}
+T {level shift: one nMOS Vgs at 50 nA above VCLR} 260 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=MCL l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 550 0 0 {name=l39 lab=VCL}
+C {lab_pin.sym} 720 520 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 720 580 0 0 {name=l41 lab=G}
+C {lab_pin.sym} 720 550 0 0 {name=l42 lab=VSS}
+T {clamp follower: 4x MND, so it sources 200 nA with G at VCLR and far more below it} 760 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 550 0 0 {name=MCLD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 550 0 0 {name=l43 lab=ENA_B}
+C {lab_pin.sym} 1220 520 0 0 {name=l44 lab=VCL}
+C {lab_pin.sym} 1220 580 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 1220 550 0 0 {name=l46 lab=VSS}
+T {clamp gate to VSS in power-down, minimum size} 1260 530 0 0 0.2 0.2 {}
+T {PRECHARGE OF G} 200 740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MTR l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 800 0 0 {name=l47 lab=VR}
+C {lab_pin.sym} 220 770 0 0 {name=l48 lab=VDD}
+C {lab_pin.sym} 220 830 0 0 {name=l49 lab=VR}
+C {lab_pin.sym} 220 800 0 0 {name=l50 lab=VDD}
+T {full-size replica of T1, mid-scale 0.6 uA sets the precharge level} 260 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 950 0 0 {name=MPS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 950 0 0 {name=l51 lab=PRE}
+C {lab_pin.sym} 220 920 0 0 {name=l52 lab=VR}
+C {lab_pin.sym} 220 980 0 0 {name=l53 lab=IPRE}
+C {lab_pin.sym} 220 950 0 0 {name=l54 lab=VSS}
+T {replica current on only while PRE is high} 260 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 800 0 0 {name=l55 lab=PRE}
+C {lab_pin.sym} 720 770 0 0 {name=l56 lab=G}
+C {lab_pin.sym} 720 830 0 0 {name=l57 lab=VR}
+C {lab_pin.sym} 720 800 0 0 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 950 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 950 0 0 {name=l59 lab=PRE_B}
+C {lab_pin.sym} 720 920 0 0 {name=l60 lab=G}
+C {lab_pin.sym} 720 980 0 0 {name=l61 lab=VR}
+C {lab_pin.sym} 720 950 0 0 {name=l62 lab=VDD}
+T {G to VR switch: short L for low charge injection, no DC current} 760 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 800 0 0 {name=l63 lab=PRE}
+C {lab_pin.sym} 1220 770 0 0 {name=l64 lab=VDD}
+C {lab_pin.sym} 1220 830 0 0 {name=l65 lab=PRE_B}
+C {lab_pin.sym} 1220 800 0 0 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 950 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 950 0 0 {name=l67 lab=PRE}
+C {lab_pin.sym} 1220 920 0 0 {name=l68 lab=PRE_B}
+C {lab_pin.sym} 1220 980 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 1220 950 0 0 {name=l70 lab=VSS}
+T {local PRE_B inverter, minimum size} 1260 930 0 0 0.2 0.2 {}
+T {POWER-DOWN} 200 1140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MPD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1200 0 0 {name=l71 lab=ENA}
+C {lab_pin.sym} 220 1170 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} 220 1230 0 0 {name=l73 lab=G}
+C {lab_pin.sym} 220 1200 0 0 {name=l74 lab=VDD}
+T {G to VDD in power-down, L = 0.5u keeps its off leakage low at ff_hot} 260 1180 0 0 0.2 0.2 {}
