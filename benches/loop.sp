@@ -82,20 +82,20 @@ let vin_narrow[0] = 0.1
 let vin_narrow[1] = 0.325
 let vin_narrow[2] = 0.55
 let point = 0
-foreach range wide narrow
-  if $range eq narrow
+foreach iswide 1 0
+  set range = wide
+  if $iswide = 0
+    set range = narrow
     alter vrng_in = $&supply
     alter vrng_b_in = 0
   end
   let point = 0
   foreach level low mid full
-    if $range eq wide
+    if $iswide = 1
       let vin_now = vin_wide[point]
+      let va_now = vin_now / 2
     else
       let vin_now = vin_narrow[point]
-    end
-    let va_now = vin_now / 2
-    if $range eq narrow
       let va_now = vin_now
     end
     alter vsrc = $&vin_now

@@ -73,12 +73,12 @@ C {lab_pin.sym} 320 970 0 1 {name=l38 lab=VBPC}
 C {lab_pin.sym} 320 1030 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 1000 0 1 {name=l40 lab=VSS}
 T {nMOS unit into VBPC} 340 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MB6 l=80u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MB6 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1000 0 0 {name=l41 lab=VBNC}
 C {lab_pin.sym} 620 970 0 1 {name=l42 lab=VBNC}
 C {lab_pin.sym} 620 1030 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 620 1000 0 1 {name=l44 lab=VSS}
-T {0.3u/80u lifts NF1, NF2 to 0.2 V for the ro of M9, M10} 640 930 0 0 0.2 0.2 {}
+T {1u/40u puts NF1, NF2 near 0.1 V, so M7, M8 stay saturated under O1} 640 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MB7 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1000 0 0 {name=l45 lab=IB}
 C {lab_pin.sym} 920 970 0 1 {name=l46 lab=VREF}
@@ -171,13 +171,13 @@ C {lab_pin.sym} 2120 470 0 1 {name=l102 lab=OUT}
 C {lab_pin.sym} 2120 530 0 1 {name=l103 lab=NF2}
 C {lab_pin.sym} 2120 500 0 1 {name=l104 lab=VSS}
 T {matches M7} 2140 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 750 0 0 {name=M9 l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 750 0 0 {name=M9 l=80u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 750 0 0 {name=l105 lab=O1}
 C {lab_pin.sym} 1820 720 0 1 {name=l106 lab=NF1}
 C {lab_pin.sym} 1820 780 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l108 lab=VSS}
-T {160 um2 for offset, long L raises Vgs above NF1} 1840 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 750 0 0 {name=M10 l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {160 um2 for offset, W/L of 1/40 lifts O1 to about 0.23 V} 1840 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 750 0 0 {name=M10 l=80u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 750 0 0 {name=l109 lab=O1}
 C {lab_pin.sym} 2120 720 0 1 {name=l110 lab=NF2}
 C {lab_pin.sym} 2120 780 0 1 {name=l111 lab=VSS}
