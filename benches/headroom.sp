@@ -10,8 +10,8 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xiref iref 0 iref_source
-xbias vdd 0 iref ena ena_b rng_b ibm iba vbc vclr vcl ipre bias
-xm vdd 0 g a iout_pin pre ena ena_b vbc vclr vcl ipre mirror_out
+xbias vdd 0 iref ena ena_b rng_b ibm iba vbc vclr ipre bias
+xm vdd 0 g a iout_pin pre ena ena_b vbc vclr ipre mirror_out
 vg g 0 {vdd - 0.5}
 va a 0 {va_top}
 vmeas iout_pin iout 0

@@ -5,9 +5,9 @@
 * MAIN LOOP, PROBED COPY OF DUIVI_CORE
 * As duivi_core, with the net G opened between ota_main's output (GX) and the
 * mirror gates (G) for the probe.
-.subckt core_probed VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR VCL IPRE GX G
+.subckt core_probed VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR IPRE GX G
 xmain VDD VSS FB VIN GX IBM ENA ENA_B ota_main
-xmirror VDD VSS G A IOUT PRE ENA ENA_B VBC VCLR VCL IPRE mirror_out
+xmirror VDD VSS G A IOUT PRE ENA ENA_B VBC VCLR IPRE mirror_out
 xaux VDD VSS A NM FB IBA ENA ENA_B ota_aux
 xatten VDD VSS A FB NM RNG RNG_B ENA atten
 cw_vin VIN VSS 20f
@@ -17,7 +17,6 @@ cw_fb FB VSS 30f
 cw_nm NM VSS 10f
 cw_iout IOUT VSS 20f
 cw_vbc VBC VSS 10f
-cw_vcl VCL VSS 10f
 .ends
 
 * SUPPLIES AND SOURCES
@@ -28,8 +27,8 @@ rsrc vsrc vin 10k
 xiref iref 0 iref_source
 
 * MAIN LOOP
-xcore vdd 0 vin iout ena ena_b rng rng_b pre ibm iba vbc vclr vcl ipre gx g core_probed
-xbias vdd 0 iref ena ena_b rng_b ibm iba vbc vclr vcl ipre bias
+xcore vdd 0 vin iout ena ena_b rng rng_b pre ibm iba vbc vclr ipre gx g core_probed
+xbias vdd 0 iref ena ena_b rng_b ibm iba vbc vclr ipre bias
 cw_ibm ibm 0 40f
 cw_iba iba 0 40f
 cw_ipre ipre 0 40f
@@ -41,7 +40,7 @@ iprobe 0 g dc 0 ac 0
 * OTA_AUX LOOP WITH ITS ATTENUATOR
 * Node A is held by a source, so only ota_aux's own loop closes.
 xiref_aux iref_aux 0 iref_source
-xbias_aux vdd 0 iref_aux ena ena_b rng_b ibm_aux iba_aux vbc_aux vclr_aux vcl_aux ipre_aux bias
+xbias_aux vdd 0 iref_aux ena ena_b rng_b ibm_aux iba_aux vbc_aux vclr_aux ipre_aux bias
 xaux vdd 0 a_aux nm_aux fbx_aux iba_aux ena ena_b ota_aux
 xatten vdd 0 a_aux fb_aux nm_aux rng rng_b ena atten
 xmain_load vdd 0 fb_aux vin_aux gx_aux ibm_aux ena ena_b ota_main
@@ -53,7 +52,6 @@ vprobe_aux fb_aux fbx_aux dc 0 ac 1
 iprobe_aux 0 fb_aux dc 0 ac 0
 rvbc_aux vbc_aux vdd 10meg
 rvclr_aux vclr_aux vdd 10meg
-rvcl_aux vcl_aux 0 10meg
 rgx_aux gx_aux vdd 10meg
 
 * CONTROLS, ENABLED

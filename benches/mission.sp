@@ -11,21 +11,22 @@
 .param vmid = {vdd / 2}
 
 * SUPPLIES AND SOURCES
-vdd vdd 0 pwl(0 0 10u {vdd})
-vddb vddb 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 5u {vdd})
+vddb vddb 0 pwl(0 0 5u {vdd})
 xiref iref 0 iref_source
 rsrc vsrc vin 10k
 
 * MISSION
-* VDD ramps to 10 us with EN low. EN rises at 20 us in the wide range and VIN
-* steps 0.1, 0.35, 0.6, 0.85 V and VDD - 0.1 V. RANGE rises at 105 us and
-* VIN steps 0.1, 0.2, 0.3, 0.4 and 0.55 V. RANGE falls at 190 us with VIN at
-* 0.6 V, and EN falls at 215 us.
-vsrc vsrc 0 pwl(0 0.1 45u 0.1 45.1u 0.35 60u 0.35 60.1u {vmid} 75u {vmid} 75.1u 0.85
-+ 90u 0.85 90.1u {vtop} 105u {vtop} 105.1u 0.1 130u 0.1 130.1u 0.2 145u 0.2 145.1u 0.3
-+ 160u 0.3 160.1u 0.4 175u 0.4 175.1u 0.55 190u 0.55 190.1u {vmid})
-ven_in en_in 0 pwl(0 0 20u 0 20.002u {vhigh} 215u {vhigh} 215.002u 0)
-vrange_in range_in 0 pwl(0 0 105u 0 105.002u {vhigh} 190u {vhigh} 190.002u 0)
+* VDD ramps to 5 us with EN low. EN rises at 8 us in the wide range and VIN
+* steps 0.1, 0.35, 0.6, 0.85 V and VDD - 0.1 V. RANGE rises at 76 us and VIN
+* steps 0.1, 0.2, 0.3, 0.4 and 0.55 V. RANGE falls at 144 us with VIN at
+* VDD/2, and EN falls at 164 us. The first step after EN and after each RANGE
+* edge lasts 20 us, so READY (16 cycles) rises inside it.
+vsrc vsrc 0 pwl(0 0.1 28u 0.1 28.1u 0.35 40u 0.35 40.1u 0.6 52u 0.6 52.1u 0.85
++ 64u 0.85 64.1u {vtop} 76u {vtop} 76.1u 0.1 96u 0.1 96.1u 0.2 108u 0.2 108.1u 0.3
++ 120u 0.3 120.1u 0.4 132u 0.4 132.1u 0.55 144u 0.55 144.1u {vmid})
+ven_in en_in 0 pwl(0 0 8u 0 8.002u {vhigh} 164u {vhigh} 164.002u 0)
+vrange_in range_in 0 pwl(0 0 76u 0 76.002u {vhigh} 144u {vhigh} 144.002u 0)
 vclk_in clk_in 0 pulse(0 {vhigh} 0.5u 2n 2n 498n 1u)
 vhold_in hold_in 0 0
 xen en_in en vddb 0 digital_in
@@ -47,7 +48,7 @@ xready_load ready ready_hub vddb 0 digital_in
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(ready) v(en) v(range) v(vsrc) v(vdd)
-tran 10n 225u
+tran 10n 168u 0 100n
 wrdata mission.txt i(vmeas) v(ready) v(en) v(range) v(vsrc) v(vdd)
 .endc
 

@@ -25,8 +25,8 @@ xload iout 0 vdd next_stage
 * CONTROLS, ENABLED
 vena_in ena_in 0 {vdd}
 vena_b_in ena_b_in 0 0
-vrng_in rng_in 0 pwl(0 0 85u 0 85.002u {vhigh})
-vrng_b_in rng_b_in 0 pwl(0 {vhigh} 85u {vhigh} 85.002u 0)
+vrng_in rng_in 0 dc 0 pwl(0 0 85u 0 85.002u {vhigh})
+vrng_b_in rng_b_in 0 dc {vhigh} pwl(0 {vhigh} 85u {vhigh} 85.002u 0)
 vpre_in pre_in 0 0
 xena ena_in ena vddb 0 digital_in
 xena_b ena_b_in ena_b vddb 0 digital_in
@@ -38,16 +38,14 @@ xpre pre_in pre vddb 0 digital_in
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(vsrc) v(rng)
-tran 10n 185u
-wrdata overload_tran.txt i(vmeas) v(vsrc) v(rng)
 let supply = @vdd[dc]
-alter vrng_in = 0
-alter vrng_b_in = $&supply
+save i(vmeas) v(vsrc) v(rng)
+tran 10n 185u 0 100n
+wrdata overload_tran.txt i(vmeas) v(vsrc) v(rng)
 dc vsrc 0 $&supply 0.01
 wrdata overload_wide.txt i(vmeas)
-alter vrng_in = $&supply
-alter vrng_b_in = 0
+alter vrng_in dc = $&supply
+alter vrng_b_in dc = 0
 dc vsrc 0 $&supply 0.01
 wrdata overload_narrow.txt i(vmeas)
 .endc

@@ -17,12 +17,12 @@ xiref iref 0 iref_source
 rsrc vsrc vin 10k
 
 * TIMING
-* EN low with CLK running to 20 us, wide at VDD/2 to 70 us, then narrow at
+* EN low with CLK running to 15 us, wide at VDD/2 to 40 us, then narrow at
 * 0.325 V. A second sequencer on its own supply runs beside the device on the
 * same inputs to give the sequencer's share.
-vsrc vsrc 0 pwl(0 {vmid} 70u {vmid} 70.1u 0.325)
-ven_in en_in 0 pwl(0 0 20u 0 20.002u {vhigh})
-vrange_in range_in 0 pwl(0 0 70u 0 70.002u {vhigh})
+vsrc vsrc 0 pwl(0 {vmid} 40u {vmid} 40.1u 0.325)
+ven_in en_in 0 pwl(0 0 15u 0 15.002u {vhigh})
+vrange_in range_in 0 pwl(0 0 40u 0 40.002u {vhigh})
 vclk_in clk_in 0 pulse(0 {vhigh} 0.5u 2n 2n 498n 1u)
 vhold_in hold_in 0 0
 xen en_in en vddb 0 digital_in
@@ -52,12 +52,12 @@ cs_ready s_ready 0 10f
 .options method=gear reltol=1e-4
 .control
 save i(vdd) i(vdd_seq) i(vmeas)
-tran 10n 120u
-meas tran idd_pd avg i(vdd) from=5u to=20u
-meas tran idd_wide avg i(vdd) from=50u to=70u
-meas tran idd_narrow avg i(vdd) from=100u to=120u
-meas tran iseq_pd avg i(vdd_seq) from=5u to=20u
-meas tran iseq_active avg i(vdd_seq) from=50u to=70u
+tran 10n 65u 0 100n
+meas tran idd_pd avg i(vdd) from=3u to=15u
+meas tran idd_wide avg i(vdd) from=30u to=40u
+meas tran idd_narrow avg i(vdd) from=55u to=65u
+meas tran iseq_pd avg i(vdd_seq) from=3u to=15u
+meas tran iseq_active avg i(vdd_seq) from=30u to=40u
 let supply = @vdd[dc]
 let ipd_na = -idd_pd * 1e9
 let power_wide_uw = -idd_wide * supply * 1e6

@@ -17,27 +17,29 @@ xiref iref 0 iref_source
 rsrc vsrc vin 10k
 
 * EVENTS
-* EN rises at 10, 50, 90 us (wide; VIN 0.1 V, VDD/2, VDD - 0.1 V), at 130,
-* 170, 210 us with RANGE high through power-down (narrow; 0.1, 0.325,
-* 0.55 V), at 250 us together with RANGE (wide to narrow on wake, 0.45 V),
-* then RANGE falls at 290 us and rises at 330 us with EN high.
-vsrc vsrc 0 pwl(0 0.1 45u 0.1 45.1u {vmid} 85u {vmid} 85.1u {vtop} 125u {vtop} 125.1u 0.1
-+ 165u 0.1 165.1u 0.325 205u 0.325 205.1u 0.55 245u 0.55 245.1u 0.45)
-ven_in en_in 0 pwl(0 0 10u 0 10.002u {vhigh} 44u {vhigh} 44.002u 0
-+ 50u 0 50.002u {vhigh} 84u {vhigh} 84.002u 0 90u 0 90.002u {vhigh} 124u {vhigh} 124.002u 0
-+ 130u 0 130.002u {vhigh} 164u {vhigh} 164.002u 0 170u 0 170.002u {vhigh} 204u {vhigh} 204.002u 0
-+ 210u 0 210.002u {vhigh} 244u {vhigh} 244.002u 0 250u 0 250.002u {vhigh})
-vrange_in range_in 0 pwl(0 0 125u 0 125.002u {vhigh} 245u {vhigh} 245.002u 0
-+ 250u 0 250.002u {vhigh} 290u {vhigh} 290.002u 0 330u 0 330.002u {vhigh})
+* HOLD = 10, the shortest count, so READY comes as early as it can. EN rises
+* at 3, 21 and 39 us in the wide range (VIN 0.1 V, VDD/2, VDD - 0.1 V), at 57,
+* 75 and 93 us with RANGE high through power-down (0.1, 0.325, 0.55 V), at
+* 111 us together with RANGE (0.45 V), then RANGE falls at 126 us and rises at
+* 141 us with EN high. VIN and RANGE change only while EN is low.
+vsrc vsrc 0 pwl(0 0.1 19.5u 0.1 19.6u {vmid} 37.5u {vmid} 37.6u {vtop} 55.5u {vtop} 55.6u 0.1
++ 73.5u 0.1 73.6u 0.325 91.5u 0.325 91.6u 0.55 109.5u 0.55 109.6u 0.45)
+ven_in en_in 0 pwl(0 0 3u 0 3.002u {vhigh} 18u {vhigh} 18.002u 0
++ 21u 0 21.002u {vhigh} 36u {vhigh} 36.002u 0 39u 0 39.002u {vhigh} 54u {vhigh} 54.002u 0
++ 57u 0 57.002u {vhigh} 72u {vhigh} 72.002u 0 75u 0 75.002u {vhigh} 90u {vhigh} 90.002u 0
++ 93u 0 93.002u {vhigh} 108u {vhigh} 108.002u 0 111u 0 111.002u {vhigh})
+vrange_in range_in 0 pwl(0 0 55u 0 55.002u {vhigh} 109u {vhigh} 109.002u 0
++ 111u 0 111.002u {vhigh} 126u {vhigh} 126.002u 0 141u 0 141.002u {vhigh})
 vclk_in clk_in 0 pulse(0 {vhigh} 0.5u 2n 2n 498n 1u)
-vhold_in hold_in 0 0
+vhold_low hold_low 0 0
+vhold_high hold_high 0 {vhigh}
 xen en_in en vddb 0 digital_in
 xrange range_in range vddb 0 digital_in
 xclk clk_in clk vddb 0 digital_in
-xhold0 hold_in hold0 vddb 0 digital_in
-xhold1 hold_in hold1 vddb 0 digital_in
-xhold2 hold_in hold2 vddb 0 digital_in
-xhold3 hold_in hold3 vddb 0 digital_in
+xhold0 hold_low hold0 vddb 0 digital_in
+xhold1 hold_high hold1 vddb 0 digital_in
+xhold2 hold_low hold2 vddb 0 digital_in
+xhold3 hold_high hold3 vddb 0 digital_in
 
 * DEVICE AND LOADS
 xdut vdd 0 vin iout_pin iref clk en range hold0 hold1 hold2 hold3 ready duivi
@@ -50,7 +52,7 @@ xready_load ready ready_hub vddb 0 digital_in
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(ready) v(en) v(range) v(xdut.rng)
-tran 10n 370u
+tran 10n 156u 0 100n
 wrdata settle.txt i(vmeas) v(ready) v(en) v(range) v(xdut.rng)
 .endc
 

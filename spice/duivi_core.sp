@@ -1,10 +1,10 @@
 * duivi_core: ota_main, ota_aux, atten and mirror_out with estimated wire loads
 
-.subckt duivi_core VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR VCL IPRE
+.subckt duivi_core VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR IPRE
 
 * MAIN LOOP
 xmain VDD VSS FB VIN G IBM ENA ENA_B ota_main
-xmirror VDD VSS G A IOUT PRE ENA ENA_B VBC VCLR VCL IPRE mirror_out
+xmirror VDD VSS G A IOUT PRE ENA ENA_B VBC VCLR IPRE mirror_out
 
 * FEEDBACK ATTENUATION
 xaux VDD VSS A NM FB IBA ENA ENA_B ota_aux
@@ -19,5 +19,4 @@ cw_fb FB VSS 30f
 cw_nm NM VSS 10f
 cw_iout IOUT VSS 20f
 cw_vbc VBC VSS 10f
-cw_vcl VCL VSS 10f
 .ends

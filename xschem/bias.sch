@@ -14,8 +14,7 @@ C {iopin.sym} 40 -220 0 0 {name=p7 lab=IBM}
 C {iopin.sym} 40 -190 0 0 {name=p8 lab=IBA}
 C {iopin.sym} 40 -160 0 0 {name=p9 lab=ICAS}
 C {iopin.sym} 40 -130 0 0 {name=p10 lab=ICLP}
-C {iopin.sym} 40 -100 0 0 {name=p11 lab=ICLN}
-C {iopin.sym} 40 -70 0 0 {name=p12 lab=IPRE}
+C {iopin.sym} 40 -100 0 0 {name=p11 lab=IPRE}
 T {REFERENCE} 200 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MREF l=2u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=IREF}
@@ -42,12 +41,12 @@ C {lab_pin.sym} 220 170 0 0 {name=l14 lab=ICAS}
 C {lab_pin.sym} 220 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l16 lab=VSS}
 T {ICAS 50 nA for VBC, one unit} 260 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCLP l=2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCLP l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 200 0 0 {name=l17 lab=NG}
 C {lab_pin.sym} 720 170 0 0 {name=l18 lab=ICLP}
 C {lab_pin.sym} 720 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 720 200 0 0 {name=l20 lab=VSS}
-T {ICLP 150 nA, the clamp replica plus the 50 nA of its level shift, three units} 760 180 0 0 0.2 0.2 {}
+T {ICLP 100 nA, the clamp threshold (T1 at 2.5 uA over 25), two units} 760 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MPRE l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l21 lab=NG}
 C {lab_pin.sym} 1220 170 0 0 {name=l22 lab=IPRE}
@@ -97,9 +96,3 @@ C {lab_pin.sym} 220 520 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 220 580 0 0 {name=l51 lab=IBA}
 C {lab_pin.sym} 220 550 0 0 {name=l52 lab=VDD}
 T {ota_aux reference 100 nA, two units} 260 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 550 0 0 {name=MCLN l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 550 0 0 {name=l53 lab=PG}
-C {lab_pin.sym} 720 520 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 720 580 0 0 {name=l55 lab=ICLN}
-C {lab_pin.sym} 720 550 0 0 {name=l56 lab=VDD}
-T {ICLN 50 nA for the clamp level shift, one unit} 760 530 0 0 0.2 0.2 {}

@@ -14,8 +14,7 @@ C {ipin.sym} 40 -220 0 0 {name=p7 lab=ENA}
 C {ipin.sym} 40 -190 0 0 {name=p8 lab=ENA_B}
 C {iopin.sym} 40 -160 0 0 {name=p9 lab=VBC}
 C {iopin.sym} 40 -130 0 0 {name=p10 lab=VCLR}
-C {iopin.sym} 40 -100 0 0 {name=p11 lab=VCL}
-C {iopin.sym} 40 -70 0 0 {name=p12 lab=IPRE}
+C {iopin.sym} 40 -100 0 0 {name=p11 lab=IPRE}
 T {OUTPUT PAIR} 200 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MT1 l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=G}
@@ -56,29 +55,27 @@ C {lab_pin.sym} 1220 150 0 0 {name=l26 lab=VDD}
 T {cascodes off in power-down, minimum size} 1260 130 0 0 0.2 0.2 {}
 T {CLAMP OF G} 200 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MTCL l=28u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 400 0 0 {name=l27 lab=VCLR}
+C {lab_pin.sym} 180 400 0 0 {name=l27 lab=G}
 C {lab_pin.sym} 220 370 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 220 430 0 0 {name=l29 lab=VCLR}
 C {lab_pin.sym} 220 400 0 0 {name=l30 lab=VDD}
-T {T1 replica, W/L 1/28: 100 nA (ICLP less the 50 nA of MND) matches T1 at 2.5 uA over tt, ss and ff, the clamp point} 260 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 550 0 0 {name=MND l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 550 0 0 {name=l33 lab=VCL}
-C {lab_pin.sym} 220 520 0 0 {name=l34 lab=VCL}
-C {lab_pin.sym} 220 580 0 0 {name=l35 lab=VCLR}
-C {lab_pin.sym} 220 550 0 0 {name=l36 lab=VSS}
-T {level shift: one nMOS Vgs at 50 nA above VCLR} 260 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=MCL l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 550 0 0 {name=l39 lab=VCL}
+T {T1 sense, W/L 1/28 of T1: it sources T1/25 into VCLR against the 100 nA of ICLP, so VCLR rises only above 2.5 uA in T1} 260 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 550 0 0 {name=CX model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 520 0 0 {name=l34 lab=VCLR}
+C {lab_pin.sym} 200 580 0 0 {name=l35 lab=VSS}
+T {0.15 pF on VCLR makes it the dominant pole of the clamp loop, which closes through the follower MCL and C_G} 260 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=MCL l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 550 0 0 {name=l39 lab=VCLR}
 C {lab_pin.sym} 720 520 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 720 580 0 0 {name=l41 lab=G}
 C {lab_pin.sym} 720 550 0 0 {name=l42 lab=VSS}
-T {clamp follower: 4x MND, so it sources 200 nA with G at VCLR and far more below it} 760 530 0 0 0.2 0.2 {}
+T {clamp follower: off with VCLR near VSS, so it adds no current to G in range, and sources more than ota_main can sink once VCLR rises} 760 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 550 0 0 {name=MCLD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 550 0 0 {name=l43 lab=ENA_B}
-C {lab_pin.sym} 1220 520 0 0 {name=l44 lab=VCL}
+C {lab_pin.sym} 1220 520 0 0 {name=l44 lab=VCLR}
 C {lab_pin.sym} 1220 580 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1220 550 0 0 {name=l46 lab=VSS}
-T {clamp gate to VSS in power-down, minimum size} 1260 530 0 0 0.2 0.2 {}
+T {clamp gate to VSS in power-down, when ICLP is off, minimum size} 1260 530 0 0 0.2 0.2 {}
 T {PRECHARGE OF G} 200 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MTR l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 800 0 0 {name=l47 lab=VR}
