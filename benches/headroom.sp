@@ -29,7 +29,7 @@ xena_b ena_b_in ena_b vddb 0 digital_in
 xrng_b rng_b_in rng_b vddb 0 digital_in
 xpre pre_in pre vddb 0 digital_in
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,7 +43,7 @@ vmeas iout_pin iout 0
 xload iout 0 vdd next_stage
 xready_load ready ready_hub vddb 0 digital_in
 
-.options method=gear reltol=1e-4
+.options method=gear maxord=2 reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

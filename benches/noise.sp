@@ -16,7 +16,7 @@ xdut vdd 0 vin iout_pin iref ena ena_b rng rng_b pre duivi_afe
 vmeas iout_pin iout 0
 xload iout 0 vdd next_stage
 
-* CONTROLS, ENABLED, WIDE
+* CONTROLS, ENABLED, NARROW
 vena_in ena_in 0 {vdd}
 vena_b_in ena_b_in 0 0
 vrng_in rng_in 0 {vdd}
@@ -30,16 +30,18 @@ xpre pre_in pre vddb 0 digital_in
 
 * The 10 kOhm source resistor is part of the input noise printed here, and
 * adds 12.9 nV/rtHz at 27 C.
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 noise v(iout) vsrc dec 10 100 100k
 setplot noise1
-meas noise vn_1k find inoise_spectrum at=1k
-if vn_1k > 0
-  let vn_1k_nv = vn_1k * 1e9
+* dec 10 from 100 Hz puts a point at 1 kHz exactly
+let at_1k = abs(frequency - 1000) lt 1
+let points_1k = mean(at_1k) * length(at_1k)
+if points_1k = 1
+  let vn_1k_nv = vecmax(inoise_spectrum * at_1k) * 1e9
   echo "vn_1k_nv = $&vn_1k_nv"
 else
-  echo "noise: no input noise at 1 kHz"
+  echo "noise: no point at 1 kHz"
 end
 .endc
 

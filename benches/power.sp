@@ -49,7 +49,7 @@ cs_rng_b s_rng_b 0 60f
 cs_pre s_pre 0 60f
 cs_ready s_ready 0 10f
 
-.options method=gear reltol=1e-4
+.options method=gear maxord=2 reltol=1e-4 rshunt=1e12
 .control
 save i(vdd) i(vdd_seq) i(vmeas)
 tran 10n 65u 0 100n
