@@ -6,7 +6,7 @@ BLOCKS := ota_main ota_aux atten mirror_out bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check test demo clean
+.PHONY: all netlists check test demo clean ota-main-schematic
 
 all: netlists seq-netlist
 
@@ -20,6 +20,11 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* to $@" >&2; exit 1; }
+
+# OTA_MAIN SCHEMATIC
+# xschem/ota_main.sch is written from its size table and committed.
+ota-main-schematic:
+	python3 flow/ota_main_schematic.py xschem/ota_main.sch
 
 include flow/seq.mk
 

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by flow/ota_main_schematic.py from flow/ota_main_sizes.json} -400 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=INP}
@@ -13,216 +14,435 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=IB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=ENA}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=ENA_B}
 T {BIAS} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MB2 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l1 lab=VBP}
-C {lab_pin.sym} 320 -30 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 320 30 0 1 {name=l3 lab=VBP}
-C {lab_pin.sym} 320 0 0 1 {name=l4 lab=VDD}
-T {pMOS unit, 25 nA, L=32u keeps the fold sources quiet in offset} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MB4 l=32u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l5 lab=VBPC}
-C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 620 30 0 1 {name=l7 lab=VBPC}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
-T {half width of a unit: 0.15 V across M3, M4} 640 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB2 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VBP}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VBP}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {pMOS unit, L=32u so the VBP sources match} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MB4 l=32u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 0 0 0 {name=l5 lab=VBPC}
+C {lab_pin.sym} 470 -30 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 470 30 0 1 {name=l7 lab=VBPC}
+C {lab_pin.sym} 470 0 0 1 {name=l8 lab=VDD}
+T {half width of a unit: about 0.12 V across M3, M4} 490 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MB5 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l9 lab=VBP}
 C {lab_pin.sym} 920 -30 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 920 30 0 1 {name=l11 lab=VBNC}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=VDD}
 T {pMOS unit into VBNC} 940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MB8 l=40u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=VREF}
-C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VREF}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
-T {1u/40u drops 0.55 V at 25 nA, so steering starts near mid-rail and tracks VDD} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MB0A l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 750 0 0 {name=l17 lab=IB}
-C {lab_pin.sym} 20 720 0 1 {name=l18 lab=IB}
-C {lab_pin.sym} 20 780 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 20 750 0 1 {name=l20 lab=VSS}
-T {IB diode, four nMOS units of 25 nA} 40 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=MB0B l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 750 0 0 {name=l21 lab=IB}
-C {lab_pin.sym} 320 720 0 1 {name=l22 lab=IB}
-C {lab_pin.sym} 320 780 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 320 750 0 1 {name=l24 lab=VSS}
-T {IB diode unit} 340 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MB0C l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 750 0 0 {name=l25 lab=IB}
-C {lab_pin.sym} 620 720 0 1 {name=l26 lab=IB}
-C {lab_pin.sym} 620 780 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 620 750 0 1 {name=l28 lab=VSS}
-T {IB diode unit} 640 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MB0D l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 750 0 0 {name=l29 lab=IB}
-C {lab_pin.sym} 920 720 0 1 {name=l30 lab=IB}
-C {lab_pin.sym} 920 780 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 920 750 0 1 {name=l32 lab=VSS}
-T {IB diode unit} 940 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MB1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1000 0 0 {name=l33 lab=IB}
-C {lab_pin.sym} 20 970 0 1 {name=l34 lab=VBP}
-C {lab_pin.sym} 20 1030 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 1000 0 1 {name=l36 lab=VSS}
-T {nMOS unit into VBP} 40 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MB3 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1000 0 0 {name=l37 lab=IB}
-C {lab_pin.sym} 320 970 0 1 {name=l38 lab=VBPC}
-C {lab_pin.sym} 320 1030 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 320 1000 0 1 {name=l40 lab=VSS}
-T {nMOS unit into VBPC} 340 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MB6 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 1000 0 0 {name=l41 lab=VBNC}
-C {lab_pin.sym} 620 970 0 1 {name=l42 lab=VBNC}
-C {lab_pin.sym} 620 1030 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 620 1000 0 1 {name=l44 lab=VSS}
-T {1u/40u puts NF1, NF2 near 0.1 V, so M7, M8 stay saturated under O1} 640 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MB7 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 1000 0 0 {name=l45 lab=IB}
-C {lab_pin.sym} 920 970 0 1 {name=l46 lab=VREF}
-C {lab_pin.sym} 920 1030 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 920 1000 0 1 {name=l48 lab=VSS}
-T {nMOS unit into VREF} 940 930 0 0 0.2 0.2 {}
-T {INPUT PAIRS AND TAIL STEERING} 1500 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MT l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 0 0 0 {name=l49 lab=VBP}
-C {lab_pin.sym} 1520 -30 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 1520 30 0 1 {name=l51 lab=TP}
-C {lab_pin.sym} 1520 0 0 1 {name=l52 lab=VDD}
-T {tail, one unit: 25 nA gives gm near 0.5 uS in weak inversion} 1540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 250 0 0 {name=MP1 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 250 0 0 {name=l53 lab=INP}
-C {lab_pin.sym} 2420 220 0 1 {name=l54 lab=TP}
-C {lab_pin.sym} 2420 280 0 1 {name=l55 lab=NF1}
-C {lab_pin.sym} 2420 250 0 1 {name=l56 lab=TP}
-T {64 um2 for offset, wide for weak inversion down to 0.05 V input} 2440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 250 0 0 {name=MP2 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2680 250 0 0 {name=l57 lab=INN}
-C {lab_pin.sym} 2720 220 0 1 {name=l58 lab=TP}
-C {lab_pin.sym} 2720 280 0 1 {name=l59 lab=NF2}
-C {lab_pin.sym} 2720 250 0 1 {name=l60 lab=TP}
-T {matches MP1} 2740 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 250 0 0 {name=MSW l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2980 250 0 0 {name=l61 lab=VREF}
-C {lab_pin.sym} 3020 220 0 1 {name=l62 lab=TP}
-C {lab_pin.sym} 3020 280 0 1 {name=l63 lab=NS}
-C {lab_pin.sym} 3020 250 0 1 {name=l64 lab=TP}
-T {same size as MP1, so the tail splits evenly when the input sits at VREF} 3040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MN1 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 500 0 0 {name=l65 lab=INP}
-C {lab_pin.sym} 2420 470 0 1 {name=l66 lab=PF1}
-C {lab_pin.sym} 2420 530 0 1 {name=l67 lab=TN}
-C {lab_pin.sym} 2420 500 0 1 {name=l68 lab=VSS}
-T {64 um2 for offset, wide for weak inversion} 2440 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 500 0 0 {name=MN2 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 500 0 0 {name=l69 lab=INN}
-C {lab_pin.sym} 2720 470 0 1 {name=l70 lab=PF2}
-C {lab_pin.sym} 2720 530 0 1 {name=l71 lab=TN}
-C {lab_pin.sym} 2720 500 0 1 {name=l72 lab=VSS}
-T {matches MN1} 2740 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 750 0 0 {name=MS1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 750 0 0 {name=l73 lab=NS}
-C {lab_pin.sym} 3020 720 0 1 {name=l74 lab=NS}
-C {lab_pin.sym} 3020 780 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 3020 750 0 1 {name=l76 lab=VSS}
-T {steering mirror 1:1, nMOS unit} 3040 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 750 0 0 {name=MS2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 750 0 0 {name=l77 lab=NS}
-C {lab_pin.sym} 2720 720 0 1 {name=l78 lab=TN}
-C {lab_pin.sym} 2720 780 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 2720 750 0 1 {name=l80 lab=VSS}
-T {nMOS pair tail, nMOS unit} 2740 680 0 0 0.2 0.2 {}
-T {FOLDED CASCODE} 1800 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M3 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 0 0 0 {name=l81 lab=VBP}
-C {lab_pin.sym} 1820 -30 0 1 {name=l82 lab=VDD}
-C {lab_pin.sym} 1820 30 0 1 {name=l83 lab=PF1}
-C {lab_pin.sym} 1820 0 0 1 {name=l84 lab=VDD}
-T {one pMOS unit, just above the nMOS tail} 1840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M4 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 0 0 0 {name=l85 lab=VBP}
-C {lab_pin.sym} 2120 -30 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 2120 30 0 1 {name=l87 lab=PF2}
-C {lab_pin.sym} 2120 0 0 1 {name=l88 lab=VDD}
-T {matches M3} 2140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 250 0 0 {name=l89 lab=VBPC}
-C {lab_pin.sym} 1820 220 0 1 {name=l90 lab=PF1}
-C {lab_pin.sym} 1820 280 0 1 {name=l91 lab=O1}
-C {lab_pin.sym} 1820 250 0 1 {name=l92 lab=VDD}
-T {pMOS cascode, gm/gds above 500 at L=4u} 1840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 250 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 250 0 0 {name=l93 lab=VBPC}
-C {lab_pin.sym} 2120 220 0 1 {name=l94 lab=PF2}
-C {lab_pin.sym} 2120 280 0 1 {name=l95 lab=OUT}
-C {lab_pin.sym} 2120 250 0 1 {name=l96 lab=VDD}
-T {matches M5} 2140 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M7 l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 500 0 0 {name=l97 lab=VBNC}
-C {lab_pin.sym} 1820 470 0 1 {name=l98 lab=O1}
-C {lab_pin.sym} 1820 530 0 1 {name=l99 lab=NF1}
-C {lab_pin.sym} 1820 500 0 1 {name=l100 lab=VSS}
-T {nMOS cascode, L=16u because nMOS gm/gds stays below 70} 1840 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=M8 l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 500 0 0 {name=l101 lab=VBNC}
-C {lab_pin.sym} 2120 470 0 1 {name=l102 lab=OUT}
-C {lab_pin.sym} 2120 530 0 1 {name=l103 lab=NF2}
-C {lab_pin.sym} 2120 500 0 1 {name=l104 lab=VSS}
-T {matches M7} 2140 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 750 0 0 {name=M9 l=80u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 750 0 0 {name=l105 lab=O1}
-C {lab_pin.sym} 1820 720 0 1 {name=l106 lab=NF1}
-C {lab_pin.sym} 1820 780 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 1820 750 0 1 {name=l108 lab=VSS}
-T {160 um2 for offset, W/L of 1/40 lifts O1 to about 0.23 V} 1840 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 750 0 0 {name=M10 l=80u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 750 0 0 {name=l109 lab=O1}
-C {lab_pin.sym} 2120 720 0 1 {name=l110 lab=NF2}
-C {lab_pin.sym} 2120 780 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 2120 750 0 1 {name=l112 lab=VSS}
-T {matches M9} 2140 680 0 0 0.2 0.2 {}
-T {POWER-DOWN} 0 1180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1250 0 0 {name=l113 lab=ENA}
-C {lab_pin.sym} 20 1220 0 1 {name=l114 lab=VDD}
-C {lab_pin.sym} 20 1280 0 1 {name=l115 lab=VBP}
-C {lab_pin.sym} 20 1250 0 1 {name=l116 lab=VDD}
-T {minimum switch} 40 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1250 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1250 0 0 {name=l117 lab=ENA}
-C {lab_pin.sym} 320 1220 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 320 1280 0 1 {name=l119 lab=VBPC}
-C {lab_pin.sym} 320 1250 0 1 {name=l120 lab=VDD}
-T {minimum switch} 340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=MD3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1250 0 0 {name=l121 lab=ENA}
-C {lab_pin.sym} 620 1220 0 1 {name=l122 lab=VDD}
-C {lab_pin.sym} 620 1280 0 1 {name=l123 lab=VREF}
-C {lab_pin.sym} 620 1250 0 1 {name=l124 lab=VDD}
-T {minimum switch} 640 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=MD4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 1250 0 0 {name=l125 lab=ENA_B}
-C {lab_pin.sym} 920 1220 0 1 {name=l126 lab=IB}
-C {lab_pin.sym} 920 1280 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 920 1250 0 1 {name=l128 lab=VSS}
-T {minimum switch} 940 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1250 0 0 {name=l129 lab=ENA_B}
-C {lab_pin.sym} 1220 1220 0 1 {name=l130 lab=VBNC}
-C {lab_pin.sym} 1220 1280 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 1220 1250 0 1 {name=l132 lab=VSS}
-T {minimum switch} 1240 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1250 0 0 {name=l133 lab=ENA_B}
-C {lab_pin.sym} 1520 1220 0 1 {name=l134 lab=NS}
-C {lab_pin.sym} 1520 1280 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1520 1250 0 1 {name=l136 lab=VSS}
-T {minimum switch} 1540 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1250 0 0 {name=MD7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1250 0 0 {name=l137 lab=ENA_B}
-C {lab_pin.sym} 1820 1220 0 1 {name=l138 lab=O1}
-C {lab_pin.sym} 1820 1280 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1820 1250 0 1 {name=l140 lab=VSS}
-T {minimum switch} 1840 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=MB8 l=40u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 0 0 0 {name=l13 lab=VREF}
+C {lab_pin.sym} 1370 -30 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 1370 30 0 1 {name=l15 lab=VREF}
+C {lab_pin.sym} 1370 0 0 1 {name=l16 lab=VDD}
+T {1u/40u drops 0.55 V at 25 nA, so steering starts near mid-rail and tracks VDD} 1390 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB0A l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 0 0 0 {name=l17 lab=IB}
+C {lab_pin.sym} 1820 -30 0 1 {name=l18 lab=IB}
+C {lab_pin.sym} 1820 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=VSS}
+T {IB diode, four nMOS units of 25 nA} 1840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 0 0 0 {name=MB0B l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 0 0 0 {name=l21 lab=IB}
+C {lab_pin.sym} 2270 -30 0 1 {name=l22 lab=IB}
+C {lab_pin.sym} 2270 30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 2270 0 0 1 {name=l24 lab=VSS}
+T {IB diode unit} 2290 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MB0C l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 0 0 0 {name=l25 lab=IB}
+C {lab_pin.sym} 2720 -30 0 1 {name=l26 lab=IB}
+C {lab_pin.sym} 2720 30 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 2720 0 0 1 {name=l28 lab=VSS}
+T {IB diode unit} 2740 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 0 0 0 {name=MB0D l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 0 0 0 {name=l29 lab=IB}
+C {lab_pin.sym} 3170 -30 0 1 {name=l30 lab=IB}
+C {lab_pin.sym} 3170 30 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 3170 0 0 1 {name=l32 lab=VSS}
+T {IB diode unit} 3190 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MB1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l33 lab=IB}
+C {lab_pin.sym} 20 270 0 1 {name=l34 lab=VBP}
+C {lab_pin.sym} 20 330 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
+T {nMOS unit into VBP} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 300 0 0 {name=MB3 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 300 0 0 {name=l37 lab=IB}
+C {lab_pin.sym} 470 270 0 1 {name=l38 lab=VBPC}
+C {lab_pin.sym} 470 330 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 470 300 0 1 {name=l40 lab=VSS}
+T {nMOS unit into VBPC} 490 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MB6 l=60u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 300 0 0 {name=l41 lab=VBNC}
+C {lab_pin.sym} 920 270 0 1 {name=l42 lab=VBNC}
+C {lab_pin.sym} 920 330 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 920 300 0 1 {name=l44 lab=VSS}
+T {0.5u/60u lifts NF1, NF2 to about 0.17 V, so M9, M10 stay saturated} 940 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 300 0 0 {name=MB7 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 300 0 0 {name=l45 lab=IB}
+C {lab_pin.sym} 1370 270 0 1 {name=l46 lab=VREF}
+C {lab_pin.sym} 1370 330 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1370 300 0 1 {name=l48 lab=VSS}
+T {nMOS unit into VREF} 1390 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MB9 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 300 0 0 {name=l49 lab=VBP}
+C {lab_pin.sym} 1820 270 0 1 {name=l50 lab=VDD}
+C {lab_pin.sym} 1820 330 0 1 {name=l51 lab=VBN}
+C {lab_pin.sym} 1820 300 0 1 {name=l52 lab=VDD}
+T {pMOS unit into VBN} 1840 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 300 0 0 {name=MB10 l=24u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 300 0 0 {name=l53 lab=VBN}
+C {lab_pin.sym} 2270 270 0 1 {name=l54 lab=VBN}
+C {lab_pin.sym} 2270 330 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 2270 300 0 1 {name=l56 lab=VSS}
+T {same L as M9, M10, so the fold sinks track it over corners} 2290 230 0 0 0.2 0.2 {}
+T {INPUT PAIRS AND TAIL STEERING} 0 730 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MT l=32u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 850 0 0 {name=l57 lab=VBP}
+C {lab_pin.sym} 20 820 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 20 880 0 1 {name=l59 lab=TP}
+C {lab_pin.sym} 20 850 0 1 {name=l60 lab=VDD}
+T {tail, 1.5 units: gm near 0.7 uS in weak inversion} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 850 0 0 {name=MP1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 850 0 0 {name=l61 lab=INP}
+C {lab_pin.sym} 470 820 0 1 {name=l62 lab=TP}
+C {lab_pin.sym} 470 880 0 1 {name=l63 lab=NF1}
+C {lab_pin.sym} 470 850 0 1 {name=l64 lab=TP}
+T {64 um2 for offset, W/L of 1 raises VSG so the pair stays saturated at 0.05 V input} 490 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 850 0 0 {name=MP2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 850 0 0 {name=l65 lab=INN}
+C {lab_pin.sym} 920 820 0 1 {name=l66 lab=TP}
+C {lab_pin.sym} 920 880 0 1 {name=l67 lab=NF2}
+C {lab_pin.sym} 920 850 0 1 {name=l68 lab=TP}
+T {matches MP1} 940 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 850 0 0 {name=MSW l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 850 0 0 {name=l69 lab=VREF}
+C {lab_pin.sym} 1370 820 0 1 {name=l70 lab=TP}
+C {lab_pin.sym} 1370 880 0 1 {name=l71 lab=NS}
+C {lab_pin.sym} 1370 850 0 1 {name=l72 lab=TP}
+T {same size as MP1, so the tail splits evenly when the input sits at VREF} 1390 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=MN1 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 850 0 0 {name=l73 lab=INP}
+C {lab_pin.sym} 1820 820 0 1 {name=l74 lab=PF1}
+C {lab_pin.sym} 1820 880 0 1 {name=l75 lab=TN}
+C {lab_pin.sym} 1820 850 0 1 {name=l76 lab=VSS}
+T {64 um2 for offset, W/L of 1/4 raises VGS so the pair stays saturated at VDD - 0.05 V input} 1840 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 850 0 0 {name=MN2 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 850 0 0 {name=l77 lab=INN}
+C {lab_pin.sym} 2270 820 0 1 {name=l78 lab=PF2}
+C {lab_pin.sym} 2270 880 0 1 {name=l79 lab=TN}
+C {lab_pin.sym} 2270 850 0 1 {name=l80 lab=VSS}
+T {matches MN1} 2290 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 850 0 0 {name=MS1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 850 0 0 {name=l81 lab=NS}
+C {lab_pin.sym} 2720 820 0 1 {name=l82 lab=NS}
+C {lab_pin.sym} 2720 880 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 2720 850 0 1 {name=l84 lab=VSS}
+T {steering mirror input, nMOS unit} 2740 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 850 0 0 {name=MS2 l=8u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 850 0 0 {name=l85 lab=NS}
+C {lab_pin.sym} 3170 820 0 1 {name=l86 lab=TN}
+C {lab_pin.sym} 3170 880 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 3170 850 0 1 {name=l88 lab=VSS}
+T {nMOS tail at 0.8 of the steered current evens gm with the pMOS pair} 3190 780 0 0 0.2 0.2 {}
+T {FOLDED CASCODE} 0 1280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1400 0 0 {name=l89 lab=O1}
+C {lab_pin.sym} 20 1370 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 20 1430 0 1 {name=l91 lab=PF1}
+C {lab_pin.sym} 20 1400 0 1 {name=l92 lab=VDD}
+T {pMOS mirror, 64 um2 for offset, W/L of 1 keeps it saturated at 0.1 V} 40 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1400 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 1400 0 0 {name=l93 lab=O1}
+C {lab_pin.sym} 470 1370 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 470 1430 0 1 {name=l95 lab=PF2}
+C {lab_pin.sym} 470 1400 0 1 {name=l96 lab=VDD}
+T {matches M3} 490 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1400 0 0 {name=l97 lab=VBPC}
+C {lab_pin.sym} 920 1370 0 1 {name=l98 lab=PF1}
+C {lab_pin.sym} 920 1430 0 1 {name=l99 lab=O1}
+C {lab_pin.sym} 920 1400 0 1 {name=l100 lab=VDD}
+T {pMOS cascode, gm/gds above 500 at L=4u} 940 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1400 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 1400 0 0 {name=l101 lab=VBPC}
+C {lab_pin.sym} 1370 1370 0 1 {name=l102 lab=PF2}
+C {lab_pin.sym} 1370 1430 0 1 {name=l103 lab=OUT}
+C {lab_pin.sym} 1370 1400 0 1 {name=l104 lab=VDD}
+T {matches M5} 1390 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=M7 l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1400 0 0 {name=l105 lab=VBNC}
+C {lab_pin.sym} 1820 1370 0 1 {name=l106 lab=O1}
+C {lab_pin.sym} 1820 1430 0 1 {name=l107 lab=NF1}
+C {lab_pin.sym} 1820 1400 0 1 {name=l108 lab=VSS}
+T {nMOS cascode, L=16u because nMOS gm/gds stays below 70} 1840 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1400 0 0 {name=M8 l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 1400 0 0 {name=l109 lab=VBNC}
+C {lab_pin.sym} 2270 1370 0 1 {name=l110 lab=OUT}
+C {lab_pin.sym} 2270 1430 0 1 {name=l111 lab=NF2}
+C {lab_pin.sym} 2270 1400 0 1 {name=l112 lab=VSS}
+T {matches M7} 2290 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1400 0 0 {name=M9 l=24u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 1400 0 0 {name=l113 lab=VBN}
+C {lab_pin.sym} 2720 1370 0 1 {name=l114 lab=NF1}
+C {lab_pin.sym} 2720 1430 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 2720 1400 0 1 {name=l116 lab=VSS}
+T {fold sink, 7u/24u against the 4u/24u VBN diode: about 80 nA, above the 50 nA tail} 2740 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 1400 0 0 {name=M10 l=24u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 1400 0 0 {name=l117 lab=VBN}
+C {lab_pin.sym} 3170 1370 0 1 {name=l118 lab=NF2}
+C {lab_pin.sym} 3170 1430 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 3170 1400 0 1 {name=l120 lab=VSS}
+T {matches M9} 3190 1330 0 0 0.2 0.2 {}
+T {SLEW SENSE PAIRS} 0 1830 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1950 0 0 {name=MTS l=32u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1950 0 0 {name=l121 lab=VBP}
+C {lab_pin.sym} 20 1920 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 20 1980 0 1 {name=l123 lab=TPS}
+C {lab_pin.sym} 20 1950 0 1 {name=l124 lab=VDD}
+T {sense tail, four units} 40 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1950 0 0 {name=MPS1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 1950 0 0 {name=l125 lab=INP}
+C {lab_pin.sym} 470 1920 0 1 {name=l126 lab=TPS}
+C {lab_pin.sym} 470 1980 0 1 {name=l127 lab=DD}
+C {lab_pin.sym} 470 1950 0 1 {name=l128 lab=TPS}
+T {sense pair, small: its mismatch only moves the trip point} 490 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1950 0 0 {name=MPS2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1950 0 0 {name=l129 lab=INN}
+C {lab_pin.sym} 920 1920 0 1 {name=l130 lab=TPS}
+C {lab_pin.sym} 920 1980 0 1 {name=l131 lab=DA}
+C {lab_pin.sym} 920 1950 0 1 {name=l132 lab=TPS}
+T {matches MPS1} 940 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1950 0 0 {name=MSWS l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 1950 0 0 {name=l133 lab=VREF}
+C {lab_pin.sym} 1370 1920 0 1 {name=l134 lab=TPS}
+C {lab_pin.sym} 1370 1980 0 1 {name=l135 lab=NSS}
+C {lab_pin.sym} 1370 1950 0 1 {name=l136 lab=TPS}
+T {same size as MPS1, steers like MSW} 1390 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1950 0 0 {name=MNS1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1950 0 0 {name=l137 lab=INP}
+C {lab_pin.sym} 1820 1920 0 1 {name=l138 lab=CU}
+C {lab_pin.sym} 1820 1980 0 1 {name=l139 lab=TNS}
+C {lab_pin.sym} 1820 1950 0 1 {name=l140 lab=VSS}
+T {sense pair, drain on the comparator node} 1840 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1950 0 0 {name=MNS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 1950 0 0 {name=l141 lab=INN}
+C {lab_pin.sym} 2270 1920 0 1 {name=l142 lab=CD}
+C {lab_pin.sym} 2270 1980 0 1 {name=l143 lab=TNS}
+C {lab_pin.sym} 2270 1950 0 1 {name=l144 lab=VSS}
+T {matches MNS1} 2290 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1950 0 0 {name=MSS1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 1950 0 0 {name=l145 lab=NSS}
+C {lab_pin.sym} 2720 1920 0 1 {name=l146 lab=NSS}
+C {lab_pin.sym} 2720 1980 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 2720 1950 0 1 {name=l148 lab=VSS}
+T {sense steering mirror input} 2740 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 1950 0 0 {name=MSS2 l=8u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 1950 0 0 {name=l149 lab=NSS}
+C {lab_pin.sym} 3170 1920 0 1 {name=l150 lab=TNS}
+C {lab_pin.sym} 3170 1980 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 3170 1950 0 1 {name=l152 lab=VSS}
+T {7/8 of MSS1 offsets its higher VDS, so the sense sum stays below the threshold at high input} 3190 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=MDA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2250 0 0 {name=l153 lab=DA}
+C {lab_pin.sym} 20 2220 0 1 {name=l154 lab=DA}
+C {lab_pin.sym} 20 2280 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 20 2250 0 1 {name=l156 lab=VSS}
+T {diode for the INN-side pMOS sense current} 40 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2250 0 0 {name=MDA2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 2250 0 0 {name=l157 lab=DA}
+C {lab_pin.sym} 470 2220 0 1 {name=l158 lab=CA}
+C {lab_pin.sym} 470 2280 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 470 2250 0 1 {name=l160 lab=VSS}
+T {copies it into the up comparator} 490 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2250 0 0 {name=MDA3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2250 0 0 {name=l161 lab=VBNC}
+C {lab_pin.sym} 920 2220 0 1 {name=l162 lab=CU}
+C {lab_pin.sym} 920 2280 0 1 {name=l163 lab=CA}
+C {lab_pin.sym} 920 2250 0 1 {name=l164 lab=VSS}
+T {cascode, holds the copy near the VDS of its diode} 940 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2250 0 0 {name=MDD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 2250 0 0 {name=l165 lab=DD}
+C {lab_pin.sym} 1370 2220 0 1 {name=l166 lab=DD}
+C {lab_pin.sym} 1370 2280 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 1370 2250 0 1 {name=l168 lab=VSS}
+T {diode for the INP-side pMOS sense current} 1390 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2250 0 0 {name=MDD2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2250 0 0 {name=l169 lab=DD}
+C {lab_pin.sym} 1820 2220 0 1 {name=l170 lab=CC}
+C {lab_pin.sym} 1820 2280 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 1820 2250 0 1 {name=l172 lab=VSS}
+T {copies it into the down comparator} 1840 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 2250 0 0 {name=MDD3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 2250 0 0 {name=l173 lab=VBNC}
+C {lab_pin.sym} 2270 2220 0 1 {name=l174 lab=CD}
+C {lab_pin.sym} 2270 2280 0 1 {name=l175 lab=CC}
+C {lab_pin.sym} 2270 2250 0 1 {name=l176 lab=VSS}
+T {matches MDA3} 2290 2180 0 0 0.2 0.2 {}
+T {SLEW COMPARATORS} 0 2680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MCU l=32u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2800 0 0 {name=l177 lab=VBP}
+C {lab_pin.sym} 20 2770 0 1 {name=l178 lab=VDD}
+C {lab_pin.sym} 20 2830 0 1 {name=l179 lab=CUT}
+C {lab_pin.sym} 20 2800 0 1 {name=l180 lab=VDD}
+T {threshold, 2.75 units against a 4-unit sense tail} 40 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2800 0 0 {name=MCU3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 2800 0 0 {name=l181 lab=VBPC}
+C {lab_pin.sym} 470 2770 0 1 {name=l182 lab=CUT}
+C {lab_pin.sym} 470 2830 0 1 {name=l183 lab=CU}
+C {lab_pin.sym} 470 2800 0 1 {name=l184 lab=VDD}
+T {cascode, hides the large MCU from the comparator node} 490 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MCD l=32u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 2800 0 0 {name=l185 lab=VBP}
+C {lab_pin.sym} 920 2770 0 1 {name=l186 lab=VDD}
+C {lab_pin.sym} 920 2830 0 1 {name=l187 lab=CDT}
+C {lab_pin.sym} 920 2800 0 1 {name=l188 lab=VDD}
+T {matches MCU} 940 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2800 0 0 {name=MCD3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 2800 0 0 {name=l189 lab=VBPC}
+C {lab_pin.sym} 1370 2770 0 1 {name=l190 lab=CDT}
+C {lab_pin.sym} 1370 2830 0 1 {name=l191 lab=CD}
+C {lab_pin.sym} 1370 2800 0 1 {name=l192 lab=VDD}
+T {matches MCU3} 1390 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2800 0 0 {name=MCU2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 2800 0 0 {name=l193 lab=CU}
+C {lab_pin.sym} 1820 2770 0 1 {name=l194 lab=VDD}
+C {lab_pin.sym} 1820 2830 0 1 {name=l195 lab=CU2}
+C {lab_pin.sym} 1820 2800 0 1 {name=l196 lab=VDD}
+T {second stage gives a full swing at high input common mode} 1840 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 2800 0 0 {name=MCD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2230 2800 0 0 {name=l197 lab=CD}
+C {lab_pin.sym} 2270 2770 0 1 {name=l198 lab=VDD}
+C {lab_pin.sym} 2270 2830 0 1 {name=l199 lab=CD2}
+C {lab_pin.sym} 2270 2800 0 1 {name=l200 lab=VDD}
+T {matches MCU2} 2290 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2800 0 0 {name=MKU l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 2800 0 0 {name=l201 lab=IB}
+C {lab_pin.sym} 2720 2770 0 1 {name=l202 lab=CU2}
+C {lab_pin.sym} 2720 2830 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 2720 2800 0 1 {name=l204 lab=VSS}
+T {nMOS unit load, CU2 sits at VSS when idle} 2740 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 2800 0 0 {name=MKD l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 2800 0 0 {name=l205 lab=IB}
+C {lab_pin.sym} 3170 2770 0 1 {name=l206 lab=CD2}
+C {lab_pin.sym} 3170 2830 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 3170 2800 0 1 {name=l208 lab=VSS}
+T {matches MKU} 3190 2730 0 0 0.2 0.2 {}
+T {SLEW BOOSTERS} 0 3230 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3350 0 0 {name=MSU l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3350 0 0 {name=l209 lab=CU2}
+C {lab_pin.sym} 20 3320 0 1 {name=l210 lab=PBU}
+C {lab_pin.sym} 20 3380 0 1 {name=l211 lab=BU}
+C {lab_pin.sym} 20 3350 0 1 {name=l212 lab=VSS}
+T {switch, L=4u keeps its off leakage at OUT in the picoamperes} 40 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 3350 0 0 {name=MLU l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 3350 0 0 {name=l213 lab=IB}
+C {lab_pin.sym} 470 3320 0 1 {name=l214 lab=BU}
+C {lab_pin.sym} 470 3380 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 470 3350 0 1 {name=l216 lab=VSS}
+T {limit, 14u/8u gives about 0.6 uA at IB = 100 nA} 490 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3350 0 0 {name=MPBU l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 3350 0 0 {name=l217 lab=PBU}
+C {lab_pin.sym} 920 3320 0 1 {name=l218 lab=VDD}
+C {lab_pin.sym} 920 3380 0 1 {name=l219 lab=PBU}
+C {lab_pin.sym} 920 3350 0 1 {name=l220 lab=VDD}
+T {booster diode, 8u/1u passes 0.6 uA with OUT up to VDD - 0.3 V} 940 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 3350 0 0 {name=MBU l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 3350 0 0 {name=l221 lab=PBU}
+C {lab_pin.sym} 1370 3320 0 1 {name=l222 lab=VDD}
+C {lab_pin.sym} 1370 3380 0 1 {name=l223 lab=OUT}
+C {lab_pin.sym} 1370 3350 0 1 {name=l224 lab=VDD}
+T {1:1 pull-up at OUT, off when idle} 1390 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3350 0 0 {name=MSD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 3350 0 0 {name=l225 lab=CD2}
+C {lab_pin.sym} 1820 3320 0 1 {name=l226 lab=OUT}
+C {lab_pin.sym} 1820 3380 0 1 {name=l227 lab=BD}
+C {lab_pin.sym} 1820 3350 0 1 {name=l228 lab=VSS}
+T {pull-down switch at OUT, sized as MSU} 1840 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3350 0 0 {name=MLD l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 3350 0 0 {name=l229 lab=IB}
+C {lab_pin.sym} 2270 3320 0 1 {name=l230 lab=BD}
+C {lab_pin.sym} 2270 3380 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 2270 3350 0 1 {name=l232 lab=VSS}
+T {matches MLU} 2290 3280 0 0 0.2 0.2 {}
+T {POWER-DOWN} 0 3780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 3900 0 0 {name=l233 lab=ENA}
+C {lab_pin.sym} 20 3870 0 1 {name=l234 lab=VDD}
+C {lab_pin.sym} 20 3930 0 1 {name=l235 lab=VBP}
+C {lab_pin.sym} 20 3900 0 1 {name=l236 lab=VDD}
+T {minimum switch} 40 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 3900 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 3900 0 0 {name=l237 lab=ENA}
+C {lab_pin.sym} 470 3870 0 1 {name=l238 lab=VDD}
+C {lab_pin.sym} 470 3930 0 1 {name=l239 lab=VBPC}
+C {lab_pin.sym} 470 3900 0 1 {name=l240 lab=VDD}
+T {minimum switch} 490 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3900 0 0 {name=MD3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 3900 0 0 {name=l241 lab=ENA}
+C {lab_pin.sym} 920 3870 0 1 {name=l242 lab=VDD}
+C {lab_pin.sym} 920 3930 0 1 {name=l243 lab=VREF}
+C {lab_pin.sym} 920 3900 0 1 {name=l244 lab=VDD}
+T {minimum switch} 940 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3900 0 0 {name=MD4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 3900 0 0 {name=l245 lab=ENA_B}
+C {lab_pin.sym} 1370 3870 0 1 {name=l246 lab=IB}
+C {lab_pin.sym} 1370 3930 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 1370 3900 0 1 {name=l248 lab=VSS}
+T {minimum switch} 1390 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3900 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 3900 0 0 {name=l249 lab=ENA_B}
+C {lab_pin.sym} 1820 3870 0 1 {name=l250 lab=VBNC}
+C {lab_pin.sym} 1820 3930 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 1820 3900 0 1 {name=l252 lab=VSS}
+T {minimum switch} 1840 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3900 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 3900 0 0 {name=l253 lab=ENA_B}
+C {lab_pin.sym} 2270 3870 0 1 {name=l254 lab=NS}
+C {lab_pin.sym} 2270 3930 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 2270 3900 0 1 {name=l256 lab=VSS}
+T {minimum switch} 2290 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 3900 0 0 {name=MD7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 3900 0 0 {name=l257 lab=ENA}
+C {lab_pin.sym} 2720 3870 0 1 {name=l258 lab=VDD}
+C {lab_pin.sym} 2720 3930 0 1 {name=l259 lab=O1}
+C {lab_pin.sym} 2720 3900 0 1 {name=l260 lab=VDD}
+T {minimum switch} 2740 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 3900 0 0 {name=MD8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 3900 0 0 {name=l261 lab=ENA_B}
+C {lab_pin.sym} 3170 3870 0 1 {name=l262 lab=NSS}
+C {lab_pin.sym} 3170 3930 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 3170 3900 0 1 {name=l264 lab=VSS}
+T {minimum switch} 3190 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MD9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 4200 0 0 {name=l265 lab=ENA}
+C {lab_pin.sym} 20 4170 0 1 {name=l266 lab=VDD}
+C {lab_pin.sym} 20 4230 0 1 {name=l267 lab=CU}
+C {lab_pin.sym} 20 4200 0 1 {name=l268 lab=VDD}
+T {minimum switch} 40 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 4200 0 0 {name=MD10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 4200 0 0 {name=l269 lab=ENA}
+C {lab_pin.sym} 470 4170 0 1 {name=l270 lab=VDD}
+C {lab_pin.sym} 470 4230 0 1 {name=l271 lab=CD}
+C {lab_pin.sym} 470 4200 0 1 {name=l272 lab=VDD}
+T {minimum switch} 490 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4200 0 0 {name=MD11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 4200 0 0 {name=l273 lab=ENA_B}
+C {lab_pin.sym} 920 4170 0 1 {name=l274 lab=CU2}
+C {lab_pin.sym} 920 4230 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 920 4200 0 1 {name=l276 lab=VSS}
+T {minimum switch} 940 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4200 0 0 {name=MD12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 4200 0 0 {name=l277 lab=ENA_B}
+C {lab_pin.sym} 1370 4170 0 1 {name=l278 lab=CD2}
+C {lab_pin.sym} 1370 4230 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 1370 4200 0 1 {name=l280 lab=VSS}
+T {minimum switch} 1390 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4200 0 0 {name=MD13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 4200 0 0 {name=l281 lab=ENA_B}
+C {lab_pin.sym} 1820 4170 0 1 {name=l282 lab=VBN}
+C {lab_pin.sym} 1820 4230 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 1820 4200 0 1 {name=l284 lab=VSS}
+T {minimum switch} 1840 4130 0 0 0.2 0.2 {}
