@@ -43,12 +43,12 @@ vmeas iout_pin iout 0
 xload iout 0 vdd next_stage
 xready_load ready ready_hub vddb 0 digital_in
 
-.options method=gear maxord=2 reltol=1e-4 rshunt=1e12
+.options method=gear maxord=2 reltol=1e-4 rshunt=1e12 cshunt=1e-14
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(ready) v(en) v(range) v(vsrc) v(vdd)
-tran 10n 168u 0 100n
+tran 10n 168u 0 50n
 wrdata mission.txt i(vmeas) v(ready) v(en) v(range) v(vsrc) v(vdd)
 .endc
 

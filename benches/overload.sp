@@ -40,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
 save i(vmeas) v(vsrc) v(rng)
-tran 10n 185u 0 100n
+tran 10n 185u 0 50n
 wrdata overload_tran.txt i(vmeas) v(vsrc) v(rng)
 dc vsrc 0 $&supply 0.01
 wrdata overload_wide.txt i(vmeas)

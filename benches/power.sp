@@ -49,10 +49,10 @@ cs_rng_b s_rng_b 0 60f
 cs_pre s_pre 0 60f
 cs_ready s_ready 0 10f
 
-.options method=gear maxord=2 reltol=1e-4 rshunt=1e12
+.options method=gear maxord=2 reltol=1e-4 rshunt=1e12 cshunt=1e-14
 .control
 save i(vdd) i(vdd_seq) i(vmeas)
-tran 10n 65u 0 100n
+tran 10n 65u 0 50n
 meas tran idd_pd avg i(vdd) from=3u to=15u
 meas tran idd_wide avg i(vdd) from=30u to=40u
 meas tran idd_narrow avg i(vdd) from=55u to=65u

@@ -118,3 +118,12 @@ C {lab_pin.sym} 220 1170 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 220 1230 0 0 {name=l73 lab=G}
 C {lab_pin.sym} 220 1200 0 0 {name=l74 lab=VDD}
 T {G to VDD in power-down, L = 0.5u keeps its off leakage low at ff_hot} 260 1180 0 0 0.2 0.2 {}
+T {COMPENSATION OF G} 1700 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RZG w=1.4e-6 l=145e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -30 0 1 {name=l80 lab=G}
+C {lab_pin.sym} 1700 30 0 1 {name=l81 lab=GZ}
+T {about 150 kOhm: the zero at 0.5 MHz returns the phase that ota_aux and node A take at the crossover} 1740 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 120 0 1 {name=l82 lab=GZ}
+C {lab_pin.sym} 1700 180 0 1 {name=l83 lab=VDD}
+T {2 pF to VDD sets the dominant pole at G: crossover 90 kHz to 450 kHz over input and range at tt} 1740 130 0 0 0.2 0.2 {}

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before the circuit was built, by reading the
+specification and the architecture and working concrete cases through them.
+Nothing was simulated in the review. A second reading of the plan added three
+cases (R1 to R3). Every finding below changed the design or a bench, and each
+has a test or run that watches it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - EN low, CLK at 1 MHz, ff_hot: ten flops held in reset still switch
+       their clock nodes, about 240 nA against the 100 nA limit.
+     - blocks ipd
+     - CLK reaches the flops only through one AND cell with EN, and every
+       flop stays in reset until the synchronised release.
+     - power bench (ipd_na, seq_pd_na) at every corner with CLK running
+   * - DR2
+     - EN rises at mid-scale, ss_hot: G starts at VDD and a weak-inversion
+       pair slews it for 8 us to 14 us.
+     - blocks settle_en, ready_order
+     - PRE holds G at a full-size replica of T1 at mid-scale until the bias is
+       up; ota_main has a slew booster at its output (0.5 V/us to 0.65 V/us
+       into 1 pF in its block bench).
+     - settle bench, EN at both ends and the middle of each range
+   * - DR3
+     - Narrow, VIN = 0.1 V, ss_hot: the crossover falls to 60 kHz to
+       130 kHz, while phase margin caps the top near 0.47 MHz.
+     - blocks settle_en
+     - Constant-gm input by tail steering, ota_main's tail doubled in the
+       narrow range, T1 in strong inversion, and a compensation zero at G
+       (2 pF with 150 kOhm) that allows the top crossover to reach 450 kHz.
+     - loop bench at low, mid and full-scale input in both ranges; settle
+       bench at VIN = 0.1 V in both ranges
+   * - DR4
+     - RANGE narrow to wide, ss_cold: a large C_F across R1 leaves a slow
+       tail of 5.3 (R1 || R2) C_F.
+     - blocks settle_range
+     - C_F is 0.13 pF (9.3 um square MIM), used only for ota_aux alone.
+     - settle bench, RANGE in both directions
+   * - DR5
+     - RANGE high through power-down: RNG at its reset value makes one range
+       wake wrong and switch 3 us to 4 us later.
+     - costs settle_en
+     - RNG follows RANGE through a latch while EN is low.
+     - settle bench, three wakes with RANGE high through power-down; goal
+       settle.rng_extra_edges
+   * - DR6
+     - VDD ramps with EN high: the flops come up anywhere, READY can be high
+       before IOUT exists.
+     - requirement no row watched
+     - Port rule: EN low while VDD ramps (the hub's power-on reset). Every
+       output is gated by EN.
+     - mission bench ramps VDD with EN low (goal
+       mission.ready_before_en_v); Icarus reset test (seq_reset)
+   * - DR7
+     - Wide, VIN = 1.22 V, ff_hot: ota_aux must source 0.9 uA into R1 + R2.
+     - blocks inl_wide, gm_ratio
+     - Class-A pull-up sized above 1 uA.
+     - dc bench (inl_wide, gm_ratio) at ff_hot up to VDD - 0.1 V
+   * - DR8
+     - True offset sigma of 3.6 mV reads above 4 mV in 18 % of 30-seed sets.
+     - costs offset margin
+     - Budget 2.9 mV true sigma, T1 and T2 at 49 um2 each.
+     - offset_wide, offset_narrow on 30 seeds
+   * - DR9
+     - Narrow, VIN = VDD: G goes to VSS and IOUT reaches 4 uA to 10 uA.
+     - requirement no row watched
+     - Clamp of G: a 1/25 sense of T1 against 100 nA turns on a follower
+       that holds G once T1 passes 2.5 uA.
+     - overload bench; goals overload.iout_peak_ua, recover_us,
+       falling_steps
+   * - DR10
+     - A ringing step that enters the 0.5 % band early and leaves it again
+       passes a first-entry measure.
+     - lets a broken circuit pass
+     - Every settling figure is the last exit from the band.
+     - tests/test_measure.py (ringing step with a known last exit) and
+       tests/test_posts.py (ringing RANGE event)
+   * - R1
+     - Wide, READY high; RANGE rises just after a CLK edge. READY stays high
+       for up to 2 us while IOUT still has the old scale.
+     - READY wrong by 2x
+     - READY is forced low combinationally while RANGE differs from RNG.
+     - sequencer bench (READY falls at the pin's edge, no CLK edge between);
+       goal settle.ready_fall_ns at every corner; planted fault
+       seq_ready_on_range
+   * - R2
+     - Slow MOS with low resistors at 1.08 V: narrow full scale is 1.62 uA,
+       and a mirror sized at ss_cold with high resistors runs out of
+       headroom.
+     - gain error at the top of narrow
+     - T1C and T2C are sized with W/L = 4.7 and VBC leaves 0.15 V to 0.3 V
+       across T1, checked at 1.62 uA with VA = 0.55 V.
+     - headroom bench at every corner (1.62 uA forced); goal
+       headroom.copy_spread_pct
+   * - R3
+     - EN and RANGE rise in one write: the latch closes on the old value and
+       the synchroniser starts from reset, so RNG changes after the wake.
+     - costs settle_en by about 1 us
+     - The RNG latch stays transparent until the synchronised release, and
+       the synchroniser takes over RNG only once it holds samples taken
+       after the latch closed.
+     - sequencer bench (EN with RANGE, RANGE just before and just after the
+       release); settle bench event at 111 us with EN and RANGE together;
+       goal settle.rng_extra_edges
