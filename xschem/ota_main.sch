@@ -197,12 +197,12 @@ C {lab_pin.sym} 3170 1430 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 3170 1400 0 1 {name=l120 lab=VSS}
 T {matches M9} 3190 1330 0 0 0.2 0.2 {}
 T {SLEW SENSE PAIRS} 0 1830 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1950 0 0 {name=MTS l=32u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1950 0 0 {name=MTS l=32u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1950 0 0 {name=l121 lab=VBP}
 C {lab_pin.sym} 20 1920 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 20 1980 0 1 {name=l123 lab=TPS}
 C {lab_pin.sym} 20 1950 0 1 {name=l124 lab=VDD}
-T {sense tail, four units} 40 1880 0 0 0.2 0.2 {}
+T {sense tail, two units} 40 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1950 0 0 {name=MPS1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 430 1950 0 0 {name=l125 lab=INP}
 C {lab_pin.sym} 470 1920 0 1 {name=l126 lab=TPS}
@@ -221,15 +221,15 @@ C {lab_pin.sym} 1370 1920 0 1 {name=l134 lab=TPS}
 C {lab_pin.sym} 1370 1980 0 1 {name=l135 lab=NSS}
 C {lab_pin.sym} 1370 1950 0 1 {name=l136 lab=TPS}
 T {same size as MPS1, steers like MSW} 1390 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1950 0 0 {name=MNS1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1950 0 0 {name=MNS1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1950 0 0 {name=l137 lab=INP}
-C {lab_pin.sym} 1820 1920 0 1 {name=l138 lab=CU}
+C {lab_pin.sym} 1820 1920 0 1 {name=l138 lab=FD}
 C {lab_pin.sym} 1820 1980 0 1 {name=l139 lab=TNS}
 C {lab_pin.sym} 1820 1950 0 1 {name=l140 lab=VSS}
-T {sense pair, drain on the comparator node} 1840 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1950 0 0 {name=MNS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense pair, W/L of 1/4 as MN1, MN2, so it stays saturated below the fold nodes} 1840 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1950 0 0 {name=MNS2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2230 1950 0 0 {name=l141 lab=INN}
-C {lab_pin.sym} 2270 1920 0 1 {name=l142 lab=CD}
+C {lab_pin.sym} 2270 1920 0 1 {name=l142 lab=FU}
 C {lab_pin.sym} 2270 1980 0 1 {name=l143 lab=TNS}
 C {lab_pin.sym} 2270 1950 0 1 {name=l144 lab=VSS}
 T {matches MNS1} 2290 1880 0 0 0.2 0.2 {}
@@ -239,210 +239,210 @@ C {lab_pin.sym} 2720 1920 0 1 {name=l146 lab=NSS}
 C {lab_pin.sym} 2720 1980 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 2720 1950 0 1 {name=l148 lab=VSS}
 T {sense steering mirror input} 2740 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3150 1950 0 0 {name=MSS2 l=8u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 1950 0 0 {name=MSS2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3130 1950 0 0 {name=l149 lab=NSS}
 C {lab_pin.sym} 3170 1920 0 1 {name=l150 lab=TNS}
 C {lab_pin.sym} 3170 1980 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 3170 1950 0 1 {name=l152 lab=VSS}
-T {7/8 of MSS1 offsets its higher VDS, so the sense sum stays below the threshold at high input} 3190 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=MDA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2250 0 0 {name=l153 lab=DA}
-C {lab_pin.sym} 20 2220 0 1 {name=l154 lab=DA}
+T {nMOS sense tail, 1:1} 3190 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=MSS3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2250 0 0 {name=l153 lab=NSS}
+C {lab_pin.sym} 20 2220 0 1 {name=l154 lab=PFS}
 C {lab_pin.sym} 20 2280 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 20 2250 0 1 {name=l156 lab=VSS}
-T {diode for the INN-side pMOS sense current} 40 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 2250 0 0 {name=MDA2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 430 2250 0 0 {name=l157 lab=DA}
-C {lab_pin.sym} 470 2220 0 1 {name=l158 lab=CA}
-C {lab_pin.sym} 470 2280 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 470 2250 0 1 {name=l160 lab=VSS}
-T {copies it into the up comparator} 490 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2250 0 0 {name=MDA3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 2250 0 0 {name=l161 lab=VBNC}
-C {lab_pin.sym} 920 2220 0 1 {name=l162 lab=CU}
-C {lab_pin.sym} 920 2280 0 1 {name=l163 lab=CA}
-C {lab_pin.sym} 920 2250 0 1 {name=l164 lab=VSS}
-T {cascode, holds the copy near the VDS of its diode} 940 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2250 0 0 {name=MDD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1330 2250 0 0 {name=l165 lab=DD}
-C {lab_pin.sym} 1370 2220 0 1 {name=l166 lab=DD}
-C {lab_pin.sym} 1370 2280 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 1370 2250 0 1 {name=l168 lab=VSS}
-T {diode for the INP-side pMOS sense current} 1390 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2250 0 0 {name=MDD2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 2250 0 0 {name=l169 lab=DD}
-C {lab_pin.sym} 1820 2220 0 1 {name=l170 lab=CC}
-C {lab_pin.sym} 1820 2280 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 1820 2250 0 1 {name=l172 lab=VSS}
-T {copies it into the down comparator} 1840 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 2250 0 0 {name=MDD3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2230 2250 0 0 {name=l173 lab=VBNC}
-C {lab_pin.sym} 2270 2220 0 1 {name=l174 lab=CD}
-C {lab_pin.sym} 2270 2280 0 1 {name=l175 lab=CC}
-C {lab_pin.sym} 2270 2250 0 1 {name=l176 lab=VSS}
-T {matches MDA3} 2290 2180 0 0 0.2 0.2 {}
+T {half of the nMOS sense tail for the fold sources, saves current} 40 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2250 0 0 {name=MFS l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 2250 0 0 {name=l157 lab=PFS}
+C {lab_pin.sym} 470 2220 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 470 2280 0 1 {name=l159 lab=PFS}
+C {lab_pin.sym} 470 2250 0 1 {name=l160 lab=VDD}
+T {fold source diode} 490 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2250 0 0 {name=MFU l=8u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 2250 0 0 {name=l161 lab=PFS}
+C {lab_pin.sym} 920 2220 0 1 {name=l162 lab=VDD}
+C {lab_pin.sym} 920 2280 0 1 {name=l163 lab=FU}
+C {lab_pin.sym} 920 2250 0 1 {name=l164 lab=VDD}
+T {fold source, 1.1 times the nMOS sense tail, so the folded current never clips at zero} 940 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2250 0 0 {name=MFD l=8u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 2250 0 0 {name=l165 lab=PFS}
+C {lab_pin.sym} 1370 2220 0 1 {name=l166 lab=VDD}
+C {lab_pin.sym} 1370 2280 0 1 {name=l167 lab=FD}
+C {lab_pin.sym} 1370 2250 0 1 {name=l168 lab=VDD}
+T {matches MFU} 1390 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2250 0 0 {name=MCFU l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 2250 0 0 {name=l169 lab=VBPC}
+C {lab_pin.sym} 1820 2220 0 1 {name=l170 lab=FU}
+C {lab_pin.sym} 1820 2280 0 1 {name=l171 lab=DA}
+C {lab_pin.sym} 1820 2250 0 1 {name=l172 lab=VDD}
+T {fold cascode at VBPC, 1u/4u puts the fold node near VDD - 0.12 V} 1840 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 2250 0 0 {name=MCFD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2230 2250 0 0 {name=l173 lab=VBPC}
+C {lab_pin.sym} 2270 2220 0 1 {name=l174 lab=FD}
+C {lab_pin.sym} 2270 2280 0 1 {name=l175 lab=DD}
+C {lab_pin.sym} 2270 2250 0 1 {name=l176 lab=VDD}
+T {matches MCFU} 2290 2180 0 0 0.2 0.2 {}
 T {SLEW COMPARATORS} 0 2680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MCU l=32u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2800 0 0 {name=l177 lab=VBP}
-C {lab_pin.sym} 20 2770 0 1 {name=l178 lab=VDD}
-C {lab_pin.sym} 20 2830 0 1 {name=l179 lab=CUT}
-C {lab_pin.sym} 20 2800 0 1 {name=l180 lab=VDD}
-T {threshold, 2.75 units against a 4-unit sense tail} 40 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 2800 0 0 {name=MCU3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 2800 0 0 {name=l181 lab=VBPC}
-C {lab_pin.sym} 470 2770 0 1 {name=l182 lab=CUT}
-C {lab_pin.sym} 470 2830 0 1 {name=l183 lab=CU}
-C {lab_pin.sym} 470 2800 0 1 {name=l184 lab=VDD}
-T {cascode, hides the large MCU from the comparator node} 490 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MCD l=32u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 2800 0 0 {name=l185 lab=VBP}
-C {lab_pin.sym} 920 2770 0 1 {name=l186 lab=VDD}
-C {lab_pin.sym} 920 2830 0 1 {name=l187 lab=CDT}
-C {lab_pin.sym} 920 2800 0 1 {name=l188 lab=VDD}
-T {matches MCU} 940 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2800 0 0 {name=MCD3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1330 2800 0 0 {name=l189 lab=VBPC}
-C {lab_pin.sym} 1370 2770 0 1 {name=l190 lab=CDT}
-C {lab_pin.sym} 1370 2830 0 1 {name=l191 lab=CD}
-C {lab_pin.sym} 1370 2800 0 1 {name=l192 lab=VDD}
-T {matches MCU3} 1390 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2800 0 0 {name=MCU2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 2800 0 0 {name=l193 lab=CU}
-C {lab_pin.sym} 1820 2770 0 1 {name=l194 lab=VDD}
-C {lab_pin.sym} 1820 2830 0 1 {name=l195 lab=CU2}
-C {lab_pin.sym} 1820 2800 0 1 {name=l196 lab=VDD}
-T {second stage gives a full swing at high input common mode} 1840 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 2800 0 0 {name=MCD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2230 2800 0 0 {name=l197 lab=CD}
-C {lab_pin.sym} 2270 2770 0 1 {name=l198 lab=VDD}
-C {lab_pin.sym} 2270 2830 0 1 {name=l199 lab=CD2}
-C {lab_pin.sym} 2270 2800 0 1 {name=l200 lab=VDD}
-T {matches MCU2} 2290 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2800 0 0 {name=MKU l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 2800 0 0 {name=l201 lab=IB}
-C {lab_pin.sym} 2720 2770 0 1 {name=l202 lab=CU2}
-C {lab_pin.sym} 2720 2830 0 1 {name=l203 lab=VSS}
-C {lab_pin.sym} 2720 2800 0 1 {name=l204 lab=VSS}
-T {nMOS unit load, CU2 sits at VSS when idle} 2740 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3150 2800 0 0 {name=MKD l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3130 2800 0 0 {name=l205 lab=IB}
-C {lab_pin.sym} 3170 2770 0 1 {name=l206 lab=CD2}
-C {lab_pin.sym} 3170 2830 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} 3170 2800 0 1 {name=l208 lab=VSS}
-T {matches MKU} 3190 2730 0 0 0.2 0.2 {}
-T {SLEW BOOSTERS} 0 3230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3350 0 0 {name=MSU l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3350 0 0 {name=l209 lab=CU2}
-C {lab_pin.sym} 20 3320 0 1 {name=l210 lab=PBU}
-C {lab_pin.sym} 20 3380 0 1 {name=l211 lab=BU}
-C {lab_pin.sym} 20 3350 0 1 {name=l212 lab=VSS}
-T {switch, L=4u keeps its off leakage at OUT in the picoamperes} 40 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 3350 0 0 {name=MLU l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 430 3350 0 0 {name=l213 lab=IB}
-C {lab_pin.sym} 470 3320 0 1 {name=l214 lab=BU}
-C {lab_pin.sym} 470 3380 0 1 {name=l215 lab=VSS}
-C {lab_pin.sym} 470 3350 0 1 {name=l216 lab=VSS}
-T {limit, 14u/8u gives about 0.6 uA at IB = 100 nA} 490 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3350 0 0 {name=MPBU l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 3350 0 0 {name=l217 lab=PBU}
-C {lab_pin.sym} 920 3320 0 1 {name=l218 lab=VDD}
-C {lab_pin.sym} 920 3380 0 1 {name=l219 lab=PBU}
-C {lab_pin.sym} 920 3350 0 1 {name=l220 lab=VDD}
-T {booster diode, 8u/1u passes 0.6 uA with OUT up to VDD - 0.3 V} 940 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 3350 0 0 {name=MBU l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1330 3350 0 0 {name=l221 lab=PBU}
-C {lab_pin.sym} 1370 3320 0 1 {name=l222 lab=VDD}
-C {lab_pin.sym} 1370 3380 0 1 {name=l223 lab=OUT}
-C {lab_pin.sym} 1370 3350 0 1 {name=l224 lab=VDD}
-T {1:1 pull-up at OUT, off when idle} 1390 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3350 0 0 {name=MSD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 3350 0 0 {name=l225 lab=CD2}
-C {lab_pin.sym} 1820 3320 0 1 {name=l226 lab=OUT}
-C {lab_pin.sym} 1820 3380 0 1 {name=l227 lab=BD}
-C {lab_pin.sym} 1820 3350 0 1 {name=l228 lab=VSS}
-T {pull-down switch at OUT, sized as MSU} 1840 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3350 0 0 {name=MLD l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2230 3350 0 0 {name=l229 lab=IB}
-C {lab_pin.sym} 2270 3320 0 1 {name=l230 lab=BD}
-C {lab_pin.sym} 2270 3380 0 1 {name=l231 lab=VSS}
-C {lab_pin.sym} 2270 3350 0 1 {name=l232 lab=VSS}
-T {matches MLU} 2290 3280 0 0 0.2 0.2 {}
-T {POWER-DOWN} 0 3780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 3900 0 0 {name=l233 lab=ENA}
-C {lab_pin.sym} 20 3870 0 1 {name=l234 lab=VDD}
-C {lab_pin.sym} 20 3930 0 1 {name=l235 lab=VBP}
-C {lab_pin.sym} 20 3900 0 1 {name=l236 lab=VDD}
-T {minimum switch} 40 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 3900 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 3900 0 0 {name=l237 lab=ENA}
-C {lab_pin.sym} 470 3870 0 1 {name=l238 lab=VDD}
-C {lab_pin.sym} 470 3930 0 1 {name=l239 lab=VBPC}
-C {lab_pin.sym} 470 3900 0 1 {name=l240 lab=VDD}
-T {minimum switch} 490 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3900 0 0 {name=MD3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 3900 0 0 {name=l241 lab=ENA}
-C {lab_pin.sym} 920 3870 0 1 {name=l242 lab=VDD}
-C {lab_pin.sym} 920 3930 0 1 {name=l243 lab=VREF}
-C {lab_pin.sym} 920 3900 0 1 {name=l244 lab=VDD}
-T {minimum switch} 940 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3900 0 0 {name=MD4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1330 3900 0 0 {name=l245 lab=ENA_B}
-C {lab_pin.sym} 1370 3870 0 1 {name=l246 lab=IB}
-C {lab_pin.sym} 1370 3930 0 1 {name=l247 lab=VSS}
-C {lab_pin.sym} 1370 3900 0 1 {name=l248 lab=VSS}
-T {minimum switch} 1390 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3900 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 3900 0 0 {name=l249 lab=ENA_B}
-C {lab_pin.sym} 1820 3870 0 1 {name=l250 lab=VBNC}
-C {lab_pin.sym} 1820 3930 0 1 {name=l251 lab=VSS}
-C {lab_pin.sym} 1820 3900 0 1 {name=l252 lab=VSS}
-T {minimum switch} 1840 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3900 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2230 3900 0 0 {name=l253 lab=ENA_B}
-C {lab_pin.sym} 2270 3870 0 1 {name=l254 lab=NS}
-C {lab_pin.sym} 2270 3930 0 1 {name=l255 lab=VSS}
-C {lab_pin.sym} 2270 3900 0 1 {name=l256 lab=VSS}
-T {minimum switch} 2290 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 3900 0 0 {name=MD7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2680 3900 0 0 {name=l257 lab=ENA}
-C {lab_pin.sym} 2720 3870 0 1 {name=l258 lab=VDD}
-C {lab_pin.sym} 2720 3930 0 1 {name=l259 lab=O1}
-C {lab_pin.sym} 2720 3900 0 1 {name=l260 lab=VDD}
-T {minimum switch} 2740 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3150 3900 0 0 {name=MD8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3130 3900 0 0 {name=l261 lab=ENA_B}
-C {lab_pin.sym} 3170 3870 0 1 {name=l262 lab=NSS}
-C {lab_pin.sym} 3170 3930 0 1 {name=l263 lab=VSS}
-C {lab_pin.sym} 3170 3900 0 1 {name=l264 lab=VSS}
-T {minimum switch} 3190 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MD9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 4200 0 0 {name=l265 lab=ENA}
-C {lab_pin.sym} 20 4170 0 1 {name=l266 lab=VDD}
-C {lab_pin.sym} 20 4230 0 1 {name=l267 lab=CU}
-C {lab_pin.sym} 20 4200 0 1 {name=l268 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MDA l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2800 0 0 {name=l177 lab=DA}
+C {lab_pin.sym} 20 2770 0 1 {name=l178 lab=DA}
+C {lab_pin.sym} 20 2830 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 20 2800 0 1 {name=l180 lab=VSS}
+T {up sum diode, INN-side pMOS plus folded INP-side nMOS current} 40 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2800 0 0 {name=MDA2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 2800 0 0 {name=l181 lab=DA}
+C {lab_pin.sym} 470 2770 0 1 {name=l182 lab=PU}
+C {lab_pin.sym} 470 2830 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 470 2800 0 1 {name=l184 lab=VSS}
+T {half of the sum to the pMOS side, saves current} 490 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2800 0 0 {name=MDA3 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2800 0 0 {name=l185 lab=DA}
+C {lab_pin.sym} 920 2770 0 1 {name=l186 lab=CD}
+C {lab_pin.sym} 920 2830 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 920 2800 0 1 {name=l188 lab=VSS}
+T {1.5 times the opposite sum against half of its own, so a comparator trips only where one sum is three times the other} 940 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2800 0 0 {name=MDD l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 2800 0 0 {name=l189 lab=DD}
+C {lab_pin.sym} 1370 2770 0 1 {name=l190 lab=DD}
+C {lab_pin.sym} 1370 2830 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 1370 2800 0 1 {name=l192 lab=VSS}
+T {down sum diode, matches MDA} 1390 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2800 0 0 {name=MDD2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2800 0 0 {name=l193 lab=DD}
+C {lab_pin.sym} 1820 2770 0 1 {name=l194 lab=PD}
+C {lab_pin.sym} 1820 2830 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 1820 2800 0 1 {name=l196 lab=VSS}
+T {matches MDA2} 1840 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 2800 0 0 {name=MDD3 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 2800 0 0 {name=l197 lab=DD}
+C {lab_pin.sym} 2270 2770 0 1 {name=l198 lab=CU}
+C {lab_pin.sym} 2270 2830 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 2270 2800 0 1 {name=l200 lab=VSS}
+T {matches MDA3} 2290 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2800 0 0 {name=MPU l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 2800 0 0 {name=l201 lab=PU}
+C {lab_pin.sym} 2720 2770 0 1 {name=l202 lab=VDD}
+C {lab_pin.sym} 2720 2830 0 1 {name=l203 lab=PU}
+C {lab_pin.sym} 2720 2800 0 1 {name=l204 lab=VDD}
+T {up sum diode on the pMOS side} 2740 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 2800 0 0 {name=MPU2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3130 2800 0 0 {name=l205 lab=PU}
+C {lab_pin.sym} 3170 2770 0 1 {name=l206 lab=VDD}
+C {lab_pin.sym} 3170 2830 0 1 {name=l207 lab=CU}
+C {lab_pin.sym} 3170 2800 0 1 {name=l208 lab=VDD}
+T {sources the up sum into CU} 3190 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3100 0 0 {name=MPD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 3100 0 0 {name=l209 lab=PD}
+C {lab_pin.sym} 20 3070 0 1 {name=l210 lab=VDD}
+C {lab_pin.sym} 20 3130 0 1 {name=l211 lab=PD}
+C {lab_pin.sym} 20 3100 0 1 {name=l212 lab=VDD}
+T {matches MPU} 40 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 3100 0 0 {name=MPD2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 3100 0 0 {name=l213 lab=PD}
+C {lab_pin.sym} 470 3070 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 470 3130 0 1 {name=l215 lab=CD}
+C {lab_pin.sym} 470 3100 0 1 {name=l216 lab=VDD}
+T {sources the down sum into CD} 490 3030 0 0 0.2 0.2 {}
+T {SLEW BOOSTERS} 0 3530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3650 0 0 {name=MSU l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3650 0 0 {name=l217 lab=CU}
+C {lab_pin.sym} 20 3620 0 1 {name=l218 lab=PBU}
+C {lab_pin.sym} 20 3680 0 1 {name=l219 lab=BU}
+C {lab_pin.sym} 20 3650 0 1 {name=l220 lab=VSS}
+T {switch, W/L of 1/16 keeps its off leakage below 2 nA at ff_hot} 40 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 3650 0 0 {name=MLU l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 3650 0 0 {name=l221 lab=IB}
+C {lab_pin.sym} 470 3620 0 1 {name=l222 lab=BU}
+C {lab_pin.sym} 470 3680 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 470 3650 0 1 {name=l224 lab=VSS}
+T {limit, 14u/8u gives about 0.6 uA at IB = 100 nA} 490 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3650 0 0 {name=MPBU l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 3650 0 0 {name=l225 lab=PBU}
+C {lab_pin.sym} 920 3620 0 1 {name=l226 lab=VDD}
+C {lab_pin.sym} 920 3680 0 1 {name=l227 lab=PBU}
+C {lab_pin.sym} 920 3650 0 1 {name=l228 lab=VDD}
+T {booster diode, 8u/1u passes 0.6 uA with OUT up to VDD - 0.3 V} 940 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 3650 0 0 {name=MBU l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 3650 0 0 {name=l229 lab=PBU}
+C {lab_pin.sym} 1370 3620 0 1 {name=l230 lab=VDD}
+C {lab_pin.sym} 1370 3680 0 1 {name=l231 lab=OUT}
+C {lab_pin.sym} 1370 3650 0 1 {name=l232 lab=VDD}
+T {1:1 pull-up at OUT, off when idle} 1390 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3650 0 0 {name=MSD l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 3650 0 0 {name=l233 lab=CD}
+C {lab_pin.sym} 1820 3620 0 1 {name=l234 lab=OUT}
+C {lab_pin.sym} 1820 3680 0 1 {name=l235 lab=BD}
+C {lab_pin.sym} 1820 3650 0 1 {name=l236 lab=VSS}
+T {pull-down switch at OUT, sized as MSU} 1840 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3650 0 0 {name=MLD l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 3650 0 0 {name=l237 lab=IB}
+C {lab_pin.sym} 2270 3620 0 1 {name=l238 lab=BD}
+C {lab_pin.sym} 2270 3680 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 2270 3650 0 1 {name=l240 lab=VSS}
+T {matches MLU} 2290 3580 0 0 0.2 0.2 {}
+T {POWER-DOWN} 0 4080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 4200 0 0 {name=l241 lab=ENA}
+C {lab_pin.sym} 20 4170 0 1 {name=l242 lab=VDD}
+C {lab_pin.sym} 20 4230 0 1 {name=l243 lab=VBP}
+C {lab_pin.sym} 20 4200 0 1 {name=l244 lab=VDD}
 T {minimum switch} 40 4130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 4200 0 0 {name=MD10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 4200 0 0 {name=l269 lab=ENA}
-C {lab_pin.sym} 470 4170 0 1 {name=l270 lab=VDD}
-C {lab_pin.sym} 470 4230 0 1 {name=l271 lab=CD}
-C {lab_pin.sym} 470 4200 0 1 {name=l272 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 4200 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 4200 0 0 {name=l245 lab=ENA}
+C {lab_pin.sym} 470 4170 0 1 {name=l246 lab=VDD}
+C {lab_pin.sym} 470 4230 0 1 {name=l247 lab=VBPC}
+C {lab_pin.sym} 470 4200 0 1 {name=l248 lab=VDD}
 T {minimum switch} 490 4130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4200 0 0 {name=MD11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 4200 0 0 {name=l273 lab=ENA_B}
-C {lab_pin.sym} 920 4170 0 1 {name=l274 lab=CU2}
-C {lab_pin.sym} 920 4230 0 1 {name=l275 lab=VSS}
-C {lab_pin.sym} 920 4200 0 1 {name=l276 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4200 0 0 {name=MD3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 4200 0 0 {name=l249 lab=ENA}
+C {lab_pin.sym} 920 4170 0 1 {name=l250 lab=VDD}
+C {lab_pin.sym} 920 4230 0 1 {name=l251 lab=VREF}
+C {lab_pin.sym} 920 4200 0 1 {name=l252 lab=VDD}
 T {minimum switch} 940 4130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4200 0 0 {name=MD12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1330 4200 0 0 {name=l277 lab=ENA_B}
-C {lab_pin.sym} 1370 4170 0 1 {name=l278 lab=CD2}
-C {lab_pin.sym} 1370 4230 0 1 {name=l279 lab=VSS}
-C {lab_pin.sym} 1370 4200 0 1 {name=l280 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4200 0 0 {name=MD4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 4200 0 0 {name=l253 lab=ENA_B}
+C {lab_pin.sym} 1370 4170 0 1 {name=l254 lab=IB}
+C {lab_pin.sym} 1370 4230 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 1370 4200 0 1 {name=l256 lab=VSS}
 T {minimum switch} 1390 4130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4200 0 0 {name=MD13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 4200 0 0 {name=l281 lab=ENA_B}
-C {lab_pin.sym} 1820 4170 0 1 {name=l282 lab=VBN}
-C {lab_pin.sym} 1820 4230 0 1 {name=l283 lab=VSS}
-C {lab_pin.sym} 1820 4200 0 1 {name=l284 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4200 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 4200 0 0 {name=l257 lab=ENA_B}
+C {lab_pin.sym} 1820 4170 0 1 {name=l258 lab=VBNC}
+C {lab_pin.sym} 1820 4230 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 1820 4200 0 1 {name=l260 lab=VSS}
 T {minimum switch} 1840 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 4200 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 4200 0 0 {name=l261 lab=ENA_B}
+C {lab_pin.sym} 2270 4170 0 1 {name=l262 lab=NS}
+C {lab_pin.sym} 2270 4230 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 2270 4200 0 1 {name=l264 lab=VSS}
+T {minimum switch} 2290 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 4200 0 0 {name=MD7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 4200 0 0 {name=l265 lab=ENA}
+C {lab_pin.sym} 2720 4170 0 1 {name=l266 lab=VDD}
+C {lab_pin.sym} 2720 4230 0 1 {name=l267 lab=O1}
+C {lab_pin.sym} 2720 4200 0 1 {name=l268 lab=VDD}
+T {minimum switch} 2740 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 4200 0 0 {name=MD8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 4200 0 0 {name=l269 lab=ENA_B}
+C {lab_pin.sym} 3170 4170 0 1 {name=l270 lab=NSS}
+C {lab_pin.sym} 3170 4230 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 3170 4200 0 1 {name=l272 lab=VSS}
+T {minimum switch} 3190 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MD9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4500 0 0 {name=l273 lab=ENA_B}
+C {lab_pin.sym} 20 4470 0 1 {name=l274 lab=CU}
+C {lab_pin.sym} 20 4530 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 20 4500 0 1 {name=l276 lab=VSS}
+T {minimum switch} 40 4430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 4500 0 0 {name=MD10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 4500 0 0 {name=l277 lab=ENA_B}
+C {lab_pin.sym} 470 4470 0 1 {name=l278 lab=CD}
+C {lab_pin.sym} 470 4530 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 470 4500 0 1 {name=l280 lab=VSS}
+T {minimum switch} 490 4430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4500 0 0 {name=MD13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 4500 0 0 {name=l281 lab=ENA_B}
+C {lab_pin.sym} 920 4470 0 1 {name=l282 lab=VBN}
+C {lab_pin.sym} 920 4530 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 920 4500 0 1 {name=l284 lab=VSS}
+T {minimum switch} 940 4430 0 0 0.2 0.2 {}
