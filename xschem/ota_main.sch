@@ -244,7 +244,7 @@ C {lab_pin.sym} 3130 1950 0 0 {name=l149 lab=NSS}
 C {lab_pin.sym} 3170 1920 0 1 {name=l150 lab=TNS}
 C {lab_pin.sym} 3170 1980 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 3170 1950 0 1 {name=l152 lab=VSS}
-T {nMOS sense tail, 1:1} 3190 1880 0 0 0.2 0.2 {}
+T {nMOS sense tail, 1:1, the ratio comparison needs no exact sum} 3190 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=MSS3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2250 0 0 {name=l153 lab=NSS}
 C {lab_pin.sym} 20 2220 0 1 {name=l154 lab=PFS}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 1780 2250 0 0 {name=l169 lab=VBPC}
 C {lab_pin.sym} 1820 2220 0 1 {name=l170 lab=FU}
 C {lab_pin.sym} 1820 2280 0 1 {name=l171 lab=DA}
 C {lab_pin.sym} 1820 2250 0 1 {name=l172 lab=VDD}
-T {fold cascode at VBPC, 1u/4u puts the fold node near VDD - 0.12 V} 1840 2180 0 0 0.2 0.2 {}
+T {fold cascode at VBPC, 1u/4u holds the fold node 0.1 V to 0.2 V below VDD} 1840 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 2250 0 0 {name=MCFD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2230 2250 0 0 {name=l173 lab=VBPC}
 C {lab_pin.sym} 2270 2220 0 1 {name=l174 lab=FD}
@@ -348,7 +348,7 @@ C {lab_pin.sym} -20 3650 0 0 {name=l217 lab=CU}
 C {lab_pin.sym} 20 3620 0 1 {name=l218 lab=PBU}
 C {lab_pin.sym} 20 3680 0 1 {name=l219 lab=BU}
 C {lab_pin.sym} 20 3650 0 1 {name=l220 lab=VSS}
-T {switch, W/L of 1/16 keeps its off leakage below 2 nA at ff_hot} 40 3580 0 0 0.2 0.2 {}
+T {switch, W/L of 1/16 keeps its off leakage below 3 nA at ff_hot} 40 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 3650 0 0 {name=MLU l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 430 3650 0 0 {name=l221 lab=IB}
 C {lab_pin.sym} 470 3620 0 1 {name=l222 lab=BU}
