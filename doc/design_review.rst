@@ -115,3 +115,35 @@ Findings
      - sequencer bench (EN with RANGE, RANGE just before and just after the
        release); settle bench event at 111 us with EN and RANGE together;
        goal settle.rng_extra_edges
+
+What ran
+--------
+
+All runs below are on the schematic netlists (xschem leaf cells, hand-written
+levels, the sequencer's gate-level netlist from its CDL), in the CI run of
+`signoff run signoff/duivi.toml` and in single-bench runs of
+`signoff sim signoff/duivi.toml BENCH --corner tt`.
+
+- DR1: the power bench ran at every corner with CLK running. At tt it gave
+  18 nA in power-down, of which 9 nA is the sequencer. It stopped with
+  "timestep too small" at ss_cold in one run (doc/simulation.md).
+- DR2, DR3, DR5, R3: the settle bench ran. Every event settled only at the
+  end of its 15 us window (14 us to 15 us at tt), so settle_en and
+  ready_order are not met and are listed in signoff/pending. RNG made no edge
+  beyond the RANGE pin's in any event at tt (rng_extra_edges 0).
+- DR3: the loop bench met 50 deg at every corner (worst 55.8 deg, wide, ff_hot).
+- DR4: settle_range is not met (about 15 us at tt), for the same reason as
+  settle_en.
+- DR6: the mission run held READY at 0.06 V through the VDD ramp at tt, and
+  the Icarus reset test found no unknown output.
+- DR7: inl_wide and gm_ratio were met at ff_hot (0.027 %, 1.999).
+- DR8: offset_wide and offset_narrow are not met (11.5 mV and 5.9 mV sigma of
+  30 samples), because ota_aux's input stage was shrunk for speed.
+- DR9: the overload bench ran at every corner. IOUT stayed monotonic, but it
+  peaked at 3.77 uA at ff_hot and recovered in 20 us, so both goals are open.
+- DR10: the last-exit measurement passes its tests, ringing steps included.
+- R1: the sequencer bench checks that READY falls at the RANGE pin's edge with
+  no CLK edge in between, and the planted fault seq_ready_on_range is caught.
+  The settle bench measured 0.5 ns from the pin's edge to READY low at tt.
+- R2: the headroom bench held the copy error within 0.047 % at every corner
+  (goal 0.1 %).

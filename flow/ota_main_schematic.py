@@ -10,9 +10,9 @@ SECTIONS = []
 def section(title, devs): SECTIONS.append((title, devs))
 
 section('BIAS', [
- ('MB2','p','VBP','VBP','VDD','VDD','2u','32u','pMOS unit, L=32u so the VBP sources match'),
+ ('MB2','p','VBP','VBP','VDD','VDD','0.5u','8u','pMOS unit, short so VBP comes up within 1 us of wake'),
  ('MB4','p','VBPC','VBPC','VDD','VDD',s('MB4w'),'32u',s('MB4c')),
- ('MB5','p','VBNC','VBP','VDD','VDD','2u','32u','pMOS unit into VBNC'),
+ ('MB5','p','VBNC','VBP','VDD','VDD','0.5u','8u','pMOS unit into VBNC'),
  ('MB8','p','VREF','VREF','VDD','VDD','1u','40u','1u/40u drops 0.55 V at 25 nA, so steering starts near mid-rail and tracks VDD'),
  ('MB0A','n','IB','IB','VSS','VSS','2u','8u','IB diode, four nMOS units of 25 nA'),
  ('MB0B','n','IB','IB','VSS','VSS','2u','8u','IB diode unit'),
@@ -22,11 +22,11 @@ section('BIAS', [
  ('MB3','n','VBPC','IB','VSS','VSS','2u','8u','nMOS unit into VBPC'),
  ('MB6','n','VBNC','VBNC','VSS','VSS',s('MB6w'),s('MB6l'),s('MB6c')),
  ('MB7','n','VREF','IB','VSS','VSS','2u','8u','nMOS unit into VREF'),
- ('MB9','p','VBN','VBP','VDD','VDD','2u','32u','pMOS unit into VBN'),
+ ('MB9','p','VBN','VBP','VDD','VDD','0.5u','8u','pMOS unit into VBN'),
  ('MB10','n','VBN','VBN','VSS','VSS','4u','24u','same L as M9, M10, so the fold sinks track it over corners'),
 ])
 section('INPUT PAIRS AND TAIL STEERING', [
- ('MT','p','TP','VBP','VDD','VDD',s('MTw'),'32u',s('MTc')),
+ ('MT','p','TP','VBP','VDD','VDD',s('MTw'),'8u',s('MTc')),
  ('MP1','p','NF1','INP','TP','TP',s('MPw'),s('MPl'),'64 um2 for offset, W/L of 1 raises VSG so the pair stays saturated at 0.05 V input'),
  ('MP2','p','NF2','INN','TP','TP',s('MPw'),s('MPl'),'matches MP1'),
  ('MSW','p','NS','VREF','TP','TP',s('MPw'),s('MPl'),'same size as MP1, so the tail splits evenly when the input sits at VREF'),
@@ -46,7 +46,7 @@ section('FOLDED CASCODE', [
  ('M10','n','NF2','VBN','VSS','VSS',s('M9w'),s('M9l'),'matches M9'),
 ])
 section('SLEW SENSE PAIRS', [
- ('MTS','p','TPS','VBP','VDD','VDD',s('MTSw'),'32u',s('MTSc')),
+ ('MTS','p','TPS','VBP','VDD','VDD',s('MTSw'),'8u',s('MTSc')),
  ('MPS1','p','DD','INP','TPS','TPS',s('MPSw'),s('MPSl'),s('MPSc')),
  ('MPS2','p','DA','INN','TPS','TPS',s('MPSw'),s('MPSl'),'matches MPS1'),
  ('MSWS','p','NSS','VREF','TPS','TPS',s('MPSw'),s('MPSl'),'same size as MPS1, steers like MSW'),

@@ -1,5 +1,4 @@
 import csv
-import statistics
 import sys
 import tomllib
 
@@ -32,7 +31,7 @@ def main():
     netlists = {}
     with open(sys.argv[3]) as handle:
         for entry in csv.DictReader(handle):
-            where = entry["where"].split(" sample ")[0]
+            where = entry["where"].split(",")[0].split(" sample ")[0]
             values.setdefault((entry["row"], where), []).append(float(entry["value"]))
             netlists[entry["row"]] = entry["netlist"]
 
@@ -42,10 +41,11 @@ def main():
         cells = []
         for corner in CORNERS:
             found = values.get((row["name"], corner))
+            judged = corner in row.get("corners", ["tt"] if row.get("samples") else CORNERS)
             if not found:
-                cells.append("not run" if row.get("corners") is None or corner in row["corners"] else "")
-            elif len(found) > 1 and row.get("statistic") == "sigma":
-                cells.append(f"{statistics.stdev(found):.3g} (sigma of {len(found)})")
+                cells.append("not run" if judged else "")
+            elif row.get("statistic") == "sigma":
+                cells.append(f"{found[0]:.3g} (sigma of {row.get('samples')})")
             elif len(found) > 1:
                 cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
             else:

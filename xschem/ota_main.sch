@@ -14,19 +14,19 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=IB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=ENA}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=ENA_B}
 T {BIAS} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB2 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VBP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {pMOS unit, L=32u so the VBP sources match} 40 -70 0 0 0.2 0.2 {}
+T {pMOS unit, short so VBP comes up within 1 us of wake} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MB4 l=32u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 430 0 0 0 {name=l5 lab=VBPC}
 C {lab_pin.sym} 470 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 470 30 0 1 {name=l7 lab=VBPC}
 C {lab_pin.sym} 470 0 0 1 {name=l8 lab=VDD}
 T {half width of a unit: about 0.12 V across M3, M4} 490 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MB5 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MB5 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l9 lab=VBP}
 C {lab_pin.sym} 920 -30 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 920 30 0 1 {name=l11 lab=VBNC}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1370 270 0 1 {name=l46 lab=VREF}
 C {lab_pin.sym} 1370 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1370 300 0 1 {name=l48 lab=VSS}
 T {nMOS unit into VREF} 1390 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MB9 l=32u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MB9 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 300 0 0 {name=l49 lab=VBP}
 C {lab_pin.sym} 1820 270 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 1820 330 0 1 {name=l51 lab=VBN}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 2270 330 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2270 300 0 1 {name=l56 lab=VSS}
 T {same L as M9, M10, so the fold sinks track it over corners} 2290 230 0 0 0.2 0.2 {}
 T {INPUT PAIRS AND TAIL STEERING} 0 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MT l=32u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MT l=8u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 850 0 0 {name=l57 lab=VBP}
 C {lab_pin.sym} 20 820 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 20 880 0 1 {name=l59 lab=TP}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 3170 1430 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 3170 1400 0 1 {name=l120 lab=VSS}
 T {matches M9} 3190 1330 0 0 0.2 0.2 {}
 T {SLEW SENSE PAIRS} 0 1830 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1950 0 0 {name=MTS l=32u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1950 0 0 {name=MTS l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1950 0 0 {name=l121 lab=VBP}
 C {lab_pin.sym} 20 1920 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 20 1980 0 1 {name=l123 lab=TPS}
@@ -349,12 +349,12 @@ C {lab_pin.sym} 20 3620 0 1 {name=l218 lab=PBU}
 C {lab_pin.sym} 20 3680 0 1 {name=l219 lab=BU}
 C {lab_pin.sym} 20 3650 0 1 {name=l220 lab=VSS}
 T {switch, W/L of 1/16 keeps its off leakage below 3 nA at ff_hot} 40 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 3650 0 0 {name=MLU l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 3650 0 0 {name=MLU l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 430 3650 0 0 {name=l221 lab=IB}
 C {lab_pin.sym} 470 3620 0 1 {name=l222 lab=BU}
 C {lab_pin.sym} 470 3680 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 470 3650 0 1 {name=l224 lab=VSS}
-T {limit, 14u/8u gives about 0.6 uA at IB = 100 nA} 490 3580 0 0 0.2 0.2 {}
+T {limit, 0.5u/8u gives about 20 nA at IB = 100 nA: stronger boosts made the wide loop chatter near full scale} 490 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 3650 0 0 {name=MPBU l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 3650 0 0 {name=l225 lab=PBU}
 C {lab_pin.sym} 920 3620 0 1 {name=l226 lab=VDD}
@@ -373,7 +373,7 @@ C {lab_pin.sym} 1820 3620 0 1 {name=l234 lab=OUT}
 C {lab_pin.sym} 1820 3680 0 1 {name=l235 lab=BD}
 C {lab_pin.sym} 1820 3650 0 1 {name=l236 lab=VSS}
 T {pull-down switch at OUT, sized as MSU} 1840 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3650 0 0 {name=MLD l=8u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3650 0 0 {name=MLD l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2230 3650 0 0 {name=l237 lab=IB}
 C {lab_pin.sym} 2270 3620 0 1 {name=l238 lab=BD}
 C {lab_pin.sym} 2270 3680 0 1 {name=l239 lab=VSS}

@@ -162,3 +162,26 @@ Rows that name MCU, MCD, MCU2, MCD2, CU2 or CD2 concern the earlier booster with
 | up booster never on at VDD - 0.05 V input | DC sweep of the booster, tt | first cut of the ratio comparator put the nMOS sense drains on pMOS diodes at VDD - 0.25 V, below the nMOS tail node | folded nMOS sense drains (MFU, MFD, MCFU, MCFD) |
 | 10 nA booster leakage at balance, both switches together | DC sweep of the booster, ff_hot | 1u/4u switches at 70 C in the fast corner | switches at 0.5u/8u |
 | supply current 0.96 uA at high input common mode | operating-point sweep, tt | fold sources at twice the nMOS sense tail plus full-size sum copies | fold source diode fed with half the tail, halved sum copies with the comparator ratio kept at three |
+
+## In the whole circuit
+
+Two faults showed only in the mission run at tt (schematic), after the block
+benches had passed:
+
+- **Slow bias wake.** VBP took more than 25 us to settle after ENA, so the core
+  tail was not up when the loop had to act, and the mission run tracked with
+  a slope of 0.2 uS. The pMOS sources on VBP were L = 32u. They carry no
+  offset, so we cut them to L = 8u at the same W/L (MB2, MB5, MB9 at 0.5u/8u,
+  MT at 0.75u/8u, MTS at 1u/8u), which takes their gate area from 416 um2 to
+  26 um2. The mission run then tracked in the narrow range within a few
+  microseconds of each step.
+- **Booster chatter.** With the limiters at 14u/8u (0.6 uA) and then 5u/8u
+  (0.2 uA), the loop settled in the narrow range but chattered in the wide
+  range at VIN = 0.85 V and VDD - 0.1 V: the comparators alternated every
+  1 us to 2 us, and IOUT moved between 0.85 uA and 1.26 uA. A boost that lasts
+  as long as the comparator delay (about 1 us) moves G by 0.2 V, more than the
+  140 mV that spans the whole wide range, so it overshoots into the other
+  comparator. We cut the limiters to 0.5u/8u (about 20 nA at IB = 100 nA),
+  which leaves the booster little more than the class-A slew. A booster whose
+  current falls as the error closes (proportional rather than on or off) is
+  the next attempt.
