@@ -43,3 +43,11 @@ standard cells and a breakpoint of a source, and its time moves with any
 change in the deck, which points at the Newton iteration right after the
 integration order is reset at a breakpoint on nodes with very small
 capacitance.
+
+With cshunt = 1e-14 the tt runs of settle, mission and power completed, but
+in the CI run the settle and mission runs at ss_cold and one power run at
+ss_cold still stopped the same way (at 31 us to 56 us), and one settle run at
+tt stopped at 150 us after a change in ota_main. The rows that rest on those
+runs are in signoff/pending. A larger cshunt would inflate the clock current
+further, so we have not raised it blindly. Finding the device or cell that
+makes the Newton iteration fail is the next step.
