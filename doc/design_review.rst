@@ -124,26 +124,31 @@ levels, the sequencer's gate-level netlist from its CDL), in the CI run of
 `signoff run signoff/duivi.toml` and in single-bench runs of
 `signoff sim signoff/duivi.toml BENCH --corner tt`.
 
-- DR1: the power bench ran at every corner with CLK running. At tt it gave
-  18 nA in power-down, of which 9 nA is the sequencer. It stopped with
-  "timestep too small" at ss_cold in one run (doc/simulation.md).
-- DR2, DR3, DR5, R3: the settle bench ran. Every event settled only at the
-  end of its 15 us window (14 us to 15 us at tt), so settle_en and
-  ready_order are not met and are listed in signoff/pending. RNG made no edge
-  beyond the RANGE pin's in any event at tt (rng_extra_edges 0).
+- DR1: the power bench ran at every corner with CLK running. It gave 18 nA
+  in power-down at tt (9 nA of it the sequencer), but 417 nA at ff_hot, so
+  ipd is open. The runs at ss_cold and ss_hot stopped with "timestep too
+  small" after the power-down window (doc/simulation.md).
+- DR2, DR3, DR5, R3: the settle bench ran. In the last CI run only the
+  ff_hot run reached its end: settle_en 14.6 us, settle_range 5.7 us,
+  ready_margin -3.1 us, and RNG made no edge beyond the RANGE pin's
+  (rng_extra_edges 0). The runs at the other corners stopped with "timestep
+  too small". settle_en and ready_order are open. The mission run, whose
+  steps last 12 us to 20 us, tracked within 0.006 % of full scale at tt and
+  0.020 % at ff_hot, with READY rising 2.7 us and 5.0 us after IOUT settled.
 - DR3: the loop bench met 50 deg at every corner (worst 55.8 deg, wide, ff_hot).
-- DR4: settle_range is not met (about 15 us at tt), for the same reason as
-  settle_en.
+- DR4: settle_range was 5.7 us at ff_hot; the other corners gave no figure.
 - DR6: the mission run held READY at 0.06 V through the VDD ramp at tt, and
   the Icarus reset test found no unknown output.
 - DR7: inl_wide and gm_ratio were met at ff_hot (0.027 %, 1.999).
 - DR8: offset_wide and offset_narrow are not met (11.5 mV and 5.9 mV sigma of
   30 samples), because ota_aux's input stage was shrunk for speed.
 - DR9: the overload bench ran at every corner. IOUT stayed monotonic, but it
-  peaked at 3.77 uA at ff_hot and recovered in 20 us, so both goals are open.
+  peaked at 3.60 uA at ff_hot and recovered in 10.5 us to 14.6 us, so both
+  goals are open.
 - DR10: the last-exit measurement passes its tests, ringing steps included.
 - R1: the sequencer bench checks that READY falls at the RANGE pin's edge with
   no CLK edge in between, and the planted fault seq_ready_on_range is caught.
-  The settle bench measured 0.5 ns from the pin's edge to READY low at tt.
+  The settle bench measured 0.36 ns from the pin's edge to READY low at
+  ff_hot (0.51 ns at tt in an earlier run).
 - R2: the headroom bench held the copy error within 0.047 % at every corner
   (goal 0.1 %).

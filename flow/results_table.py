@@ -1,4 +1,6 @@
 import csv
+import os
+import re
 import sys
 import tomllib
 
@@ -19,9 +21,25 @@ def limit_text(row):
     return text
 
 
+def from_logs(spec_folder, figure, corner):
+    """A figure printed by a run whose row was voided, and whether that run stopped."""
+    bench, name = figure.split(".", 1)
+    folder = os.path.join(spec_folder, bench, corner)
+    text = ""
+    for log in ("run.log", "post.log"):
+        path = os.path.join(folder, log)
+        if os.path.isfile(path):
+            text += open(path).read()
+    if not text:
+        return None, False
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+    return (float(found[-1]) if found else None), "Timestep too small" in text
+
+
 def main():
     if len(sys.argv) != 4:
-        sys.exit("usage: results_table.py LIMITS.toml CONFIG.toml values.csv")
+        sys.exit("usage: results_table.py LIMITS.toml CONFIG.toml SPEC_FOLDER")
+    spec_folder = sys.argv[3]
     rows = []
     for path in sys.argv[1:3]:
         with open(path, "rb") as handle:
@@ -29,7 +47,7 @@ def main():
 
     values = {}
     netlists = {}
-    with open(sys.argv[3]) as handle:
+    with open(os.path.join(spec_folder, "values.csv")) as handle:
         for entry in csv.DictReader(handle):
             where = entry["where"].split(",")[0].split(" sample ")[0]
             values.setdefault((entry["row"], where), []).append(float(entry["value"]))
@@ -42,8 +60,14 @@ def main():
         for corner in CORNERS:
             found = values.get((row["name"], corner))
             judged = corner in row.get("corners", ["tt"] if row.get("samples") else CORNERS)
-            if not found:
-                cells.append("not run" if judged else "")
+            if not found and judged:
+                value, stopped = from_logs(spec_folder, row["figure"], corner)
+                if value is not None:
+                    cells.append(f"{value:.4g}" + (" (run stopped later)" if stopped else " (row voided)"))
+                else:
+                    cells.append("run stopped" if stopped else "not run")
+            elif not found:
+                cells.append("")
             elif row.get("statistic") == "sigma":
                 cells.append(f"{found[0]:.3g} (sigma of {row.get('samples')})")
             elif len(found) > 1:
@@ -51,8 +75,9 @@ def main():
             else:
                 cells.append(f"{found[0]:.4g}")
         unit = row.get("unit", "")
+        ran = "schematic" if os.path.isdir(os.path.join(spec_folder, row["figure"].split(".")[0])) else "none"
         print(f"| {row['name']} | {row['figure']} | {limit_text(row)} {unit} | " + " | ".join(cells)
-              + f" | {netlists.get(row['name'], 'none')} |")
+              + f" | {netlists.get(row['name'], ran)} |")
 
 
 if __name__ == "__main__":

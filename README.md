@@ -33,7 +33,60 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 
 ## Results
 
-RESULTS_TABLE
+The table is written by flow/results_table.py from the CI run of
+`signoff run signoff/duivi.toml` on a clean clone of commit 826299c (19.6
+minutes on 8 cores, with an empty HOME). Every figure comes from the schematic
+netlists: xschem leaf cells, hand-written levels and the sequencer's
+gate-level netlist; nothing is drawn or extracted yet. "row voided" marks a
+figure that a run printed although signoff voided the row because another
+corner's run stopped; "run stopped" marks a whole-circuit transient that
+ngspice ended with "timestep too small" (doc/simulation.md). The verdict of
+that run was SIGNOFF OPEN: everything that failed is in signoff/pending.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+|---|---|---|---|---|---|---|---|
+| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 1.998 | 1.998 | 1.999 | schematic |
+| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.992 to 2.007 (30 samples) |  |  |  | schematic |
+| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.006951 | 0.004997 | 0.007753 | 0.02691 | schematic |
+| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.003987 | 0.001212 | 0.002177 | 0.006115 | schematic |
+| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 11.5 (sigma of 30) |  |  |  | schematic |
+| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 5.85 (sigma of 30) |  |  |  | schematic |
+| pm_wide | loop.pm_wide_deg | >= 50 deg | 58.84 | 57.06 | 66.67 | 57.2 | schematic |
+| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 62.64 | 70.42 | 74.88 | 61.92 | schematic |
+| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 83.01 | 85.89 | 83.94 | 77.47 | schematic |
+| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 65.69 | 69.3 | 70.36 | 59.29 | schematic |
+| settle_en | settle.settle_en_us | <= 10 us | run stopped | run stopped | run stopped | 14.56 (row voided) | schematic |
+| settle_range | settle.settle_range_us | <= 10 us | run stopped | run stopped | run stopped | 5.73 (row voided) | schematic |
+| ready_order | settle.ready_margin_us | >= 0 us | run stopped | run stopped | run stopped | -3.056 (row voided) | schematic |
+| power_active | power.power_uw | <= 10 uW | 6.492 |  |  |  | schematic |
+| ipd | power.ipd_na | <= 100 nA | 18.34 (row voided) | 1.867 (run stopped later) | 18.78 (run stopped later) | 416.6 (row voided) | schematic |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005951 |  |  |  | schematic |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.005951 (row voided) | run stopped | run stopped | 0.01966 (row voided) | schematic |
+| model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
+| model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
+| seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
+| seq_reset | seq.reset_unknowns | <= 0  | 0 |  |  |  | configured |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | not run |  |  |  | none |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
+| flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
+| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 2704 | 3088 | 3045 | 2444 | schematic |
+| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 678.1 | 864.3 | 436.5 | 566.5 | schematic |
+| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 574.2 | 921.8 | 311.4 | 422.3 | schematic |
+| overload_peak | overload.iout_peak_ua | printed, stretch uA | 3.05 | 2.753 | 2.807 | 3.598 | schematic |
+| overload_recover | overload.recover_us | printed, stretch us | 13.11 | 14.35 | 14.64 | 10.53 | schematic |
+| overload_monotonic | overload.falling_steps | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
+| mirror_headroom | headroom.copy_spread_pct | printed, stretch % | 0.02664 | 0.04718 | 0.03671 | 0.01124 | schematic |
+| ready_fall | settle.ready_fall_ns | printed, stretch ns | run stopped | run stopped | run stopped | 0.3579 (row voided) | schematic |
+| rng_edges | settle.rng_extra_edges | printed, stretch  | run stopped | run stopped | run stopped | 0 (row voided) | schematic |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.06383 (row voided) | run stopped | run stopped | 0.044 (row voided) | schematic |
+| ready_at_points | mission.ready_low_points | printed, stretch  | 0 (row voided) | run stopped | run stopped | 0 (row voided) | schematic |
+
+The whole circuit tracks VIN in both ranges in the mission run at tt, and
+READY rises only after IOUT has settled:
+
+![mission run at tt](doc/mission_tt.png)
+
+The plot is made by `make demo` (mission bench, tt, schematic).
 
 ## Ports
 
