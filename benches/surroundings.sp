@@ -8,8 +8,7 @@ xcopy VDD IOUT VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
 * IREF from the hub: 250 nA with 50 MOhm across it
 * Written as its Thevenin equivalent (12.5 V behind 50 MOhm), which gives the
-* same current at every pin voltage. The Norton form with an ideal current
-* source stopped whole-circuit transients with "timestep too small" at this node.
+* same current at every pin voltage.
 .subckt iref_source IREF VSS
 vthevenin open VSS 12.5
 rout open IREF 50meg

@@ -37,7 +37,9 @@ ota_main's tail restores its crossover frequency.
   drain voltage (seven fingers for 250 nA gives 50 nA per output finger), and
   the pMOS diode got one finger more than its ratio for the same reason. The
   outputs then measured 98 nA (IBM, IBA), 52 nA (ICAS) and 622 nA (IPRE) at tt
-  on the schematic (bias block bench, first cut).
+  on the schematic, in a deck of the bias block alone with its outputs held at
+  their working voltages. That deck was not kept, so the figure has no bench
+  in the repository; the power bench exercises the block in every CI run.
 - **Unequal fingers.** A first cut used single devices of unequal widths for
   the ratios. In weak inversion the narrow-width effect shifts the threshold of
   narrow devices, and the ratios came out up to 30 % off. Fix: every device is

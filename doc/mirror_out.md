@@ -68,10 +68,11 @@ is off with a negative gate-source voltage.
 
 The headroom bench holds node A at 0.55 V and sweeps G through the narrow full
 scale of 1.62 uA, which is what slow MOS with low (bcs) resistors gives at
-1.08 V. The copy error changes by 0.027 % between 0.6 uA and 1.62 uA at tt
-(`signoff sim signoff/duivi.toml headroom --corner tt`, schematic), and by
-0.047 % at ss_cold and 0.037 % at ss_hot in the earlier run of the same bench,
-with 173 mV across T1 and 357 mV across T1C at ss_cold. The own goal
+1.08 V. The copy error changes by 0.027 % between 0.6 uA and 1.62 uA at tt, 0.047 %
+at ss_cold, 0.037 % at ss_hot and 0.011 % at ff_hot (CI run of commit
+826299c, schematic). A single-corner run of the same bench at ss_cold
+(`signoff sim signoff/duivi.toml headroom --corner ss_cold`) showed 173 mV
+across T1 and 357 mV across T1C at 1.62 uA. The own goal
 headroom.copy_spread_pct (at most 0.1 %) holds it at every corner.
 
 ## Design failures
