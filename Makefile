@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists check test demo clean ota-main-schematic
 
-all: netlists seq-netlist
+all: netlists seq-netlist seq-cosim
 
 netlists: $(NETLISTS)
 

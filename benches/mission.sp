@@ -2,8 +2,8 @@
 
 .include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
-.include $ROOT/spice/duivi.sp
-.include $ROOT/build/seq/duivi_seq.spice
+.include $ROOT/cosim/duivi_cosim.sp
+.include $ROOT/cosim/duivi_seq_cosim.sp
 .include $ROOT/benches/surroundings.sp
 
 .param vhigh = {vdd}
@@ -38,12 +38,12 @@ xhold2 hold_in hold2 vddb 0 digital_in
 xhold3 hold_in hold3 vddb 0 digital_in
 
 * DEVICE AND LOADS
-xdut vdd 0 vin iout_pin iref clk en range hold0 hold1 hold2 hold3 ready duivi
+xdut vdd 0 vin iout_pin iref clk en range hold0 hold1 hold2 hold3 ready duivi_cosim
 vmeas iout_pin iout 0
 xload iout 0 vdd next_stage
 xready_load ready ready_hub vddb 0 digital_in
 
-.options method=gear maxord=2 reltol=1e-4 rshunt=1e12 cshunt=1e-14
+.options method=gear maxord=2 reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

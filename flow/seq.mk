@@ -1,9 +1,11 @@
 SEQ_BUILD := build/seq
 SEQ_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: seq-netlist seq-bench
+.PHONY: seq-netlist seq-cosim seq-bench
 
 seq-netlist: $(SEQ_BUILD)/duivi_seq.spice
+
+seq-cosim: $(SEQ_BUILD)/duivi_seq_cosim.vvp
 
 seq-bench:
 	tb/seq/run.sh
@@ -23,3 +25,14 @@ $(SEQ_BUILD)/duivi_seq.cdl: $(SEQ_BUILD)/duivi_seq.v flow/seq_cdl.tcl
 # NGSPICE NETLIST
 $(SEQ_BUILD)/duivi_seq.spice: $(SEQ_BUILD)/duivi_seq.cdl flow/seq_cdl_to_spice.py
 	python3 flow/seq_cdl_to_spice.py $< $(SEQ_CELLS)/cdl/sg13g2_stdcell.cdl $(SEQ_CELLS)/spice/sg13g2_stdcell.spice $@
+
+# ICARUS VIEW FOR D_COSIM
+# Icarus 13 rejects the kit's state-dependent edge paths (ifnone lines), so it
+# compiles a copy without them. The cells' functions are untouched.
+$(SEQ_BUILD)/sg13g2_stdcell_icarus.v: $(SEQ_CELLS)/verilog/sg13g2_stdcell.v
+	mkdir -p $(SEQ_BUILD)
+	sed '/ifnone/d' $< > $@
+
+$(SEQ_BUILD)/duivi_seq_cosim.vvp: $(SEQ_BUILD)/duivi_seq.v $(SEQ_BUILD)/sg13g2_stdcell_icarus.v cosim/duivi_seq_cosim.v
+	iverilog -o $@ -s duivi_seq_cosim $(SEQ_CELLS)/verilog/sg13g2_udp.v \
+	  $(SEQ_BUILD)/sg13g2_stdcell_icarus.v $(SEQ_BUILD)/duivi_seq.v cosim/duivi_seq_cosim.v
