@@ -1,53 +1,66 @@
 # Simulation notes
 
-## Whole-circuit transients stop at digital edges
+## Whole-circuit transients and the sequencer
 
-The settle, mission and power benches run the sequencer's gate-level netlist
-(kit standard cells, PSP models) beside the analog core. With the kit's
-models and ngspice's default options, every one of these transients stopped
-with "timestep too small", at 0.6 ns to 0.9 ns after a CLK or EN edge began,
-anywhere from 3 us to 50 us into the run. The node that ngspice names (iref,
-vin, en or a buffer's inner node) is only the first node of the matrix and
-moved with every change of the deck.
+The sequencer's gate-level netlist on the kit's transistors (standard cells,
+PSP 103.6 models) stops ngspice 45 with "timestep too small" a fraction of a
+nanosecond after a clock edge, anywhere from 3 us to 150 us into a run. The
+sequencer alone with its input buffers stops the same way, so the analog core
+is not the cause. Gear or trapezoidal integration, KLU, tighter or looser
+tolerances, smaller maximum steps, slower edges, rshunt, and extra capacitance
+on the nets between cells only moved the stop in time. A 10 fF cshunt on
+every node let most runs at tt finish, but in the CI run of commit 826299c
+the settle and mission runs at ss_cold and ss_hot and one settle run at tt
+still stopped, and the extra capacitance on the cells' inner nodes added
+about 0.5 uA to the sequencer's active current. A settle run at ss_cold
+without cshunt stopped at 46.5 us (`signoff sim signoff/duivi.toml settle
+--corner ss_cold`, before the change below).
 
-What we ran, at tt:
+We therefore run the sequencer's logic, not its transistors, in the long
+whole-circuit transients:
 
-- The sequencer alone with the bench's buffers, without any analog block,
-  failed the same way, so the analog core is not the cause.
-- Four flops, an inverter and an AND gate passed 60 us. Adding three
-  instances of almost any multi-input cell (nor2b, nor3, nor4, o21ai, xor2,
-  xnor2, dlhq) made the same deck fail within 5 us to 60 us. or2, or4 and
-  tiehi alone did not.
-- These did not help in the sequencer deck: gear of order 1 or 2,
-  trapezoidal integration, KLU, reltol 1e-3, abstol 1e-10 or 1e-11,
-  vntol 1e-5, itl4 = 100, a maximum step of 10 ns, 20 ns, 50 ns or 100 ns,
-  tstep 1 ns or 100 ns, 5 ns input edges, a sine clock, rshunt 1e12, and a
-  Thevenin form of the IREF source. Each only moved the failure in time.
-- Replacing the kit's rhigh by ideal resistors in the analog core did not
-  help either.
-- cshunt (a capacitor from every node to ground) of 1 fF and 3 fF still
-  failed in one of the small decks; 10 fF passed all of them.
+- cosim/duivi_seq_cosim.sp is a second view of duivi_seq with the same pins.
+  The synthesised gate-level netlist (build/seq/duivi_seq.v, kit cells) runs
+  in Icarus inside ngspice's d_cosim. Inputs pass adc_bridge at VDD/2.
+  Each output leaves through a dac_bridge with 0.1 ns edges into an
+  sg13g2_buf_1 on VDD, so the core's control lines still see transistor
+  edges and their wire loads.
+- cosim/duivi_cosim.sp is duivi with that view. settle and mission use it,
+  and so does the active part of power.
+- Icarus 13 refuses the kit's cell Verilog because of its state-dependent
+  edge paths (`ifnone`). The build (`make seq-cosim`) compiles a copy of
+  the kit's cell file without those lines. The cells run with zero delay.
+- d_cosim maps its vectors onto the wrapper's ports in declaration order,
+  and it runs to the end with exit status 0 even when it cannot load the
+  logic. tests/test_seq_cosim.py is a known-answer run of the view at tt:
+  the times of ENA, ENA_B, PRE, READY, RNG and RNG_B against the RTL's
+  cycle counts, with HOLD = 11 so that a reversed HOLD vector reads 13.
+  Swapping two HOLD inputs in the wrapper fails it. The settle and mission
+  post scripts also fail when READY never rises.
+- cshunt is gone from every deck.
 
-We therefore run the whole-circuit transients with `cshunt=1e-14`. The
-extra 10 fF on every node is small against the analog nodes (the gate of T1
-and T2 carries 3 pF, node A about 60 fF) but not against the nodes inside
-standard cells, so the clock current of the sequencer reads high. Each
-toggling node draws C V f = 10 fF x 1.2 V x 1 MHz = 12 nA more. In power-down
-with CLK running only the clock gate's inner node can move, and it does not
-toggle while EN is low. While enabled, about 40 nodes in the ten flops toggle
-every cycle, which adds about 0.5 uA to seq_active_ua and about 0.6 uW to
-power_uw. The supply rows are therefore pessimistic by that amount.
+In settle and mission the sequencer's cells therefore draw no supply current
+of their own, and their gate delays and glitches are not simulated. The
+ready_fall figure is the delay of the bridge and one buffer, not of the
+sequencer's XNOR and AND3 cells.
 
-The root cause is not known. The failure needs the PSP models of the
-standard cells and a breakpoint of a source, and its time moves with any
-change in the deck, which points at the Newton iteration right after the
-integration order is reset at a breakpoint on nodes with very small
-capacitance.
+## Supply figures
 
-With cshunt = 1e-14 the tt runs of settle, mission and power completed, but
-in the CI run the settle and mission runs at ss_cold and one power run at
-ss_cold still stopped the same way (at 31 us to 56 us), and one settle run at
-tt stopped at 150 us after a change in ota_main. The rows that rest on those
-runs are in signoff/pending. A larger cshunt would inflate the clock current
-further, so we have not raised it blindly. Finding the device or cell that
-makes the Newton iteration fail is the next step.
+The power bench holds two circuits on separate supplies and the same inputs:
+duivi_cosim on VDD and the transistor-level duivi_seq on vdd_seq. The
+transistor-level sequencer sees EN only from 15 us to 25 us, so it clocks
+for ten cycles and then stays in power-down, where its clock is gated.
+
+| figure | what it sums |
+|---|---|
+| ipd_na | duivi_cosim's VDD current from 3 us to 15 us (EN low, CLK running), plus the transistor-level sequencer's in the same window |
+| analog_pd_na | duivi_cosim alone in that window: the analog blocks and the six interface buffers |
+| seq_pd_na | the transistor-level sequencer alone in that window |
+| power_uw | VDD times duivi_cosim's current at mid-scale (wide from 30 us to 40 us, narrow from 55 us to 65 us, the worse one) plus the transistor-level sequencer's current from 17 us to 25 us |
+| seq_active_ua | the transistor-level sequencer alone from 17 us to 25 us |
+
+The six interface buffers stand for the sequencer's own output cells, which
+the transistor-level sequencer also holds, so their leakage counts twice in
+ipd_na and their switching twice in power_uw. Both figures are pessimistic
+by that amount. The bench fails when the transistor-level sequencer does not
+release PRE (seq_release_us), which shows that it ran.
