@@ -6,7 +6,7 @@ BLOCKS := ota_main ota_aux atten mirror_out bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check test demo clean ota-main-schematic
+.PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings
 
 all: netlists seq-netlist seq-cosim
 
@@ -44,6 +44,29 @@ test:
 # MISSION PLOT AT TT
 demo: all
 	DUIVI_PLOT=$(CURDIR)/doc/mission_tt.png signoff sim signoff/duivi.toml mission --corner tt --samples 0
+
+# NOISE BREAKDOWN AT TT
+noise-breakdown: all
+	signoff sim signoff/duivi.toml noise --corner tt --out build/noise
+	python3 flow/noise_breakdown.py build/noise/spec/noise/tt
+
+# CROSSINGS OUTSIDE CI
+# dc, loop and headroom at the corners of the ranges that no CI corner holds.
+CROSS_BENCHES := dc loop headroom
+CROSS_FIGURES_dc := gm_ratio,inl_wide_pct,inl_narrow_pct,gm_wide_us,gm_narrow_us
+CROSS_FIGURES_loop := pm_wide_deg,pm_narrow_deg,pm_aux_wide_deg,pm_aux_narrow_deg
+CROSS_FIGURES_headroom := copy_spread_pct
+
+crossings: all
+	@for bench in $(CROSS_BENCHES); do \
+	  signoff sim signoff/duivi.toml $$bench --corner tt --out build/crossings/base_$$bench > /dev/null || exit 1; \
+	done
+	@status=0; for bench in $(CROSS_BENCHES); do \
+	  echo "$$bench"; \
+	  case $$bench in dc) figures=$(CROSS_FIGURES_dc);; loop) figures=$(CROSS_FIGURES_loop);; *) figures=$(CROSS_FIGURES_headroom);; esac; \
+	  python3 flow/crossings.py build/crossings/base_$$bench/spec/$$bench/tt --post "python3 benches/post/$$bench.py" \
+	    --out build/crossings/$$bench --figures $$figures || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -16,6 +16,12 @@ xdut vdd 0 vin iout_pin iref ena ena_b rng rng_b pre duivi_afe
 vmeas iout_pin iout 0
 xload iout 0 vdd next_stage
 
+* CURRENT SENSE
+* The noise is taken on the current into the next stage, not on its diode's
+* voltage, because the diode's own noise belongs to the next stage. The
+* noiseless CCVS turns I(vmeas) into a voltage at 1 V/uA.
+hsense sense 0 vmeas 1meg
+
 * CONTROLS, ENABLED, NARROW
 vena_in ena_in 0 {vdd}
 vena_b_in ena_b_in 0 0
@@ -32,7 +38,7 @@ xpre pre_in pre vddb 0 digital_in
 * adds 12.9 nV/rtHz at 27 C.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
-noise v(iout) vsrc dec 10 100 100k
+noise v(sense) vsrc dec 10 100 100k
 setplot noise1
 * dec 10 from 100 Hz puts a point at 1 kHz exactly
 let at_1k = abs(frequency - 1000) lt 1

@@ -21,15 +21,15 @@ rsrc vsrc vin 10k
 * EN low with CLK running to 15 us, wide at VDD/2 to 40 us, then narrow at
 * 0.325 V. The device runs its logic in d_cosim, so the sequencer's own
 * supply comes from the transistor-level sequencer beside it, on vdd_seq and
-* the same inputs. That one sees EN only from 15 us to 25 us, and its clock
-* stops after 25 pulses, because the kit's flip-flops can stop the transient
-* after many clock edges and every edge costs run time.
+* the same inputs. That one sees EN only from 15 us to 20 us, and its clock
+* stops after 20 pulses, because the kit's flip-flops can stop the transient
+* at a clock edge (doc/simulation.md) and every edge costs run time.
 vsrc vsrc 0 pwl(0 {vmid} 40u {vmid} 40.1u 0.325)
 ven_in en_in 0 pwl(0 0 15u 0 15.002u {vhigh})
-ven_seq_in en_seq_in 0 pwl(0 0 15u 0 15.002u {vhigh} 25u {vhigh} 25.002u 0)
+ven_seq_in en_seq_in 0 pwl(0 0 15u 0 15.002u {vhigh} 20u {vhigh} 20.002u 0)
 vrange_in range_in 0 pwl(0 0 40u 0 40.002u {vhigh})
 vclk_in clk_in 0 pulse(0 {vhigh} 0.5u 2n 2n 498n 1u)
-vclk_seq_in clk_seq_in 0 pulse(0 {vhigh} 0.5u 2n 2n 498n 1u 25)
+vclk_seq_in clk_seq_in 0 pulse(0 {vhigh} 0.5u 2n 2n 498n 1u 20)
 vhold_in hold_in 0 0
 xen en_in en vddb 0 digital_in
 xen_seq en_seq_in en_seq vddb 0 digital_in
@@ -44,7 +44,9 @@ xhold3 hold_in hold3 vddb 0 digital_in
 * DEVICE AND LOADS
 xdut vdd 0 vin iout_pin iref clk en range hold0 hold1 hold2 hold3 ready duivi_cosim
 vmeas iout_pin iout 0
-xload iout 0 vdd next_stage
+* The copy in the next stage draws from the bench supply, because its
+* current is the oscillator's and not part of duivi's supply.
+xload iout 0 vddb next_stage
 xready_load ready ready_hub vddb 0 digital_in
 
 * SEQUENCER ON TRANSISTORS
@@ -64,7 +66,7 @@ meas tran idd_pd avg i(vdd) from=3u to=15u
 meas tran idd_wide avg i(vdd) from=30u to=40u
 meas tran idd_narrow avg i(vdd) from=55u to=65u
 meas tran iseq_pd avg i(vdd_seq) from=3u to=15u
-meas tran iseq_active avg i(vdd_seq) from=17u to=25u
+meas tran iseq_active avg i(vdd_seq) from=16.6u to=19.6u
 let supply = @vdd[dc]
 let half = supply / 2
 meas tran seq_pre_fall when v(s_pre)=$&half fall=1

@@ -48,16 +48,22 @@ sequencer's XNOR and AND3 cells.
 
 The power bench holds two circuits on separate supplies and the same inputs:
 duivi_cosim on VDD and the transistor-level duivi_seq on vdd_seq. The
-transistor-level sequencer sees EN only from 15 us to 25 us, so it clocks
-for ten cycles and then stays in power-down, where its clock is gated.
+transistor-level sequencer sees EN only from 15 us to 20 us and its own CLK
+only for 20 pulses, so it clocks for five cycles and then stays in
+power-down. With ten cycles (EN to 25 us) the run at ff_hot stopped at
+24.5 us once the next stage's copy had moved to the bench supply, a change
+that does not touch the sequencer; the stop follows any change of the deck.
+The next stage's copy device draws from the bench supply, because its
+current is the oscillator's (it carried IOUT, 0.6 uA at mid-scale, from VDD
+in the first version of the bench).
 
 | figure | what it sums |
 |---|---|
 | ipd_na | duivi_cosim's VDD current from 3 us to 15 us (EN low, CLK running), plus the transistor-level sequencer's in the same window |
 | analog_pd_na | duivi_cosim alone in that window: the analog blocks and the six interface buffers |
 | seq_pd_na | the transistor-level sequencer alone in that window |
-| power_uw | VDD times duivi_cosim's current at mid-scale (wide from 30 us to 40 us, narrow from 55 us to 65 us, the worse one) plus the transistor-level sequencer's current from 17 us to 25 us |
-| seq_active_ua | the transistor-level sequencer alone from 17 us to 25 us |
+| power_uw | VDD times duivi_cosim's current at mid-scale (wide from 30 us to 40 us, narrow from 55 us to 65 us, the worse one) plus the transistor-level sequencer's current from 16.6 us to 19.6 us |
+| seq_active_ua | the transistor-level sequencer alone from 16.6 us to 19.6 us, after its release |
 
 The six interface buffers stand for the sequencer's own output cells, which
 the transistor-level sequencer also holds, so their leakage counts twice in
