@@ -42,8 +42,13 @@ test:
 	python3 -m pytest -q tests
 
 # MISSION PLOT AT TT
+# The plot needs matplotlib, which a fresh machine lacks.
+DEMO_PLOT ?= $(CURDIR)/doc/mission_tt.png
+
 demo: all
-	DUIVI_PLOT=$(CURDIR)/doc/mission_tt.png signoff sim signoff/duivi.toml mission --corner tt --samples 0
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	DUIVI_PLOT=$(DEMO_PLOT) signoff sim signoff/duivi.toml mission --corner tt --samples 0 --out build/demo
+	test -s $(DEMO_PLOT)
 
 # NOISE BREAKDOWN AT TT
 noise-breakdown: all

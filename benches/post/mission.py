@@ -96,7 +96,7 @@ def draw(path, time, iout, ready, vin, select, threshold):
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True, lw=0.3)
-    figure.suptitle("duivi mission run, schematic, tt")
+    figure.suptitle("duivi mission run at tt: schematic, sequencer logic in d_cosim")
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     figure.savefig(path, dpi=80)

@@ -16,6 +16,25 @@ about 0.5 uA to the sequencer's active current. A settle run at ss_cold
 without cshunt stopped at 46.5 us (`signoff sim signoff/duivi.toml settle
 --corner ss_cold`, before the change below).
 
+A deck of the sequencer alone at ss_cold (its gate-level netlist, the
+bench's input buffers, 60 fF on each output, EN rising at 3 us, RANGE
+toggling every 20 us, gear of order 2, reltol 1e-4, rshunt 1e12, tran 10n
+100u 0 50n) stopped at 23.0 us. Each of these variants stopped as well:
+
+| variant | stop |
+|---|---|
+| cshunt 1 fF | 5.5006 us |
+| cshunt 1 fF and chgtol 1e-12 | 44.5 us |
+| cshunt 1 fF and trtol 1000 | 36.5 us |
+| cshunt 1 fF and trapezoidal integration | 27.5 us |
+
+Every stop lies 0.6 ns after a CLK edge begins, and ngspice names the inner
+node of the EN input buffer, which does not move after 3 us. With trtol at
+1000 the truncation-error control is out of play, so the step is cut because
+Newton's iteration does not converge at any step size. That points at a
+device evaluation that goes wrong at some bias during the clock edge, rather
+than at the integration.
+
 We therefore run the sequencer's logic, not its transistors, in the long
 whole-circuit transients:
 
