@@ -120,35 +120,44 @@ What ran
 --------
 
 All runs below are on the schematic netlists (xschem leaf cells, hand-written
-levels, the sequencer's gate-level netlist from its CDL), in the CI run of
-`signoff run signoff/duivi.toml` and in single-bench runs of
-`signoff sim signoff/duivi.toml BENCH --corner tt`.
+levels, the sequencer's gate-level netlist), in `signoff run
+signoff/duivi.toml -j 4` on commit 6e0c905 and in single-bench runs of
+`signoff sim signoff/duivi.toml BENCH --corner C`. The settle and mission
+runs take the sequencer's logic from d_cosim, and the power bench adds the
+transistor-level sequencer (doc/simulation.md). Every whole-circuit
+transient reached its end at every corner.
 
-- DR1: the power bench ran at every corner with CLK running. It gave 18 nA
-  in power-down at tt (9 nA of it the sequencer), but 417 nA at ff_hot, so
-  ipd is open. The runs at ss_cold and ss_hot stopped with "timestep too
-  small" after the power-down window (doc/simulation.md).
-- DR2, DR3, DR5, R3: the settle bench ran. In the last CI run only the
-  ff_hot run reached its end: settle_en 14.6 us, settle_range 5.7 us,
-  ready_margin -3.1 us, and RNG made no edge beyond the RANGE pin's
-  (rng_extra_edges 0). The runs at the other corners stopped with "timestep
-  too small". settle_en and ready_order are open. The mission run, whose
-  steps last 12 us to 20 us, tracked within 0.006 % of full scale at tt and
-  0.020 % at ff_hot, with READY rising 2.7 us and 5.0 us after IOUT settled.
-- DR3: the loop bench met 50 deg at every corner (worst 55.8 deg, wide, ff_hot).
-- DR4: settle_range was 5.7 us at ff_hot; the other corners gave no figure.
-- DR6: the mission run held READY at 0.06 V through the VDD ramp at tt, and
-  the Icarus reset test found no unknown output.
+- DR1: the power bench ran at every corner with CLK running. ipd was
+  1.8 nA to 17 nA at ss_cold, tt and ss_hot, but 401 nA at ff_hot, 267 nA
+  of it the sequencer's standard cells (doc/leakage.md), so ipd is open.
+  doc/power_domain.md is the plan for a switched sequencer supply.
+- DR2, DR3: the settle bench ran at every corner. settle_en was 14.3 us to
+  15.0 us and ready_order -3.4 us to -2.8 us, so both are open. The wake
+  does not follow the plan: G is not placed by the precharge and then slews
+  far below 0.3 V/us.
+- DR4: settle_range was 4.3 us to 7.6 us over both directions and every
+  corner, met.
+- DR5, R3: RNG made no edge beyond the RANGE pin's in the settle run at
+  every corner (goal spec.rng_edges, met), through three wakes with RANGE
+  high through power-down and one with EN and RANGE together.
+- DR3: the loop bench met 50 deg at every corner (worst 57.1 deg, wide,
+  ss_cold).
+- DR6: the mission run held READY at 0.06 V to 0.22 V through the VDD ramp
+  (0.22 V at ss_cold, where the kit buffer at READY works below its
+  threshold voltage), and the Icarus reset test found no unknown output.
 - DR7: inl_wide and gm_ratio were met at ff_hot (0.027 %, 1.999).
-- DR8: offset_wide and offset_narrow are not met (11.5 mV and 5.9 mV sigma of
-  30 samples), because ota_aux's input stage was shrunk for speed.
+- DR8: offset_wide and offset_narrow are not met (11.5 mV and 5.85 mV sigma
+  of 30 samples), because ota_aux's input stage was shrunk for speed.
 - DR9: the overload bench ran at every corner. IOUT stayed monotonic, but it
   peaked at 3.60 uA at ff_hot and recovered in 10.5 us to 14.6 us, so both
   goals are open.
 - DR10: the last-exit measurement passes its tests, ringing steps included.
 - R1: the sequencer bench checks that READY falls at the RANGE pin's edge with
   no CLK edge in between, and the planted fault seq_ready_on_range is caught.
-  The settle bench measured 0.36 ns from the pin's edge to READY low at
-  ff_hot (0.51 ns at tt in an earlier run).
+  The settle bench measured 1.2 ns to 1.3 ns from the pin's edge to READY
+  low at every corner (goal spec.ready_fall, at most 100 ns). In d_cosim this
+  is the delay of the bridges and one buffer, not of the sequencer's cells.
 - R2: the headroom bench held the copy error within 0.047 % at every corner
   (goal 0.1 %).
+- The mission run tracked within 0.024 % of full scale at every corner
+  (function), and READY was high at every settled point.

@@ -33,15 +33,18 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 
 ## Results
 
-The table is written by flow/results_table.py from the CI run of
-`signoff run signoff/duivi.toml` on a clean clone of commit 826299c (19.6
-minutes on 8 cores, with an empty HOME). Every figure comes from the schematic
-netlists: xschem leaf cells, hand-written levels and the sequencer's
-gate-level netlist; nothing is drawn or extracted yet. "row voided" marks a
-figure that a run printed although signoff voided the row because another
-corner's run stopped; "run stopped" marks a whole-circuit transient that
-ngspice ended with "timestep too small" (doc/simulation.md). The verdict of
-that run was SIGNOFF OPEN: everything that failed is in signoff/pending.
+The table is written by flow/results_table.py from `signoff run
+signoff/duivi.toml -j 4` on commit 6e0c905 (24 minutes on 4 cores). Every
+figure comes from the schematic netlists: xschem leaf cells, hand-written
+levels and the sequencer's gate-level netlist; nothing is drawn or extracted
+yet. The settle and mission runs take the sequencer's logic from its
+gate-level Verilog in ngspice's d_cosim with kit buffers at its outputs,
+because the kit's flip-flops stop long transients with "timestep too small";
+the power bench adds the transistor-level sequencer's own supply
+(doc/simulation.md). Every row has a figure at every corner it is judged at.
+The verdict of that run was SIGNOFF FAIL only because two pending rows
+(settle_range, function) had become met; with those rows removed, everything
+that fails is in signoff/pending.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
@@ -55,13 +58,13 @@ that run was SIGNOFF OPEN: everything that failed is in signoff/pending.
 | pm_narrow | loop.pm_narrow_deg | >= 50 deg | 62.64 | 70.42 | 74.88 | 61.92 | schematic |
 | pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 83.01 | 85.89 | 83.94 | 77.47 | schematic |
 | pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 65.69 | 69.3 | 70.36 | 59.29 | schematic |
-| settle_en | settle.settle_en_us | <= 10 us | run stopped | run stopped | run stopped | 14.56 (row voided) | schematic |
-| settle_range | settle.settle_range_us | <= 10 us | run stopped | run stopped | run stopped | 5.73 (row voided) | schematic |
-| ready_order | settle.ready_margin_us | >= 0 us | run stopped | run stopped | run stopped | -3.056 (row voided) | schematic |
-| power_active | power.power_uw | <= 10 uW | 6.492 |  |  |  | schematic |
-| ipd | power.ipd_na | <= 100 nA | 18.34 (row voided) | 1.867 (run stopped later) | 18.78 (run stopped later) | 416.6 (row voided) | schematic |
-| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005951 |  |  |  | schematic |
-| function | mission.track_err_pct | <= 1 % of full scale | 0.005951 (row voided) | run stopped | run stopped | 0.01966 (row voided) | schematic |
+| settle_en | settle.settle_en_us | <= 10 us | 14.63 | 14.95 | 14.89 | 14.32 | schematic |
+| settle_range | settle.settle_range_us | <= 10 us | 6.579 | 5.19 | 7.608 | 5.826 | schematic |
+| ready_order | settle.ready_margin_us | >= 0 us | -3.124 | -3.45 | -3.385 | -2.823 | schematic |
+| power_active | power.power_uw | <= 10 uW | 4.675 |  |  |  | schematic |
+| ipd | power.ipd_na | <= 100 nA | 17.1 | 1.783 | 16.16 | 400.6 | schematic |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005577 |  |  |  | schematic |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.005577 | 0.02376 | 0.007002 | 0.01965 | schematic |
 | model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
 | model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
 | seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
@@ -69,24 +72,25 @@ that run was SIGNOFF OPEN: everything that failed is in signoff/pending.
 | flow_setup | flow.setup_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
-| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 2704 | 3088 | 3045 | 2444 | schematic |
+| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1958 | 2347 | 2413 | 1781 | schematic |
 | bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 678.1 | 864.3 | 436.5 | 566.5 | schematic |
 | bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 574.2 | 921.8 | 311.4 | 422.3 | schematic |
 | overload_peak | overload.iout_peak_ua | printed, stretch uA | 3.05 | 2.753 | 2.807 | 3.598 | schematic |
 | overload_recover | overload.recover_us | printed, stretch us | 13.11 | 14.35 | 14.64 | 10.53 | schematic |
 | overload_monotonic | overload.falling_steps | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
 | mirror_headroom | headroom.copy_spread_pct | printed, stretch % | 0.02664 | 0.04718 | 0.03671 | 0.01124 | schematic |
-| ready_fall | settle.ready_fall_ns | printed, stretch ns | run stopped | run stopped | run stopped | 0.3579 (row voided) | schematic |
-| rng_edges | settle.rng_extra_edges | printed, stretch  | run stopped | run stopped | run stopped | 0 (row voided) | schematic |
-| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.06383 (row voided) | run stopped | run stopped | 0.044 (row voided) | schematic |
-| ready_at_points | mission.ready_low_points | printed, stretch  | 0 (row voided) | run stopped | run stopped | 0 (row voided) | schematic |
+| ready_fall | settle.ready_fall_ns | printed, stretch ns | 1.235 | 1.267 | 1.263 | 1.216 | schematic |
+| rng_edges | settle.rng_extra_edges | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1453 | 0.0609 | schematic |
+| ready_at_points | mission.ready_low_points | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
 
 The whole circuit tracks VIN in both ranges in the mission run at tt, and
 READY rises only after IOUT has settled:
 
 ![mission run at tt](doc/mission_tt.png)
 
-The plot is made by `make demo` (mission bench, tt, schematic).
+The plot is made by `make demo` (mission bench, tt, schematic, sequencer
+logic in d_cosim). IOUT still jumps when EN falls at 164 us.
 
 ## Ports
 
@@ -118,15 +122,17 @@ is not met or not built yet, which CI prints.
 
 | command | what it does |
 |---|---|
-| `make` | xschem netlists of the five leaf blocks, Yosys synthesis of duivi_seq to sg13g2_stdcell, OpenROAD's write_cdl and the ngspice netlist of the sequencer |
+| `make` | xschem netlists of the five leaf blocks, Yosys synthesis of duivi_seq to sg13g2_stdcell, OpenROAD's write_cdl and the ngspice netlist of the sequencer, and its Icarus build for d_cosim |
 | `make check` | builds, runs `signoff run` on every configuration in signoff/ and the measurement tests, and ends with `N passed, N failed` |
-| `make demo` | runs the mission bench at tt and writes doc/mission_tt.png (needs matplotlib) |
+| `make demo` | installs matplotlib where it is missing, runs the mission bench at tt and writes doc/mission_tt.png (DEMO_PLOT sets another path) |
+| `make noise-breakdown` | each device's share of the input-referred noise at 1 kHz, narrow range, tt |
+| `make crossings` | the dc, loop and headroom benches at ten crossings of the ranges outside the CI corners |
 | `make seq-bench` | the Verilator and Icarus benches of the sequencer alone |
-| `bash .ci/run` | what CI runs: installs what it uses, then `make check`, then prints signoff/pending |
+| `bash .ci/run` | what CI runs: installs what it uses, then `make check` and `make demo`, then prints signoff/pending |
 
 The tools are the ones on the machine: xschem, ngspice 45 with the kit's OSDI
-models, Yosys with read_slang, OpenROAD, Verilator and Icarus Verilog, and
-Python 3 with pytest. Every tool and package that the specification names is
+models, Yosys with read_slang, OpenROAD, Verilator and Icarus Verilog (also
+inside ngspice through d_cosim), and Python 3 with pytest and matplotlib. Every tool and package that the specification names is
 served here, so none is replaced.
 
 ## Layout of the repository
@@ -135,6 +141,7 @@ served here, so none is replaced.
 |---|---|
 | xschem/ | leaf schematics: ota_main, ota_aux, atten, mirror_out, bias |
 | spice/ | hand-written levels: duivi_core, duivi_afe, duivi |
+| cosim/ | the sequencer's d_cosim view and duivi_cosim, the top that the long transients use |
 | rtl/, tb/seq/ | the sequencer and its Verilator and Icarus benches |
 | flow/ | synthesis, CDL and netlist scripts, and the generator of the ota_main schematic |
 | benches/ | ngspice decks named as the locked figures, their post scripts, and block benches |
