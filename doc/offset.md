@@ -1,0 +1,51 @@
+# Offset
+
+The input-referred offset of duivi is the VIN at which the best-fit line of IOUT crosses zero (dc.offset_wide_mv and dc.offset_narrow_mv). The main loop holds FB at VIN plus the offset of ota_main. ota_aux then sets node A to FB/2 in the wide range and to FB in the narrow range, so its offset counts twice in the wide range. T2/T1 and RS turn node A into IOUT, and a copy error of T2/T1 only moves the zero crossing if it depends on the current. A ratio error of the attenuator changes the wide gain and leaves the zero crossing alone.
+
+## Block benches
+
+Each block has its own mismatch bench in benches/blocks. Every figure below comes from the schematic netlists (build/netlist, written by `make netlists`) at tt with the kit's mos_tt_mismatch and res_typ_mismatch sections, on the fixed seeds 1 to 30. The decks carry `.option seed=1`, and the other seeds are copies of the deck with that line changed:
+
+```
+mkdir -p build/blocks
+for n in $(seq 1 30); do
+  sed "s/^\.option seed=1$/.option seed=$n/" benches/blocks/ota_aux_offset.sp > build/blocks/ota_aux_offset_$n.sp
+  (cd build/blocks && ngspice -b ota_aux_offset_$n.sp) | grep ' = '
+done
+```
+
+build/blocks must hold a .spiceinit that loads the kit's OSDI models (psp103, r3_cmc, mosvar) and sets `num_threads=1`. The same loop runs the other decks.
+
+| Deck | What it measures |
+|------|------------------|
+| ota_main_offset.sp | ota_main in a DC servo that holds OUT at VDD - 0.5 V, with INN at VIN and INP at FB as in duivi_core. VIN is swept over each range, and the zero crossing of the best fit of FB against VIN is the share of the converter's offset. |
+| ota_aux_offset.sp | one ota_aux with the attenuator, as a follower (narrow mux) and as a gain of two (wide). The intercept of the best fit of FB against node A is the share referred to VIN, because the main loop holds FB at VIN. |
+| mirror_out_copy.sp | T1 and T2 under a servo on G that sets node A on RS, with IOUT into the next stage's diode. The best fit IOUT = ratio I1 + I0 gives the copy ratio, and I0 is referred to VIN through RS (through 2 RS in the wide range). |
+| atten_ratio.sp | 1 + R1/R2 from the best fit of FB against NM in the wide range. |
+
+## Budget
+
+| Block | Figure (sigma of 30) | Share of VIN offset, wide | Share of VIN offset, narrow | Budget |
+|-------|----------------------|---------------------------|-----------------------------|--------|
+| ota_main | 1.22 mV input offset | 1.22 mV | 1.23 mV | 2.0 mV |
+| ota_aux, previous sizes | 5.10 mV as follower, 5.12 mV as gain of two | 10.23 mV | 5.10 mV | 1.0 mV at its input |
+| ota_aux, present sizes | 0.97 mV as follower, 0.97 mV as gain of two | 1.94 mV | 0.97 mV | 1.0 mV at its input |
+| T2/T1 of mirror_out | 0.43 % ratio, 1.2 nA offset current | 1.22 mV | 0.70 mV | 0.5 mV |
+| attenuator | 0.098 % on 1 + R1/R2 (2.004 MOhm in total) | none | none | |
+| Sum of squares, present sizes | | 2.6 mV | 1.7 mV | 2.9 mV |
+
+The gain-of-two error of ota_aux has a sigma of 0.099 %, which is the ratio error of the attenuator. The wide gain error of the converter follows it, and gm_ratio in the mismatch run stays between 1.9937 and 2.0044.
+
+T2/T1 takes more than its budget. Its ratio moves with the current because T1 and T2 run in weak inversion at the bottom of the range and in strong inversion at the top, so the Vt and beta mismatch weigh differently along the line. The best fit turns that into an intercept of 1.2 nA. Longer or larger T1 and T2 would cut it, which is a change to mirror_out.
+
+## Whole converter
+
+`signoff sim signoff/duivi.toml dc --corner tt --samples 30 --out build/sim_dc_mc` on the schematic gives these figures:
+
+| Figure | Previous ota_aux | Present ota_aux |
+|--------|------------------|-----------------|
+| offset_wide (sigma of 30) | 11.5 mV | 2.59 mV |
+| offset_narrow (sigma of 30) | 5.85 mV | 1.68 mV |
+| gm_ratio, 30 samples | 1.992 to 2.007 | 1.9937 to 2.0044 |
+
+The sums of squares of the block shares (2.6 mV and 1.7 mV) agree with the converter within the spread of 30 samples. The previous figures are the CI run of commit 826299c in the README.
