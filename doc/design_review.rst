@@ -116,6 +116,73 @@ Findings
        release); settle bench event at 111 us with EN and RANGE together;
        goal settle.rng_extra_edges
 
+Review of the sequencer supply domain
+-------------------------------------
+
+doc/power_domain.md changes the architecture to meet ipd: the sequencer's
+flip-flops and logic get a supply of their own behind a thick-oxide header,
+with a few always-on cells for reset, clock gating and output isolation. It
+was reviewed against the specification alone, with simulations of kit cells
+and devices in the review's own decks (a stand-in core of ten flops and a
+latch, ideal EN and CLK through 1 Ohm, because kit-buffer drivers stopped
+ngspice there too). The plan is not built yet, so no test of the project
+covers these findings; the last column names the test that must come with
+the domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - The analog share must fall from 106 nA to about 55 nA, and the plan
+       gave off devices longer channels. In this kit the nMOS off current at
+       ff_hot rises from 1.1 nA/um at L = 0.13 um to 7 nA/um at 0.5 um to
+       1 um (reverse short-channel effect), while the pMOS one falls.
+     - blocks ipd
+     - Longer channels for off pMOS only. Off nMOS devices get a stacked
+       device (two of 0.13 um leak 0.23 nA/um) or a thick-oxide switch.
+     - benches/blocks/leakage_pd.sp at ff_hot, then ipd at every corner
+   * - P2
+     - The kit's cells abut their VDD rails and N-wells, and the stock
+       OpenROAD flow has one supply, so a routed sequencer shorts VSEQ to
+       VDD and its leakage returns.
+     - blocks ipd on the drawn block, and LVS
+     - duivi_seq_core is its own OpenROAD block with its own VDD pin. The
+       always-on cells, the header and CSEQ are placed beside it with a well
+       gap in a hand-written level that LVS and extraction cover.
+     - LVS and extraction of the level with the two blocks
+   * - P3
+     - The RNG mux needs not EN_OK, and no listed cell gave it. With ENA_B
+       as its select, RNG fell to 0 V for 75 ns at ss_cold on wake with
+       RANGE high.
+     - RNG edge on wake
+     - A ninth always-on cell, an inverter on EN_OK (0.87 nA at ff_hot).
+     - wake with VSEQ from 0 V and RANGE high at every corner, goal
+       spec.rng_edges
+   * - P4
+     - The header carries 23 uA at ss_cold, not 50 uA, so EN_OK rises 75 ns
+       and VSEQ reaches 90 % 105 ns after EN. Each clock edge droops VSEQ by
+       40 mV to 57 mV, not 30 mV. EN_OK rises only 6 ns to 17 ns after the
+       flops' reset has taken hold, a margin set by the and2's switching
+       point.
+     - margin of the wake
+     - Figures corrected in the plan. A designed power-good threshold is
+       added when the domain is built.
+     - wake with VSEQ from 0 V at every corner: EN to EN_OK under 0.2 us,
+       flops at their reset values
+
+The review found sound: header leakage (16 pA at ff_hot) and on-resistance
+(6.3 kOhm at ss_cold), always-on leakage (26.4 nA at ff_hot with CLK running,
+against 30 nA), no crowbar current with the VSEQ-side inputs floating at
+0 V, 0.3 V or 0.66 V, a clean wake and power-down at every corner in its
+decks (EN falling just before or after EN_OK included), and VSEQ, EN_OK, PRE
+and READY held low through a VDD ramp with EN low.
+
 What ran
 --------
 
