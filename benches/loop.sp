@@ -1,23 +1,7 @@
 * loop: phase margin of the main loop and of ota_aux's own loop by Tian's method
 
+.include $ROOT/spice/duivi_core.sp
 .include $ROOT/benches/surroundings.sp
-
-* MAIN LOOP, PROBED COPY OF DUIVI_CORE
-* As duivi_core, with the net G opened between ota_main's output (GX) and the
-* mirror gates (G) for the probe.
-.subckt core_probed VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR IPRE GX G
-xmain VDD VSS FB VIN GX IBM ENA ENA_B ota_main
-xmirror VDD VSS G A IOUT PRE ENA ENA_B VBC VCLR IPRE mirror_out
-xaux VDD VSS A NM FB IBA ENA ENA_B ota_aux
-xatten VDD VSS A FB NM RNG RNG_B ENA atten
-cw_vin VIN VSS 20f
-cw_g G VSS 30f
-cw_a A VSS 30f
-cw_fb FB VSS 30f
-cw_nm NM VSS 10f
-cw_iout IOUT VSS 20f
-cw_vbc VBC VSS 10f
-.ends
 
 * SUPPLIES AND SOURCES
 vdd vdd 0 {vdd}
@@ -27,7 +11,8 @@ rsrc vsrc vin 10k
 xiref iref 0 iref_source
 
 * MAIN LOOP
-xcore vdd 0 vin iout ena ena_b rng rng_b pre ibm iba vbc vclr ipre gx g core_probed
+* duivi_core with its loop opened between GX and G
+xcore vdd 0 vin iout ena ena_b rng rng_b pre ibm iba vbc vclr ipre gx g duivi_core
 xbias vdd 0 iref ena ena_b rng_b ibm iba vbc vclr ipre bias
 cw_ibm ibm 0 40f
 cw_iba iba 0 40f

@@ -1,9 +1,11 @@
 * duivi_core: ota_main, ota_aux, atten and mirror_out with estimated wire loads
 
-.subckt duivi_core VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR IPRE
+* GX (ota_main's output) and G (the mirror gates) are separate pins, joined
+* in duivi_afe, so the loop bench can open the main loop between them.
+.subckt duivi_core VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR IPRE GX G
 
 * MAIN LOOP
-xmain VDD VSS FB VIN G IBM ENA ENA_B ota_main
+xmain VDD VSS FB VIN GX IBM ENA ENA_B ota_main
 xmirror VDD VSS G A IOUT PRE ENA ENA_B VBC VCLR IPRE mirror_out
 
 * FEEDBACK ATTENUATION
