@@ -333,7 +333,8 @@ def make_mission(folder, order="worst_first"):
                 value = targets[number] + (previous - targets[number]) * math.exp(
                     -(t - start * US) / step_taus[number])
         if t >= 54 * US:
-            value *= math.exp(-(t - 54 * US) / (0.2 * US))
+            # power-down bump to 1.3 times the settled value at 54.5 us, then off
+            value *= 1 + 0.3 * max(0.0, 1 - abs(t - 54.5 * US) / (0.3 * US)) if t < 55 * US else 0.0
         iout.append(value)
 
     settles = [exponential_settle(taus[0], targets[0], targets[0]),
@@ -365,6 +366,7 @@ def make_mission(folder, order="worst_first"):
     expected["ready_low_points"] = 1
     expected["ready_before_en_v"] = pytest.approx(0.13, rel=1e-3)
     expected["ready_margin_us"] = pytest.approx(min(d - s for d, s in zip(delays, settles)) / US, abs=2e-3)
+    expected["pd_peak_ratio"] = pytest.approx(1.3, rel=1e-6)
     return expected
 
 

@@ -74,6 +74,16 @@ def main():
             raise measure.MeasureError("empty event window")
     measure.emit("ready_margin_us", measure.worst(margins, min) * 1e6)
 
+    # IOUT after EN falls against its settled value before
+    falls = [t for t, rising in events.edges(time, enable, threshold) if not rising]
+    if not falls:
+        raise measure.MeasureError("EN never falls")
+    before = iout[time.index(events.sample_before(time, falls[-1]))]
+    if before <= 0:
+        raise measure.MeasureError("IOUT is not positive before EN falls")
+    after = [i for t, i in zip(time, iout) if t >= falls[-1]]
+    measure.emit("pd_peak_ratio", max(after) / before)
+
     plot = os.environ.get("DUIVI_PLOT")
     if plot:
         draw(plot, time, iout, ready, vin, select, threshold)
