@@ -1,0 +1,125 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import events
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+DECKS = {
+    "device": ("benches/power_device.sp", ("device_pd_na", "device_wide_ua", "device_narrow_ua", "ready_us")),
+    "sequencer_pd": ("benches/power_sequencer_pd.sp", ("seq_pd_na",)),
+    "sequencer_active": ("benches/power_sequencer_active.sp", ("seq_active_ua", "seq_release_us")),
+}
+STOPPED = "Timestep too small"
+
+
+class Stopped(measure.MeasureError):
+    pass
+
+
+def figures(log, names):
+    """The echoed figures of one ngspice run, each exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise measure.MeasureError(f"{match.group(1)} printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"{match.group(1)} is not a number: {match.group(2)}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def power_down(device, sequencer):
+    """Supply current in power-down: the d_cosim device plus the transistor-level sequencer."""
+    return {
+        "ipd_na": device["device_pd_na"] + sequencer["seq_pd_na"],
+        "analog_pd_na": device["device_pd_na"],
+    }
+
+
+def active(device, sequencer, supply):
+    """Active power at mid-scale, the worse range, with the sequencer's own supply."""
+    wide = (device["device_wide_ua"] + sequencer["seq_active_ua"]) * supply
+    narrow = (device["device_narrow_ua"] + sequencer["seq_active_ua"]) * supply
+    return {"power_wide_uw": wide, "power_narrow_uw": narrow, "power_uw": max(wide, narrow)}
+
+
+def inline(path):
+    """A project file with its project includes written in, and $ROOT resolved."""
+    lines = []
+    for line in open(path).read().splitlines():
+        if line.lower().startswith(".include $root/"):
+            lines.append(inline(os.path.join(ROOT, line.split("/", 1)[1].strip())))
+        else:
+            lines.append(line.replace("$ROOT", ROOT))
+    return "\n".join(lines)
+
+
+def run(name, folder):
+    template, names = DECKS[name]
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if key not in os.environ:
+            raise measure.MeasureError(f"{key} is not set")
+    body = inline(os.path.join(ROOT, template)) + "\n"
+    title, rest = body.split("\n", 1)
+    deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if STOPPED in log:
+        raise Stopped(f"ngspice stopped on {name}.sp with \"{STOPPED}\", see {name}.log")
+    if result.returncode != 0 or "simulation(s) aborted" in log:
+        raise measure.MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+    return figures(log, names)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    spiceinit = os.path.join(folder, "..", "..", "..", "spice", ".spiceinit")
+    if not os.path.isfile(spiceinit):
+        raise measure.MeasureError(f"no {spiceinit}")
+    shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+
+    device = run("device", folder)
+    sequencer = run("sequencer_pd", folder)
+    for name, value in {**device, **sequencer, **power_down(device, sequencer)}.items():
+        measure.emit(name, value)
+
+    # The active run of the transistor-level sequencer can stop at a clock
+    # edge (doc/simulation.md). seq_active_stops then reads 1, and its figures
+    # and power_uw are not printed at this corner, which fails power_active
+    # wherever that row is judged.
+    try:
+        running = run("sequencer_active", folder)
+    except Stopped as stop:
+        with open(os.path.join(folder, "sequencer_active.note"), "w") as handle:
+            handle.write(f"{stop}; power_uw is not measured at this corner\n")
+        measure.emit("seq_active_stops", 1)
+        return
+    measure.emit("seq_active_stops", 0)
+    for name, value in {**running, **active(device, running, events.supply())}.items():
+        measure.emit(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"power: {error}")

@@ -65,27 +65,39 @@ sequencer's XNOR and AND3 cells.
 
 ## Supply figures
 
-The power bench holds two circuits on separate supplies and the same inputs:
-duivi_cosim on VDD and the transistor-level duivi_seq on vdd_seq. The
-transistor-level sequencer sees EN only from 15 us to 20 us and its own CLK
-only for 20 pulses, so it clocks for five cycles and then stays in
-power-down. With ten cycles (EN to 25 us) the run at ff_hot stopped at
-24.5 us once the next stage's copy had moved to the bench supply, a change
-that does not touch the sequencer; the stop follows any change of the deck.
-The next stage's copy device draws from the bench supply, because its
-current is the oscillator's (it carried IOUT, 0.6 uA at mid-scale, from VDD
-in the first version of the bench).
+The power bench is a command (benches/post/power.py) that runs three decks
+at each corner with the corner's models and the listed blocks, and sums
+their figures:
+
+| deck | circuit | window |
+|---|---|---|
+| benches/power_device.sp | duivi_cosim, the next stage's copy on the bench supply | power-down from 3 us to 15 us with CLK running, wide at VDD/2 from 30 us to 40 us, narrow at 0.325 V from 55 us to 65 us |
+| benches/power_sequencer_pd.sp | the transistor-level duivi_seq alone | EN low with CLK running, 3 us to 15 us |
+| benches/power_sequencer_active.sp | the transistor-level duivi_seq alone | EN from 1 us to 6 us, six CLK pulses, averaged from 2.6 us to 5.6 us after the release |
 
 | figure | what it sums |
 |---|---|
-| ipd_na | duivi_cosim's VDD current from 3 us to 15 us (EN low, CLK running), plus the transistor-level sequencer's in the same window |
-| analog_pd_na | duivi_cosim alone in that window: the analog blocks and the six interface buffers |
-| seq_pd_na | the transistor-level sequencer alone in that window |
-| power_uw | VDD times duivi_cosim's current at mid-scale (wide from 30 us to 40 us, narrow from 55 us to 65 us, the worse one) plus the transistor-level sequencer's current from 16.6 us to 19.6 us |
-| seq_active_ua | the transistor-level sequencer alone from 16.6 us to 19.6 us, after its release |
+| ipd_na | the device's VDD current in power-down plus the sequencer's in power-down |
+| analog_pd_na | the device alone: the analog blocks and the six interface buffers of the d_cosim view |
+| seq_pd_na | the transistor-level sequencer in power-down |
+| power_uw | VDD times the device's current at mid-scale in the worse range plus the sequencer's active current |
+| seq_active_ua | the transistor-level sequencer, active |
+| seq_active_stops | 1 where the active sequencer run stopped with "timestep too small", else 0 |
 
 The six interface buffers stand for the sequencer's own output cells, which
 the transistor-level sequencer also holds, so their leakage counts twice in
 ipd_na and their switching twice in power_uw. Both figures are pessimistic
-by that amount. The bench fails when the transistor-level sequencer does not
-release PRE (seq_release_us), which shows that it ran.
+by that amount (about 28 nA at ff_hot). The device deck fails when READY
+never rises, and the active sequencer deck when PRE is never released, which
+shows that each logic ran.
+
+The sequencer runs alone, so a change of the analog blocks cannot move its
+stops. In power-down its clock is gated and no flip-flop toggles, so that
+run does not stop. The active run stopped at ss_cold (at 3.5 us, the second
+clock edge after EN), as did every earlier variant of it there (15.5 us and
+17.5 us into longer decks). Its figures and power_uw are then not printed
+at that corner, where no row judges them, and seq_active_stops reads 1. At
+tt, where power_active is judged, a stop would leave the row without a
+figure and fail it. The next stage's copy device draws from the bench
+supply, because its current is the oscillator's (it carried IOUT, 0.6 uA
+at mid-scale, from VDD in the first version of the bench).
