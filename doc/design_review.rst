@@ -188,7 +188,7 @@ What ran
 
 All runs below are on the schematic netlists (xschem leaf cells, hand-written
 levels, the sequencer's gate-level netlist), in `signoff run
-signoff/duivi.toml -j 4` on commit 6e0c905 and in single-bench runs of
+signoff/duivi.toml -j 6` on commit dbd892e and in single-bench runs of
 `signoff sim signoff/duivi.toml BENCH --corner C`. The settle and mission
 runs take the sequencer's logic from d_cosim, and the power bench adds the
 transistor-level sequencer (doc/simulation.md). Every whole-circuit
@@ -199,24 +199,28 @@ transient reached its end at every corner.
   of it the sequencer's standard cells (doc/leakage.md), so ipd is open.
   doc/power_domain.md is the plan for a switched sequencer supply.
 - DR2, DR3: the settle bench ran at every corner. settle_en was 14.3 us to
-  15.0 us and ready_order -3.4 us to -2.8 us, so both are open. The wake
+  14.9 us and ready_order -3.4 us to -2.9 us, so both are open. The wake
   does not follow the plan: G is not placed by the precharge and then slews
   far below 0.3 V/us.
-- DR4: settle_range was 4.3 us to 7.6 us over both directions and every
+- DR4: settle_range was 5.3 us to 7.6 us over both directions and every
   corner, met.
 - DR5, R3: RNG made no edge beyond the RANGE pin's in the settle run at
   every corner (goal spec.rng_edges, met), through three wakes with RANGE
   high through power-down and one with EN and RANGE together.
-- DR3: the loop bench met 50 deg at every corner (worst 57.1 deg, wide,
-  ss_cold).
+- DR3: the loop bench met 50 deg at every corner (worst 53.6 deg, wide,
+  ff_hot), with the lowest crossover at 93 kHz (VIN = 0.1 V, wide, tt).
+  At the crossings outside CI, fast MOS with high passives gave 13.8 deg
+  (doc/crossings.md), which is open.
 - DR6: the mission run held READY at 0.06 V to 0.22 V through the VDD ramp
   (0.22 V at ss_cold, where the kit buffer at READY works below its
   threshold voltage), and the Icarus reset test found no unknown output.
 - DR7: inl_wide and gm_ratio were met at ff_hot (0.027 %, 1.999).
-- DR8: offset_wide and offset_narrow are not met (11.5 mV and 5.85 mV sigma
-  of 30 samples), because ota_aux's input stage was shrunk for speed.
+- DR8: offset_wide and offset_narrow are met (2.59 mV and 1.68 mV sigma of
+  30 samples, against 11.5 mV and 5.85 mV before ota_aux got its
+  weak-inversion pair and degenerated mirrors). The block budget is in
+  doc/offset.md.
 - DR9: the overload bench ran at every corner. IOUT stayed monotonic, but it
-  peaked at 3.60 uA at ff_hot and recovered in 10.5 us to 14.6 us, so both
+  peaked at 3.60 uA at ff_hot and recovered in 11.3 us to 14.7 us, so both
   goals are open.
 - DR10: the last-exit measurement passes its tests, ringing steps included.
 - R1: the sequencer bench checks that READY falls at the RANGE pin's edge with
@@ -227,4 +231,6 @@ transient reached its end at every corner.
 - R2: the headroom bench held the copy error within 0.047 % at every corner
   (goal 0.1 %).
 - The mission run tracked within 0.024 % of full scale at every corner
-  (function), and READY was high at every settled point.
+  (function), and READY was high at every settled point. When EN fell,
+  IOUT rose to 2.1 to 3.3 times its settled value before it dropped (goal
+  spec.iout_at_power_down, open).

@@ -34,37 +34,39 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 ## Results
 
 The table is written by flow/results_table.py from `signoff run
-signoff/duivi.toml -j 4` on commit 6e0c905 (24 minutes on 4 cores). Every
+signoff/duivi.toml -j 6` on commit dbd892e (7 minutes on 6 cores). Every
 figure comes from the schematic netlists: xschem leaf cells, hand-written
 levels and the sequencer's gate-level netlist; nothing is drawn or extracted
-yet. The settle and mission runs take the sequencer's logic from its
-gate-level Verilog in ngspice's d_cosim with kit buffers at its outputs,
-because the kit's flip-flops stop long transients with "timestep too small";
-the power bench adds the transistor-level sequencer's own supply
+yet ("configured" marks the power bench, a command that runs its own decks on
+the same netlists). The settle and mission runs take the sequencer's logic
+from its gate-level Verilog in ngspice's d_cosim with kit buffers at its
+outputs, because the kit's flip-flops stop long transients with "timestep
+too small"; the power bench adds the transistor-level sequencer's own supply
 (doc/simulation.md). Every row has a figure at every corner it is judged at.
 The verdict of that run was SIGNOFF FAIL only because two pending rows
-(settle_range, function) had become met; with those rows removed, everything
+(offset_wide, offset_narrow) had become met and the new goal
+iout_at_power_down had no pending row; with those rows mended, everything
 that fails is in signoff/pending.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 1.998 | 1.998 | 1.999 | schematic |
-| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.992 to 2.007 (30 samples) |  |  |  | schematic |
-| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.006951 | 0.004997 | 0.007753 | 0.02691 | schematic |
-| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.003987 | 0.001212 | 0.002177 | 0.006115 | schematic |
-| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 11.5 (sigma of 30) |  |  |  | schematic |
-| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 5.85 (sigma of 30) |  |  |  | schematic |
-| pm_wide | loop.pm_wide_deg | >= 50 deg | 58.84 | 57.06 | 66.67 | 57.2 | schematic |
-| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 62.64 | 70.42 | 74.88 | 61.92 | schematic |
-| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 83.01 | 85.89 | 83.94 | 77.47 | schematic |
-| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 65.69 | 69.3 | 70.36 | 59.29 | schematic |
-| settle_en | settle.settle_en_us | <= 10 us | 14.63 | 14.95 | 14.89 | 14.32 | schematic |
-| settle_range | settle.settle_range_us | <= 10 us | 6.579 | 5.19 | 7.608 | 5.826 | schematic |
-| ready_order | settle.ready_margin_us | >= 0 us | -3.124 | -3.45 | -3.385 | -2.823 | schematic |
-| power_active | power.power_uw | <= 10 uW | 4.675 |  |  |  | schematic |
-| ipd | power.ipd_na | <= 100 nA | 17.1 | 1.783 | 16.16 | 400.6 | schematic |
-| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005577 |  |  |  | schematic |
-| function | mission.track_err_pct | <= 1 % of full scale | 0.005577 | 0.02376 | 0.007002 | 0.01965 | schematic |
+| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 2 | 2 | 1.999 | 1.999 | schematic |
+| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.994 to 2.004 (30 samples) |  |  |  | schematic |
+| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.007454 | 0.003147 | 0.01133 | 0.03313 | schematic |
+| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.003287 | 0.001312 | 0.003583 | 0.0342 | schematic |
+| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 2.59 (sigma of 30) |  |  |  | schematic |
+| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 1.68 (sigma of 30) |  |  |  | schematic |
+| pm_wide | loop.pm_wide_deg | >= 50 deg | 55.97 | 54.74 | 66.1 | 53.56 | schematic |
+| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 59.88 | 68 | 73.23 | 59.45 | schematic |
+| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 70.22 | 73.32 | 72.66 | 64.41 | schematic |
+| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 62.79 | 64.64 | 64.99 | 56.35 | schematic |
+| settle_en | settle.settle_en_us | <= 10 us | 14.63 | 14.92 | 14.86 | 14.36 | schematic |
+| settle_range | settle.settle_range_us | <= 10 us | 6.59 | 5.337 | 7.581 | 5.789 | schematic |
+| ready_order | settle.ready_margin_us | >= 0 us | -3.126 | -3.419 | -3.357 | -2.862 | schematic |
+| power_active | power.power_uw | <= 10 uW | 4.852 |  |  |  | configured |
+| ipd | power.ipd_na | <= 100 nA | 17.06 | 1.79 | 16.28 | 401.2 | configured |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005457 |  |  |  | schematic |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.005457 | 0.02559 | 0.00728 | 0.01928 | schematic |
 | model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
 | model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
 | seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
@@ -72,17 +74,18 @@ that fails is in signoff/pending.
 | flow_setup | flow.setup_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
-| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1958 | 2347 | 2413 | 1781 | schematic |
-| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 678.1 | 864.3 | 436.5 | 566.5 | schematic |
-| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 574.2 | 921.8 | 311.4 | 422.3 | schematic |
-| overload_peak | overload.iout_peak_ua | printed, stretch uA | 3.05 | 2.753 | 2.807 | 3.598 | schematic |
-| overload_recover | overload.recover_us | printed, stretch us | 13.11 | 14.35 | 14.64 | 10.53 | schematic |
+| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 970 | 1052 | 1055 | 911.7 | schematic |
+| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 715.2 | 880 | 443 | 592.7 | schematic |
+| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 637.4 | 911.3 | 336.4 | 449.6 | schematic |
+| overload_peak | overload.iout_peak_ua | printed, stretch uA | 3.023 | 2.273 | 2.482 | 3.596 | schematic |
+| overload_recover | overload.recover_us | printed, stretch us | 13.2 | 14.25 | 14.67 | 11.34 | schematic |
 | overload_monotonic | overload.falling_steps | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
 | mirror_headroom | headroom.copy_spread_pct | printed, stretch % | 0.02664 | 0.04718 | 0.03671 | 0.01124 | schematic |
 | ready_fall | settle.ready_fall_ns | printed, stretch ns | 1.235 | 1.267 | 1.263 | 1.216 | schematic |
 | rng_edges | settle.rng_extra_edges | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
-| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1453 | 0.0609 | schematic |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2183 | 0.1453 | 0.0609 | schematic |
 | ready_at_points | mission.ready_low_points | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
+| iout_at_power_down | mission.pd_peak_ratio | printed, stretch  | 2.64 | 3.28 | 2.767 | 2.065 | schematic |
 
 The whole circuit tracks VIN in both ranges in the mission run at tt, and
 READY rises only after IOUT has settled:
