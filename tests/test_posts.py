@@ -204,8 +204,9 @@ def make_loop(folder):
                 runs = [probe_runs(two_pole(f, gain, pole1, poles2[number])) for f in frequency]
                 readings[loop_name] = list(zip(*runs))
                 margin, crossing = two_pole_margin(gain, pole1, poles2[number])
-                prefix = "fc" if loop_name == "main" else "fc_aux"
-                expected[f"{prefix}_{range_name}_{level}_khz"] = pytest.approx(crossing / 1e3, rel=3e-3)
+                prefix = "" if loop_name == "main" else "_aux"
+                expected[f"pm{prefix}_{range_name}_{level}_deg"] = pytest.approx(margin, abs=0.2)
+                expected[f"fc{prefix}_{range_name}_{level}_khz"] = pytest.approx(crossing / 1e3, rel=3e-3)
                 worst[loop_name] = min(worst.get(loop_name, 360.0), margin)
             main, aux = readings["main"], readings["aux"]
             write_table(folder, f"loop_{range_name}_{level}_v.txt", [

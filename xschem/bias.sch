@@ -47,12 +47,12 @@ C {lab_pin.sym} 720 170 0 0 {name=l18 lab=ICLP}
 C {lab_pin.sym} 720 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 720 200 0 0 {name=l20 lab=VSS}
 T {ICLP 100 nA, the clamp threshold (T1 at 2.5 uA over 25), two units} 760 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MPRE l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MPRE l=2u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l21 lab=NG}
 C {lab_pin.sym} 1220 170 0 0 {name=l22 lab=IPRE}
 C {lab_pin.sym} 1220 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l24 lab=VSS}
-T {IPRE 600 nA, the mid-scale current of T1, twelve units} 1260 180 0 0 0.2 0.2 {}
+T {IPRE 2.4 uA, four times the mid-scale current of T1 into the replica, 48 units} 1260 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MFEED l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 200 0 0 {name=l25 lab=NG}
 C {lab_pin.sym} 1720 170 0 0 {name=l26 lab=PG}

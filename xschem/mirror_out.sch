@@ -44,15 +44,21 @@ T {CASCODE BIAS} 1200 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MBC l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=VBC}
 C {lab_pin.sym} 1220 -30 0 0 {name=l18 lab=VDD}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VBC}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VBCD}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {VBC diode: W/L = 1/100 at 50 nA puts VBC 0.65 V below VDD, which leaves 0.15 V to 0.3 V across T1} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MBCU l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 150 0 0 {name=l23 lab=ENA}
-C {lab_pin.sym} 1220 120 0 0 {name=l24 lab=VDD}
+T {VBC diode: W/L = 1/100 at 50 nA puts VBC 0.65 V below VDD, which leaves 0.15 V to 0.3 V across T1; gate on VBC, drain through MBCS} 1260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MBCS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 150 0 0 {name=l23 lab=ENA_B}
+C {lab_pin.sym} 1220 120 0 0 {name=l24 lab=VBCD}
 C {lab_pin.sym} 1220 180 0 0 {name=l25 lab=VBC}
 C {lab_pin.sym} 1220 150 0 0 {name=l26 lab=VDD}
-T {cascodes off in power-down, minimum size} 1260 130 0 0 0.2 0.2 {}
+T {VBC diode switch at the drain: open in power-down, so VBC holds its level and the cascodes inject nothing into IOUT; minimum size for little charge at the edge} 1260 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MBCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 300 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 1220 270 0 0 {name=l85 lab=VBC}
+C {lab_pin.sym} 1220 330 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 1220 300 0 0 {name=l87 lab=VSS}
+T {off device: its leakage lets VBC drift down in a long power-down, the side from which the VBC diode wakes fast} 1260 280 0 0 0.2 0.2 {}
 T {CLAMP OF G} 200 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MTCL l=28u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l27 lab=G}
@@ -60,10 +66,10 @@ C {lab_pin.sym} 220 370 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 220 430 0 0 {name=l29 lab=VCLR}
 C {lab_pin.sym} 220 400 0 0 {name=l30 lab=VDD}
 T {T1 sense, W/L 1/28 of T1: it sources T1/25 into VCLR against the 100 nA of ICLP, so VCLR rises only above 2.5 uA in T1} 260 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 550 0 0 {name=CX model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 550 0 0 {name=CX model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 520 0 0 {name=l34 lab=VCLR}
 C {lab_pin.sym} 200 580 0 0 {name=l35 lab=VSS}
-T {0.15 pF on VCLR makes it the dominant pole of the clamp loop, which closes through the follower MCL and C_G} 260 530 0 0 0.2 0.2 {}
+T {73 fF on VCLR makes it the dominant pole of the clamp loop, which closes through the follower MCL and C_G; 0.15 pF let IOUT overshoot to 3.2 uA before the clamp caught the stronger ota_main} 260 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=MCL l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 550 0 0 {name=l39 lab=VCLR}
 C {lab_pin.sym} 720 520 0 0 {name=l40 lab=VDD}
@@ -77,18 +83,24 @@ C {lab_pin.sym} 1220 580 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1220 550 0 0 {name=l46 lab=VSS}
 T {clamp gate to VSS in power-down, when ICLP is off, minimum size} 1260 530 0 0 0.2 0.2 {}
 T {PRECHARGE OF G} 200 740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MTR l=7u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MTR l=3.5u w=22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 800 0 0 {name=l47 lab=VR}
 C {lab_pin.sym} 220 770 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} 220 830 0 0 {name=l49 lab=VR}
 C {lab_pin.sym} 220 800 0 0 {name=l50 lab=VDD}
-T {full-size replica of T1, mid-scale 0.6 uA sets the precharge level} 260 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 950 0 0 {name=MPS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of T1 at 6.3 times its W/L on the 2.4 uA of IPRE: G settles a little above the mid-scale VSG (0.55 uA in T1 at tt), which shortens the slow low-input wakes more than it lengthens the full-scale ones, and four times the current charges G} 260 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 950 0 0 {name=MPS l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 950 0 0 {name=l51 lab=PRE}
-C {lab_pin.sym} 220 920 0 0 {name=l52 lab=VR}
+C {lab_pin.sym} 220 920 0 0 {name=l52 lab=VRS}
 C {lab_pin.sym} 220 980 0 0 {name=l53 lab=IPRE}
 C {lab_pin.sym} 220 950 0 0 {name=l54 lab=VSS}
-T {replica current on only while PRE is high} 260 930 0 0 0.2 0.2 {}
+T {replica current on only while PRE is high, wide enough for 2.4 uA at ss_cold} 260 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1080 0 0 {name=MPSP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1080 0 0 {name=l100 lab=PRE_B}
+C {lab_pin.sym} 220 1050 0 0 {name=l101 lab=VR}
+C {lab_pin.sym} 220 1110 0 0 {name=l102 lab=VRS}
+C {lab_pin.sym} 220 1080 0 0 {name=l103 lab=VDD}
+T {series pMOS switch: in power-down its VSG is at most zero, so it blocks the leakage of MPS and the 48 fingers of IPRE at ff_hot} 260 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 800 0 0 {name=l55 lab=PRE}
 C {lab_pin.sym} 720 770 0 0 {name=l56 lab=G}
@@ -100,6 +112,17 @@ C {lab_pin.sym} 720 920 0 0 {name=l60 lab=G}
 C {lab_pin.sym} 720 980 0 0 {name=l61 lab=VR}
 C {lab_pin.sym} 720 950 0 0 {name=l62 lab=VDD}
 T {G to VR switch: short L for low charge injection, no DC current} 760 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=MZN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 800 0 0 {name=l88 lab=PRE}
+C {lab_pin.sym} 1720 770 0 0 {name=l89 lab=G}
+C {lab_pin.sym} 1720 830 0 0 {name=l90 lab=GZ}
+C {lab_pin.sym} 1720 800 0 0 {name=l91 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 950 0 0 {name=MZP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 950 0 0 {name=l92 lab=PRE_B}
+C {lab_pin.sym} 1720 920 0 0 {name=l93 lab=G}
+C {lab_pin.sym} 1720 980 0 0 {name=l94 lab=GZ}
+C {lab_pin.sym} 1720 950 0 0 {name=l95 lab=VDD}
+T {RZG bypass while PRE is high: CG charges with G instead of 0.3 us behind it} 1760 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 800 0 0 {name=l63 lab=PRE}
 C {lab_pin.sym} 1220 770 0 0 {name=l64 lab=VDD}
@@ -112,18 +135,24 @@ C {lab_pin.sym} 1220 980 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1220 950 0 0 {name=l70 lab=VSS}
 T {local PRE_B inverter, minimum size} 1260 930 0 0 0.2 0.2 {}
 T {POWER-DOWN} 200 1140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MPD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1200 0 0 {name=l71 lab=ENA}
 C {lab_pin.sym} 220 1170 0 0 {name=l72 lab=VDD}
-C {lab_pin.sym} 220 1230 0 0 {name=l73 lab=G}
+C {lab_pin.sym} 220 1230 0 0 {name=l73 lab=PDR}
 C {lab_pin.sym} 220 1200 0 0 {name=l74 lab=VDD}
-T {G to VDD in power-down, L = 0.5u keeps its off leakage low at ff_hot} 260 1180 0 0 0.2 0.2 {}
+T {power-down switch, minimum size: the charge of its channel goes to VDD and PDR, not to G} 260 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1200 0 0 {name=MPDR l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1200 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 720 1170 0 0 {name=l97 lab=PDR}
+C {lab_pin.sym} 720 1230 0 0 {name=l98 lab=GZ}
+C {lab_pin.sym} 720 1200 0 0 {name=l99 lab=VDD}
+T {about 1 MOhm with its gate held at VSS: G starts to rise smoothly through CG and RZG, so T2 turns off without a rise of IOUT, which is below 1 % within 1.5 us} 760 1180 0 0 0.2 0.2 {}
 T {COMPENSATION OF G} 1700 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RZG w=1.4e-6 l=145e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 1 {name=l80 lab=G}
 C {lab_pin.sym} 1700 30 0 1 {name=l81 lab=GZ}
 T {about 150 kOhm: the zero at 0.5 MHz returns the phase that ota_aux and node A take at the crossover} 1740 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=32.7u l=32.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 120 0 1 {name=l82 lab=GZ}
 C {lab_pin.sym} 1700 180 0 1 {name=l83 lab=VDD}
-T {2 pF to VDD sets the dominant pole at G: crossover 90 kHz to 450 kHz over input and range at tt} 1740 130 0 0 0.2 0.2 {}
+T {1.6 pF to VDD sets the dominant pole at G: crossover 107 kHz to 480 kHz over input and range at tt} 1740 130 0 0 0.2 0.2 {}

@@ -98,9 +98,11 @@ end
 
 * SUPPLY CURRENT
 * Taken from a transient, because a failed operating point would pass silently.
+* The copy with OUT held by a source is used: the servo of the gain copy is
+* weaker than gmin, and at ss_cold its operating point can latch the booster on.
 alter vcm dc = 0.6
 tran 20n 10u
-meas tran idd_on avg i(vdd1) from=5u to=10u
+meas tran idd_on avg i(vdd2) from=5u to=10u
 meas tran idd_off avg i(vdd3) from=5u to=10u
 meas tran iout_off avg i(vout3) from=5u to=10u
 meas tran vout_on avg v(out1) from=5u to=10u

@@ -27,9 +27,11 @@ def main():
         for level in LEVELS:
             pm, crossing = margin(range_name, level, "v(gx)", "v(g)", "i(vprobe)")
             main_margins.append(pm)
+            measure.emit(f"pm_{range_name}_{level}_deg", pm)
             measure.emit(f"fc_{range_name}_{level}_khz", crossing / 1e3)
             pm_aux, crossing_aux = margin(range_name, level, "v(fbx_aux)", "v(fb_aux)", "i(vprobe_aux)")
             aux_margins.append(pm_aux)
+            measure.emit(f"pm_aux_{range_name}_{level}_deg", pm_aux)
             measure.emit(f"fc_aux_{range_name}_{level}_khz", crossing_aux / 1e3)
         measure.emit(f"pm_{range_name}_deg", measure.worst(main_margins, min))
         measure.emit(f"pm_aux_{range_name}_deg", measure.worst(aux_margins, min))

@@ -17,7 +17,7 @@ built from equal 2u/2u fingers.
 | IBA | sourced | 100 nA | 2 | ota_aux |
 | ICAS | sunk | 50 nA | 1 | VBC diode of the mirror cascodes |
 | ICLP | sunk | 100 nA | 2 | clamp threshold (T1 at 2.5 uA) |
-| IPRE | sunk | 600 nA | 12 | replica of T1 for the precharge of G |
+| IPRE | sunk | 2.4 uA while PRE is high | 48 | replica of T1 for the precharge of G |
 
 The pMOS sources hang from the diode MPDIO (five fingers), fed with 200 nA by
 MFEED. In power-down MPASS opens, MNGD pulls NG to VSS and MPGU pulls PG to
@@ -26,6 +26,18 @@ VDD, so every mirror gate is at its rail and only IREF flows.
 The second 100 nA of IBM is switched by MRSW (on while RNG_B is low). The
 narrow range halves the feedback factor of the main loop, and doubling
 ota_main's tail restores its crossover frequency.
+
+IPRE flows only while mirror_out's switch MPS is closed, that is while PRE is
+high. At other times the IPRE node sits at VSS and the 48 fingers carry no
+current, so IPRE adds nothing to the active or power-down supply figures.
+
+## Wake
+
+NG reaches its level by charge sharing with the IREF diode and then on IREF
+itself. With 48 fingers on IPRE the line carries 248 um2 of gate, and at wake
+NG comes within 10 mV of its level 0.25 us after ENA at tt and 0.35 us after
+ENA at ss_cold (`benches/blocks/afe_wake.sp`, schematic). The IB line of
+ota_main, fed by IBM, is within 10 mV 0.25 us after ENA at tt.
 
 ## Design failures
 
@@ -36,11 +48,15 @@ ota_main's tail restores its crossover frequency.
   was sized for the current that an output finger really carries at its own
   drain voltage (seven fingers for 250 nA gives 50 nA per output finger), and
   the pMOS diode got one finger more than its ratio for the same reason. The
-  outputs then measured 98 nA (IBM, IBA), 52 nA (ICAS) and 622 nA (IPRE) at tt
-  on the schematic, in a deck of the bias block alone with its outputs held at
-  their working voltages. That deck was not kept, so the figure has no bench
-  in the repository; the power bench exercises the block in every CI run.
+  outputs then measured 98 nA (IBM, IBA), 52 nA (ICAS) and 622 nA (IPRE, then
+  twelve fingers) at tt on the schematic, in a deck of the bias block alone
+  with its outputs held at their working voltages. That deck was not kept, so
+  the figure has no bench in the repository; the power bench exercises the
+  block in every CI run.
 - **Unequal fingers.** A first cut used single devices of unequal widths for
   the ratios. In weak inversion the narrow-width effect shifts the threshold of
   narrow devices, and the ratios came out up to 30 % off. Fix: every device is
   built from the same 2u/2u finger.
+- **Precharge too slow.** With twelve fingers (600 nA), IPRE needed about 2 us
+  to take G and the 2 pF of CG from VDD to the replica level, longer than PRE
+  (doc/mirror_out.md). Fix: 48 fingers, 2.4 uA.

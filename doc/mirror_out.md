@@ -11,15 +11,45 @@ and IOUT sit at different voltages.
 | T1, T2 | 7u/7u | 49 um2 each for sigma(T2/T1) below 1 %, and W/L = 1 keeps 1.8 uA in strong inversion |
 | T1C, T2C | 14u/3u | W/L = 4.7 keeps Vdsat near 0.1 V at 1.8 uA |
 | MBC | 0.3u/30u diode at 50 nA (ICAS) | puts VBC 0.65 V below VDD, leaving 0.15 V to 0.3 V across T1 |
-| MTR | 7u/7u diode at 600 nA (IPRE) | full-size replica of T1 at mid-scale, the precharge level of G |
+| MBCS | 0.5u/0.13u pMOS, gate ENA_B | in the drain of MBC, open in power-down so that VBC keeps its level |
+| MBCK | 1u/0.13u nMOS, gate at VSS | off device whose leakage lets VBC drift down in a long power-down |
+| MTR | 22u/3.5u diode at 2.4 uA (IPRE) | replica of T1 for the precharge of G, see below |
+| MPS | 4u/0.5u nMOS, gate PRE | passes IPRE into the replica, wide enough for 2.4 uA at ss_cold |
+| MPSP | 2u/0.5u pMOS, gate PRE_B | in series with MPS, blocks the leakage of MPS and of the IPRE fingers in power-down |
+| MPN, MPP | 1u/0.13u | ties G to the replica while PRE is high |
+| MZN, MZP | 1u/0.13u | bypass RZG while PRE is high |
 | MTCL | 1u/28u, gate on G | senses T1 at 1/25 against the 100 nA of ICLP |
 | MCL | 2u/0.5u nMOS from VDD to G | the clamp, driven by VCLR |
-| CX | 10u x 10u MIM on VCLR | dominant pole of the clamp loop |
-| CG, RZG | 36.5u x 36.5u MIM (2 pF) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G, with a zero near 0.5 MHz |
+| CX | 7u x 7u MIM on VCLR (73 fF) | dominant pole of the clamp loop |
+| CG, RZG | 32.7u x 32.7u MIM (1.6 pF) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G |
+| MPD, MPDR | 0.3u/0.13u switch, gate ENA, in series with 0.3u/20u at gate VSS | pull GZ, and through RZG G, to VDD in power-down |
 
-While PRE is high, the transmission gate MPN/MPP ties G to the replica MTR, so
-G starts near the mid-scale level instead of at VDD. In power-down MPD pulls G
-to VDD, MBCU turns the cascodes off and MCLD holds the clamp off.
+## Precharge of G
+
+While PRE is high, MPN/MPP tie G to the replica MTR and MZN/MZP short RZG, so
+G and the plate of CG charge together. IPRE is 2.4 uA, four times the
+mid-scale current, so the 3 pF of G, CG and the replica move 0.45 V in about
+0.5 us at tt. MTR has 6.3 times the W/L of T1, so G settles where T1 carries
+about 0.55 uA at tt, a little below mid-scale (0.6 uA). The low-input wakes are
+the slow ones, because the loop is slowest there, so the precharge level sits
+on their side. The figures below are from `benches/blocks/afe_wake.sp` (the
+whole analog core with the sequencer's lines as sources, schematic), VIN at
+VDD/2 in the wide range, with ENA at 2 us and PRE released at 3.5 us.
+
+| corner | IOUT 0.5 us after ENA | 0.75 us | 1.0 us | 1.5 us (release) | final |
+|---|---|---|---|---|---|
+| tt | 0.35 uA | 0.56 uA | 0.58 uA | 0.55 uA | 0.60 uA |
+| ss_cold | 0.00 uA | 0.11 uA | 0.38 uA | 0.47 uA | 0.41 uA |
+| ss_hot | 0.04 uA | 0.43 uA | 0.51 uA | 0.52 uA | 0.48 uA |
+| ff_hot | 0.70 uA | 0.69 uA | 0.69 uA | 0.68 uA | 0.97 uA |
+
+The replica sets the current of T1, not IOUT's share of the range, so at
+ff_hot, where RS is low, the precharge is 70 % of the final value.
+
+At ss_cold the first 0.3 us are lost to the bias: NG comes up from the charge
+shared with the IREF diode and then on 250 nA, and IPRE follows it. The
+cascode bias VBC wakes from below (see power-down), where the diode MBC
+charges it fast, so the cascodes conduct within 0.1 us.
 
 ## Compensation of the main loop
 
@@ -29,7 +59,7 @@ slew-boosted ota_main, and the phase margin was 1 deg to 2 deg (loop bench,
 tt, schematic). ota_aux's closed loop (2 MHz to 3 MHz), node A and the mirror
 pole inside ota_main take 25 deg to 35 deg at 300 kHz. We tried plain
 capacitors from G to VDD and capacitors behind a series resistor, all at tt
-with an ideal resistor first:
+with an ideal resistor first, with the earlier ota_main:
 
 | CG | RZG | fc wide, low to full | PM wide | PM narrow |
 |---|---|---|---|---|
@@ -42,18 +72,14 @@ with an ideal resistor first:
 | 2 pF | 150 kOhm | 94 kHz to 447 kHz | 58.7 deg | 62.2 deg |
 | 1.5 pF | 150 kOhm | 114 kHz to 480 kHz | 49.8 deg | 52.6 deg |
 
-We kept 2 pF with 150 kOhm, which keeps the lowest crossover near 90 kHz.
-With the kit's rhigh in place the loop bench gave these worst margins
-(`signoff sim signoff/duivi.toml loop --corner C`, schematic):
+The input pair of ota_main now has its bulk at VDD (doc/ota_main.md), which
+raised the wide-range margin at full scale from 60 deg to 65.5 deg at tt
+with 2 pF. We spent that margin on a
+smaller CG, 1.6 pF, which raises the lowest crossover from 92 kHz to 107 kHz
+at tt and shortens every wake. The loop bench figures for the present
+circuit are in doc/ota_main.md.
 
-| corner | PM wide | PM narrow | PM ota_aux, gain of two | PM ota_aux, follower |
-|---|---|---|---|---|
-| tt | 58.9 deg | 62.4 deg | 83.3 deg | 66.9 deg |
-| ss_cold | 57.8 deg | 70.7 deg | 86.2 deg | 70.2 deg |
-| ss_hot | 67.2 deg | 75.0 deg | 84.2 deg | 71.3 deg |
-| ff_hot | 57.4 deg | 62.1 deg | 77.8 deg | 60.6 deg |
-
-The spread of the crossover with input (about 4.8 times from VIN = 0.1 V to
+The spread of the crossover with input (about 4.5 times from VIN = 0.1 V to
 full scale in the wide range) comes from gm(T1) RS, which follows the current
 in weak inversion at the bottom of the range.
 
@@ -64,6 +90,51 @@ and once that exceeds ICLP (T1 above 2.5 uA) VCLR rises and MCL sources current
 into G, which holds IOUT below 3 uA. In the range, VCLR sits near VSS and MCL
 is off with a negative gate-source voltage.
 
+ota_main now sinks up to about 0.2 uA from G in overload (its slew booster),
+and with CX at 0.15 pF IOUT overshot to 3.18 uA at tt before VCLR caught up
+(overload bench). CX at 73 fF halves the lag of the clamp, and the overshoot is
+2.96 uA at tt, 2.64 uA at ss_cold, 2.72 uA at ss_hot and 3.61 uA at ff_hot
+(`signoff sim signoff/duivi.toml overload --corner C`, schematic), against
+3.05 uA, 2.75 uA, 2.81 uA and 3.60 uA for the earlier circuit. The clamped
+level settles after one overshoot in the overload bench, and IOUT rises
+monotonically in its DC sweeps.
+
+## Power-down
+
+When EN falls, IOUT must fall without first rising. Every device in the IOUT
+path is a pMOS, and any pMOS whose gate moves up quickly pushes part of its
+channel charge out of its drain, into IOUT. The order is therefore:
+
+- ota_main opens its output switch at the edge of ENA, so neither its dying
+  core nor its input, which ota_aux pulls to VSS, can pull G down (doc/ota_main.md).
+- VBC does not move. MBCS opens, ICAS stops, and VBC holds its level on the
+  gates of T1C and T2C.
+- MPD closes and pulls GZ up through MPDR, about 1 MOhm. G follows through
+  RZG, so it starts to rise smoothly. IOUT is below 1 % of its settled value
+  1.5 us after EN falls at tt, and G is within 50 mV of VDD after about 4 us.
+  MPD is a minimum device, so the charge of its channel goes to VDD and PDR
+  rather than to GZ.
+
+In a long power-down the leakage of MBCK takes VBC towards VSS, and VBC then
+wakes from below, where MBC charges it with its full current.
+
+The peak of IOUT after EN falls, against its settled value before, from
+`benches/blocks/afe_wake.sp` at tt (schematic, EN falls at 20 us). The raw peak
+is a spike of about 1 ns at the edge of ENA, the 20 ns average shows the
+charge that reaches the next stage.
+
+| input | settled IOUT | raw peak / settled | 20 ns average peak / settled |
+|---|---|---|---|
+| wide, 0.1 V | 0.10 uA | 1.090 | 1.009 |
+| wide, VDD/2 | 0.60 uA | 1.023 | 1.004 |
+| wide, VDD - 0.1 V | 1.10 uA | 1.016 | 1.002 |
+| narrow, 0.1 V | 0.20 uA | 1.052 | 1.007 |
+| narrow, 0.325 V | 0.65 uA | 1.021 | 1.004 |
+| narrow, 0.55 V | 1.10 uA | 1.016 | 1.003 |
+
+The earlier circuit gave 1.57 uA from 0.60 uA in the same bench (ratio 2.6),
+and 1.44 uA in the mission run at tt.
+
 ## Headroom at the crossing
 
 The headroom bench holds node A at 0.55 V and sweeps G through the narrow full
@@ -73,7 +144,9 @@ at ss_cold, 0.037 % at ss_hot and 0.011 % at ff_hot (CI run of commit
 826299c, schematic). A single-corner run of the same bench at ss_cold
 (`signoff sim signoff/duivi.toml headroom --corner ss_cold`) showed 173 mV
 across T1 and 357 mV across T1C at 1.62 uA. The own goal
-headroom.copy_spread_pct (at most 0.1 %) holds it at every corner.
+headroom.copy_spread_pct (at most 0.1 %) holds it at every corner. The
+headroom bench was not rerun after the changes of this note, none of which
+touches T1, T2, their cascodes or VBC's level.
 
 ## Design failures
 
@@ -91,3 +164,38 @@ headroom.copy_spread_pct (at most 0.1 %) holds it at every corner.
   the sense and compare clamp above, whose follower gate sits at VSS in the
   range. The dc bench then gave gm_ratio 2.001, inl_wide 0.025 % and
   offset_wide -0.96 mV at tt.
+- **IOUT near zero during PRE.** In power-down MBCU pulled VBC to VDD. At wake
+  ICAS (50 nA) had to take the 84 um2 of cascode gate down by 0.65 V, and the
+  cascodes conducted only 1.5 us to 3 us after EN (afe_wake.sp, tt). IPRE
+  (600 nA) also needed about 2 us to take G and CG down to the replica. Fix:
+  VBC holds its level in power-down and wakes from below, IPRE at 2.4 uA with
+  a replica of four times the W/L, and the RZG bypass.
+- **RZG held G above the replica.** With the larger IPRE, G reached the
+  replica level but GZ lagged by RZG CG (0.3 us), and its charge kept G high
+  until 1.5 us after ENA at ss_cold. Fix: MZN/MZP. MPS at 1u/0.5u also had
+  only 0.39 V of gate drive at ss_cold and limited IPRE; it is 4u/0.5u now.
+- **IOUT jumped at power-down.** MBCU pulled VBC up in a few ns and MPD (1u/0.5u
+  at G) pulled G up in 10 ns. The channel charge of T1C, T2C, T1 and T2 came
+  out of their drains, and IOUT went from 0.60 uA to 1.57 uA (afe_wake.sp,
+  tt). Fix: the order above.
+- **Pull-down of VBC coupled the edge.** A first fix pulled VBC to VSS in
+  power-down through a long nMOS (0.3u/60u) gated by ENA_B. Its gate coupled the
+  edge of ENA_B into VBC and IOUT rose to 1.65 uA for a few ns. Fix: VBC holds
+  its level, and only leakage moves it.
+- **Switch at the source of MBC.** With MBCS between VDD and the source of MBC,
+  the source node was left at VDD when MBCS opened, and MBC kept charging VBC
+  up by 15 mV while G rose. Fix: MBCS in the drain of MBC, with the gate of MBC
+  on VBC.
+- **Long pull-up on G.** A single weak pMOS (0.3u/20u and 0.3u/60u) from VDD to
+  GZ drew the charge of its own channel from GZ when it turned on and dipped G,
+  and IOUT rose by 37 % at VIN = 0.1 V. Fix: a minimum switch and a series
+  pMOS whose gate stays at VSS.
+- **Clamp overshoot.** See the clamp section: CX from 0.15 pF to 73 fF.
+- **Leakage of the precharge path.** With MPS alone at 4u/0.5u (and then
+  8u/2u) between the replica and the 48 fingers of IPRE, 22 nA to 52 nA
+  leaked from VDD through MTR in power-down at ff_hot (operating point of the
+  whole core in power-down). Each 2u/2u finger of the bias leaks about 10 nA
+  at ff_hot at full drain voltage, and MPS, at zero gate voltage, did not block
+  it. Fix: the pMOS MPSP in series, whose gate-source voltage is at most zero
+  in power-down. The core then drew 128 nA in power-down at ff_hot and 7.4 nA
+  at tt, against 142 nA and 8.2 nA for the earlier circuit in the same deck.

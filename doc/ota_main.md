@@ -1,6 +1,6 @@
 # ota_main
 
-ota_main compares VIN (INN) with the feedback voltage VFB (INP) and drives the common gate G of the output mirror, about 1 pF in all. OUT rises when INP is above INN. The amplifier has two parts. A class-A rail-to-rail folded cascode sets the small-signal behaviour (gm, gain, offset). A slew booster adds about 0.6 uA of pull-up or pull-down current at OUT, but only while the differential input is larger than roughly 35 mV. The booster is off at balance, so it does not change gm, gain or offset.
+ota_main compares VIN (INN) with the feedback voltage VFB (INP) and drives the common gate G of the output mirror. OUT rises when INP is above INN. The amplifier has three parts. A class-A rail-to-rail folded cascode sets the small-signal behaviour (gm, gain, offset). A slew booster adds pull-up or pull-down current at the output in proportion to how far the input error is beyond about 48 mV, up to about 0.15 uA at IB = 100 nA. An output switch connects the internal output OI to OUT while ENA is high.
 
 | Port | Direction | Function |
 |------|-----------|----------|
@@ -11,29 +11,48 @@ ota_main compares VIN (INN) with the feedback voltage VFB (INP) and drives the c
 | IB | input | 100 nA (wide range) or 200 nA (narrow range) sourced into the pin while ENA is high |
 | ENA, ENA_B | input | enable and its complement |
 
-In power-down IB carries nothing. VBP, VBPC, VREF and O1 are pulled to VDD, and IB, VBNC, VBN, NS, NSS and the comparator nodes CU and CD are pulled to VSS. Every current path then has a gate at a rail, and OUT is left to the pull-up of the mirror.
+In power-down IB carries nothing. VBP is pulled to VDD, and IB, VBNC, NS, NSS, CU and CD are pulled to VSS, so every current path has a source device with its gate at a rail. PFS is pulled to VDD, so the fold sources of the booster are off as well. VBPC, VREF and O1 are left to hold their working levels (see wake). The output switch is open, and OUT is left to the pull-up of the mirror.
 
 ## Core
 
-The complementary pairs (MP1/MP2, MN1/MN2) share one tail MT through the steering device MSW at VREF and the 1:0.8 mirror MS1/MS2. The pMOS pair folds into NF1/NF2 at about 0.17 V, and the nMOS pair folds into PF1/PF2 at about VDD - 0.12 V. The load mirror is on the pMOS side. M3/M4 take their gate from O1, the drain of the cascode M5, and M9/M10 are fixed sinks biased from their own diode MB10.
+The complementary pairs (MP1/MP2, MN1/MN2) share one tail MT through the steering device MSW at VREF and the 1:0.8 mirror MS1/MS2. The pMOS pair folds into NF1/NF2 at about 0.14 V, and the nMOS pair folds into PF1/PF2 at about VDD - 0.12 V. The load mirror is on the pMOS side. M3/M4 take their gate from O1, the drain of the cascode M5, and M9/M10 are fixed sinks on the IB line.
 
-The first cut had the mirror on the nMOS side (M9/M10 gated by O1). With the low nMOS VGS of this process (0.16 V to 0.27 V in weak inversion), O1 = VGS(M9) cannot hold both M9 and M7 saturated. M10 sat at a VDS of 0.13 V with gm/gds of 10, and A0 was 57 dB at low common mode (tt). The pMOS mirror has VSG near 0.45 V and room for both devices.
-
-The nMOS tail is 0.8 of the steered current because the nMOS pair has about 30 % more gm per ampere than the pMOS pair. This brings the gm spread over common mode from 38 % to 4 % (tt).
+The nMOS tail is 0.8 of the steered current because the nMOS pair has about 30 % more gm per ampere than the pMOS pair. The bulks of MP1, MP2 and MSW are at VDD. With the bulks on TP, the gate-to-bulk capacitance of the off devices (up to 2.7 pF) loaded TP, and after a large common-mode step the 48 nA tail needed about 3 us to lift TP to the steering level. During that time the active pair had no tail current.
 
 | Device | W/L | Current (tt) | Reason |
 |--------|-----|--------------|--------|
-| MT | 3u/32u | 48 nA | 1.5 units, gm near 0.7 uS |
-| MP1, MP2, MSW | 8u/8u | 24 nA | 64 um2 for offset. W/L of 1 raises VSG, so the pair stays saturated at 0.05 V input |
-| MN1, MN2 | 4u/16u | 25 nA at high input | 64 um2 for offset. W/L of 1/4 raises VGS, so the pair stays saturated at VDD - 0.05 V input |
+| MT | 0.75u/8u | 48 nA | 1.5 units, gm near 0.7 uS |
+| MP1, MP2, MSW | 8u/8u, bulk at VDD | 24 nA | 64 um2 for offset. W/L of 1 raises VSG, so the pair stays saturated at 0.05 V input |
+| MN1, MN2 | 4u/16u | 24 nA at high input | 64 um2 for offset. W/L of 1/4 raises VGS, so the pair stays saturated at VDD - 0.05 V input |
 | MS1, MS2 | 2u/8u, 1.6u/8u | | steering mirror, 0.8 evens gm |
-| M3, M4 | 8u/8u | 55 nA to 105 nA | load mirror, 64 um2, W/L of 1 stays saturated at 0.12 V VSD, also at ss_cold |
+| M3, M4 | 8u/8u | 42 nA to 110 nA | load mirror, 64 um2, W/L of 1 stays saturated at 0.12 V VSD |
 | M5, M6 | 4u/4u | | pMOS cascodes |
-| M7, M8 | 8u/16u | | nMOS cascodes |
-| M9, M10 | 7u/24u | 78 nA | fold sinks, above the 48 nA tail. 168 um2 for offset |
-| MB10 | 4u/24u | 33 nA | VBN diode at the same L as M9/M10 |
-| MB6 | 0.5u/60u | 33 nA | lifts VBNC, so NF1/NF2 sit near 0.17 V and M9/M10 stay saturated |
+| M7, M8 | 4u/8u | | nMOS cascodes, a quarter of the earlier gate area for a fast VBNC |
+| M9, M10 | 5u/8u on IB | 80 nA | fold sinks, above the 48 nA tail |
+| MB6 | 0.25u/30u | 33 nA | lifts VBNC, so NF1/NF2 sit near 0.14 V and M9/M10 stay saturated |
 | MB4 | 1u/32u | 33 nA | about 0.12 V across M3/M4 |
+| MB8 | 1u/40u | 33 nA | VREF 0.55 V below VDD |
+
+## Wake
+
+The bias lines of the core are diodes fed by 25 nA units. A diode line wakes fast from the side where the diode carries more than its current (below its level for a pMOS diode, above for an nMOS diode) and slowly from the other side, where the unit current alone must move the gate capacitance. In the earlier circuit every line was parked in power-down on its slow side, and VBN, VBNC, VBPC and O1 took 5 us to 10 us and VREF more than 10 us to settle after ENA (afe_wake.sp, tt, schematic).
+
+- VBPC and VREF hold their levels in power-down. The switches MS4 and MS8 sit in the drains of their diodes and open with ENA_B, and MB3 and MB7 leak more than MS4 and MS8, so in a long power-down both lines drift down, to the fast side of their pMOS diodes.
+- O1 floats in power-down. Where it sits depends on the leakage of M3 against M9, and at wake the capacitor CKO takes it below its working level, from where M3 pulls it up.
+- The fold sinks M9 and M10 now hang on the IB line, which carries 100 nA, instead of their own diode on 25 nA. Their gate area went from 336 um2 at L = 24u to 80 um2 at L = 8u, which raises their share of the offset (see open points).
+- IB, VBP and VBNC are parked at their rails, and capacitors from ENA and ENA_B (CKI, CKP, CKN) carry them past their levels at wake, to the fast side of their diodes.
+- RKA and RKB (about 30 kOhm) delay the kicks by a few ns, so that at power-down they act after the output switch has opened.
+
+| Device | Size | Reason |
+|--------|------|--------|
+| CKI | 10u x 10u MIM, KA to IB | 0.15 pF, IB line above its level at wake |
+| CKP | 8u x 8u MIM, KB to VBP | 0.1 pF, VBP below its level at wake |
+| CKN | 11u x 11u MIM, KA to VBNC | 0.18 pF, VBNC above its level at wake |
+| CKO | 6u x 6u MIM, KB to O1 | 55 fF, O1 below its level at wake |
+| RKA, RKB | 28u rhigh, ENA to KA, ENA_B to KB | kicks follow the edge by a few ns |
+| MS4, MS8 | 0.5u/0.5u pMOS, gate ENA_B | diode switches at the drain |
+| MD5 | 0.5u/0.13u | VBNC to VSS in power-down |
+| MD11 | 0.5u/0.13u pMOS | PFS to VDD in power-down |
 
 ## Slew booster
 
@@ -42,101 +61,143 @@ The booster has its own small rail-to-rail sense pairs (MPS1/MPS2, MNS1/MNS2) wi
 - The up sum is the INN-side pMOS current plus the INP-side nMOS current. It flows into the diode MDA (node DA).
 - The down sum is the INP-side pMOS current plus the INN-side nMOS current. It flows into the diode MDD (node DD).
 
-The nMOS pair cannot drive a diode directly, because at VDD - 0.05 V input its tail node TNS sits only about 0.2 V below VDD. Its drains are therefore folded. MFU and MFD each source 1.1 times the nMOS sense tail (a copy through MSS3 and MFS) into the fold nodes FU and FD, which sit 0.1 V to 0.2 V below VDD. The cascodes MCFU and MCFD pass the rest to DA and DD. Because FU carries the INN-side nMOS current, the current left for DA is the INP-side current plus 0.1 of the nMOS tail, and the same holds for DD. The extra 0.1 is common to both sums. It keeps the folded current from clipping at zero, which would make one sum vanish and trip a comparator at balance.
+The nMOS pair cannot drive a diode directly, because at VDD - 0.05 V input its tail node TNS sits only about 0.2 V below VDD. Its drains are folded. MFU and MFD each source 1.2 times the nMOS sense tail (a copy through MSS3 and MFS) into the fold nodes FU and FD, and the cascodes MCFU and MCFD pass the rest to DA and DD. The extra 0.2 of the tail is common to both sums and keeps the folded current from clipping at zero.
 
-Each comparator node sees half of one sum against 1.5 times the other.
+Node CU is sourced by half of the up sum (MDA2, MPU, MPU2) and sunk by twice the down sum (MDD3). Where the half up sum exceeds the sink, the excess flows into the diode MEU, and MSU copies twice that excess into the pull-up mirror MPBU/MBU at OI. CD is built the same way for the pull-down MSD. In weak inversion the ratio of the sums is exp(Vd/(n Ut)), so the booster starts where that ratio is four, near n Ut ln 4, about 48 mV, whatever the common mode. Beyond that its current rises with the error and saturates near 100 mV. At balance CU and CD sit at about 15 mV, the pull-up and the pull-down cannot both carry current, and the booster changes neither gm nor offset. The booster scales with IB through VBP.
 
-- CU is sourced by MPU2 with half of the up sum (MDA2, MPU) and sunk by MDD3 with 1.5 times the down sum.
-- CD is built the same way from MDD2, MPD, MPD2 and MDA3.
-
-CU rises only where the up sum is three times the down sum. In weak inversion the ratio of the sums is exp(Vd/(n Ut)), so the trip point is near n Ut ln 3, about 35 mV, whatever the common mode, the split between the pairs or the absolute sense current. At balance the sink is three times the source, so CU and CD sit at about 20 mV. The two conditions exclude each other, so the pull-up and the pull-down can never be on together. CU drives the switch MSU directly, which passes the limited current of MLU through the diode MPBU into the pull-up MBU at OUT. CD drives the pull-down MSD/MLD the same way. The limiters are IB-gated, so the boost follows the range (about 0.6 uA at 100 nA, 1.2 uA at 200 nA).
-
-In power-down CU and CD are pulled to VSS, which is their idle level, so the booster starts off. During wake every sense current grows with VBP, and the ratio comparison does not depend on that level.
-
-A push-pull second stage was ruled out. Its output pole with 1 pF above 3 MHz needs about 19 uS, which is 0.65 uA in weak inversion. Boosting the tail of the folded cascode was also ruled out, because every fold device would have to carry the boosted current too. The separate booster leaves the core at its class-A currents.
+The booster is weak on purpose. A booster engaged beyond a dead zone d with a maximum current I_max has a describing-function gain of at most about 2 I_max/(pi d). The loop bench data give 8.4 dB (ss_cold) to 12.6 dB (ff_hot) of gain margin at full scale in the wide range, so the booster and the class-A stage together must stay well below 2.6 to 4 times the class-A gm. With twice the excess (0.15 uA at IB = 100 nA, at most 2.3 times the class-A gm in ota_main_transfer.sp) the loop recovers from kicks at G of 1 uA for 0.3 us without a limit cycle (afe_steps.sp). With four times the excess in the pull-up and three or six times in both directions, the wide range at full scale rang or went into a limit cycle of about 1 us period (see failures). The limit cycle is held up by ota_aux: its output, 2 VA = VDD - 0.1 V at full scale, saturates near VDD when IOUT overshoots by about 8 %, and the loop opens until it recovers.
 
 | Device | W/L | Reason |
 |--------|-----|--------|
-| MTS | 4u/32u | sense tail, two units |
+| MTS | 1u/8u | sense tail, two units |
 | MPS1, MPS2, MSWS | 4u/1u | small, their mismatch only moves the trip point |
 | MNS1, MNS2 | 2u/8u | W/L of 1/4 as in the core pair, so they stay saturated below the fold nodes |
 | MSS1, MSS2 | 2u/8u | nMOS sense tail, 1:1 |
-| MSS3, MFS | 1u/8u | half of the nMOS sense tail into the fold source diode |
-| MFU, MFD | 2.2u/8u | fold sources, 1.1 times the nMOS sense tail |
+| MSS3 | 1u/8u | half of the nMOS sense tail into the fold source diode |
+| MFS | 0.5u/2u | fold source diode, short so PFS follows the nMOS sense tail |
+| MFU, MFD | 1.2u/2u | fold sources, 1.2 times the nMOS sense tail |
 | MCFU, MCFD | 1u/4u | fold cascodes at VBPC |
-| MDA, MDD | 2u/4u | sum diodes |
-| MDA2, MDD2 | 1u/4u | half of each sum to the pMOS side |
-| MDA3, MDD3 | 3u/4u | 1.5 times the opposite sum at the comparator node |
-| MPU, MPU2, MPD, MPD2 | 2u/2u | pMOS diodes and sources of the halved sums |
-| MSU, MSD | 0.5u/8u | switches, W/L of 1/16 keeps the off leakage at OUT below 3 nA at ff_hot |
-| MLU, MLD | 14u/8u | limiters, about 0.6 uA |
-| MPBU, MBU | 8u/1u | pull-up mirror |
+| MDA, MDD | 1u/2u | sum diodes, small for speed |
+| MDA2, MDD2 | 0.5u/2u | half of each sum to the pMOS side |
+| MDA3, MDD3 | 2u/2u | twice the opposite sum at the comparison node |
+| MPU, MPU2, MPD, MPD2 | 1u/1u | pMOS diodes and sources of the halved sums |
+| MEU, MED | 0.25u/8u | take the excess, W/L of 1/32 keeps them below 1 nA at balance at ff_hot |
+| MSU, MSD | 0.5u/8u | twice the excess |
+| MPBU, MBU | 4u/1u | pull-up mirror |
+
+## Output switch
+
+MON and MOP (1u/0.13u each, gates ENA and ENA_B) connect OI to OUT. In power-down they open at the edge of ENA, so that neither the dying core nor ota_aux, which pulls INP to VSS at the same edge, can pull G down while mirror_out lifts it slowly (doc/mirror_out.md). The switch sits in series with a current source, so it does not change the loop: the loop bench gave 54.1 deg and 54.2 deg at full scale in the wide range at tt without and with it, on an intermediate version of the circuit.
 
 ## Figures
 
-All figures are from the schematic netlist (build/netlist/ota_main.spice), with IB = 100 nA unless noted. Benches are in benches/blocks. The corner decks are the benches with the model block, VDD and temperature replaced (ss_hot is ss, 1.08 V, 70 C, ff_hot is ff, 1.32 V, 70 C). The ss_cold corner (ss, 1.08 V, 0 C) has not been rerun with the present booster.
-
-### Booster
-
-The booster figures are from ota_main_booster.sp. The differential input is split evenly around the common mode (0.05 V, 0.1 V, 0.3 V, 0.6 V, VDD - 0.3 V and VDD - 0.05 V), and OUT is held at 0.85 V. The trip point is the smallest differential at which MBU or MSD carries more than 50 nA, in a DC sweep from -100 mV to +100 mV. The wake test holds the differential at zero and raises ENA and IB at 1 us. The step test loads OUT with 1 pF to ground and 2 pF to VDD behind 150 kOhm and applies +100 mV and -100 mV for 10 us each. Each cell gives the range over the six common-mode points.
-
-| Figure | Target | tt | ss_hot | ff_hot |
-|--------|--------|----|--------|--------|
-| Trip point, up and down (mV) | | 30 to 34 | 35 to 45 | 32 to 37 |
-| Booster current below 15 mV, max (nA) | 5 | 0.19 | 0.25 | 4.1 |
-| Booster current at 80 mV, min (uA) | 0.3 | 0.59 | 0.54 | 0.53 |
-| Both on together (DC sweep and steps) | never | never | never | never |
-| Booster current from 1 us after ENA, max (nA) | 5 | 0.11 | 0.18 | 2.7 |
-| CU, CD from 1 us after ENA, max (mV) | | 21 | 20 | 25 |
-| Booster current in a 100 mV step, peak (uA) | | 0.65 to 0.69 | 0.57 to 0.62 | 0.60 to 0.62 |
-
-Up and down trip at the same differential to within 1 mV. CU and CD start at VSS in power-down, which is their idle level, so they need no settling after wake.
-
-### Slew
-
-Slew is measured at OUT into 1 pF to ground between 0.5 V and VDD - 0.3 V, for a step of INP from 0.1 V below INN to 0.1 V above it and back (ota_main_slew.sp). Delay is from the step to the first crossing of the window edge (0.5 V rising, VDD - 0.3 V falling). OUT starts from the rail, so the delay includes the travel from the rail to the window.
-
-| Corner | Input common mode | Slew up (V/us) | Slew down (V/us) | Delay up (us) | Delay down (us) |
-|--------|-------------------|----------------|------------------|---------------|-----------------|
-| tt | 0.1 / 0.6 / 1.1 V | 0.64 / 0.64 / 0.65 | 0.60 / 0.60 / 0.58 | 1.6 / 1.6 / 1.6 | 1.0 / 1.0 / 1.1 |
-| ss_hot | 0.1 / 0.54 / 0.98 V | 0.58 / 0.59 / 0.59 | 0.57 / 0.54 / 0.56 | 1.9 / 2.0 / 1.9 | 1.2 / 1.5 / 1.3 |
-| ff_hot | 0.1 / 0.66 / 1.22 V | 0.59 / 0.59 / 0.60 | 0.53 / 0.53 / 0.52 | 1.6 / 1.6 / 1.5 | 1.0 / 1.0 / 1.0 |
+All figures are from the schematic netlist (build/netlist/ota_main.spice), with IB = 100 nA unless noted. Benches are in benches/blocks. The corner decks are the benches with the model block, VDD and temperature replaced (ss_cold is ss, 1.08 V, 0 C, ss_hot is ss, 1.08 V, 70 C, ff_hot is ff, 1.32 V, 70 C).
 
 ### Gain, transconductance and supply current
 
-Transconductance, A0 with OUT at VDD - 0.5 V, and supply current are from ota_main_dc.sp. The input common mode runs from 0.05 V to VDD - 0.05 V, and IDD is taken at 0.6 V input.
+From ota_main_dc.sp. The input common mode runs from 0.05 V to VDD - 0.05 V, A0 is taken with OUT at VDD - 0.5 V, and IDD at 0.6 V input with OUT held at VDD - 0.5 V.
 
 | Corner | IB | gm min / max (uS) | gm spread | A0 min (dB) | IDD (uA) | IDD power-down (nA) |
 |--------|----|-------------------|-----------|-------------|----------|---------------------|
-| tt | 100 nA | 0.68 / 0.73 | 3.7 % | 62.2 | 0.485 | 2.5 |
-| tt | 200 nA | 1.16 / 1.28 | 4.8 % | 62.4 | 0.995 | 2.5 |
-| ss_hot | 100 nA | 0.54 / 0.59 | 4.3 % | 58.5 | 0.619 | 5.0 |
-| ff_hot | 100 nA | 0.71 / 0.82 | 6.8 % | 50.6 | 0.566 | 35.9 |
+| tt | 100 nA | 0.67 / 0.72 | 3.7 % | 56.6 | 0.487 | 2.3 |
+| tt | 200 nA | 1.14 / 1.26 | 5.1 % | 56.0 | 1.021 | 2.3 |
+| ss_cold | 100 nA | 0.60 / 0.72 | 9.4 % | 54.1 | 0.655 | 0.2 |
+| ss_hot | 100 nA | 0.54 / 0.61 | 6.1 % | 52.3 | 0.657 | 4.4 |
+| ss_hot | 200 nA | 0.91 / 1.06 | 7.7 % | 51.9 | 1.357 | 4.4 |
+| ff_hot | 100 nA | 0.79 / 0.82 | 2.0 % | 53.9 | 0.554 | 36.9 |
+| ff_hot | 200 nA | 1.23 / 1.32 | 3.7 % | 54.5 | 1.006 | 36.9 |
 
-The supply current rises with the input common mode, because above VREF the nMOS pairs carry the tails and the booster fold sources carry 1.1 times the nMOS sense tail each. At tt, an operating-point sweep of the dc bench copy gives the following.
-
-| IB | IDD at 0.05 V to 0.49 V input (uA) | IDD at 0.6 V (uA) | IDD at 0.82 V to 1.15 V (uA) |
-|----|------------------------------------|-------------------|------------------------------|
-| 100 nA | 0.48 | 0.48 | 0.75 to 0.76 |
-| 200 nA | 0.90 | 0.99 | 1.41 |
-
-Offset and gain at the ends of the output range are from ota_main_range.sp. A servo on INN holds OUT at 0.4 V, 0.75 V and VDD - 0.2 V, and the input common mode runs from 0.05 V to VDD - 0.05 V.
+From ota_main_range.sp, with a servo on INN holding OUT at three levels over the input common mode:
 
 | Corner | Systematic offset, max (mV) | A0 at OUT = 0.4 V (dB) | A0 at OUT = 0.75 V (dB) | A0 at OUT = VDD - 0.2 V (dB) |
 |--------|-----------------------------|------------------------|-------------------------|------------------------------|
-| tt | 0.068 | 60.0 | 62.4 | 42.9 |
-| ss_hot | 0.043 | 57.2 | 58.6 | 35.4 |
+| tt | 0.13 | 54.0 | 56.8 | 41.2 |
+| ss_hot | 0.07 | 50.9 | 52.7 | 33.0 |
 
-We did not run a mismatch simulation. From the device areas we expect sigma(Vos) near 2 mV, with the input pairs (64 um2), the load mirror M3/M4 (64 um2) and the sinks M9/M10 (168 um2) contributing about equally. This estimate has not been checked. The booster sense pairs (4 um2 and 16 um2) have a larger offset, which moves both trip points the same way and narrows one side of the dead zone.
+### Booster
+
+From ota_main_transfer.sp. OUT is held at 0.72 V, the differential input is split around the common mode, and the table gives the output current of the whole amplifier over the six common-mode points (0.05 V, 0.1 V, 0.3 V, 0.6 V, VDD - 0.3 V, VDD - 0.05 V). The largest ratio of output current to input error is taken over errors above 10 mV.
+
+| Corner | at 20 mV (nA) | at 50 mV (nA) | at 100 mV (nA) | at 300 mV (nA) | at balance (nA) | largest ratio (uS) |
+|--------|---------------|---------------|----------------|----------------|-----------------|--------------------|
+| tt | 13 to 14 | 47 to 64 | 120 to 146 | 142 to 161 | 0.1 | 1.27 to 1.54 |
+| ss_hot | 11 to 12 | 24 to 31 | 85 to 111 | 134 to 143 | 0.03 | 0.86 to 1.11 |
+| ff_hot | 16 to 18 | 63 to 75 | 125 to 153 | 154 to 184 | 0.7 | 1.45 to 1.64 |
+
+From ota_main_booster.sp (OUT held at 0.85 V, booster currents read in MBU and MSD):
+
+| Figure | tt | ss_hot | ff_hot |
+|--------|----|--------|--------|
+| Differential where MBU or MSD passes 50 nA (mV) | 59 to 71 | 81 to 88, never at 0.6 V and VDD - 0.3 V | 54 to 61 |
+| Booster current below 15 mV, max (nA) | 0.16 | 0.18 | 4.4 |
+| Booster current at 80 mV, min (uA) | 0.062 | 0.027 | 0.069 |
+| Both on together (DC sweep and steps) | never | never | never |
+| Booster current from 1 us after ENA, max (nA) | 0.11 | 0.15 | 2.6 |
+| Booster current in a 100 mV step, peak (uA) | 0.08 to 0.10 | 0.05 to 0.07 | 0.09 to 0.10 |
+
+Below 15 mV at ff_hot both halves leak about 4 nA, and they cancel to 0.7 nA at balance.
+
+### Slew
+
+From ota_main_slew.sp: OUT into 1 pF, between 0.5 V and VDD - 0.3 V, for a step of INP from 0.1 V below INN to 0.1 V above and back. The delay runs from the step to the window edge and includes the travel from the rail.
+
+| Corner | Input common mode | Slew up (V/us) | Slew down (V/us) | Delay up (us) | Delay down (us) |
+|--------|-------------------|----------------|------------------|---------------|-----------------|
+| tt | 0.1 / 0.6 / 1.1 V | 0.12 / 0.12 / 0.14 | 0.12 / 0.12 / 0.13 | 4.3 / 4.4 / 3.8 | 2.8 / 2.8 / 2.4 |
+| ss_hot | 0.1 / 0.54 / 0.98 V | 0.10 / 0.09 / 0.11 | 0.10 / 0.10 / 0.10 | 5.2 / 6.0 / 4.8 | 3.3 / 3.4 / 3.0 |
+| ff_hot | 0.1 / 0.66 / 1.22 V | 0.13 / 0.13 / 0.15 | 0.12 / 0.12 / 0.14 | 4.0 / 4.1 / 3.6 | 2.7 / 2.6 / 2.2 |
+
+### Wake and steps in the analog core
+
+afe_wake.sp runs duivi_afe with the sequencer's lines as ideal sources: ENA at 2 us, PRE released at 3.5 us, EN low at 20 us. The settle time is the last exit from 0.5 % of the value at 19.9 us, counted from ENA. The precharge and power-down figures of this bench are in doc/mirror_out.md.
+
+| Corner | wide 0.1 V | wide VDD/2 | wide VDD - 0.1 V | narrow 0.1 V | narrow 0.325 V | narrow 0.55 V |
+|--------|------------|------------|------------------|--------------|----------------|---------------|
+| tt | 7.45 us | 3.31 us | 4.47 us | 5.09 us | 2.85 us | 2.39 us |
+| ss_cold | 9.53 us | 4.51 us | 3.05 us | 7.00 us | 3.71 us | 3.19 us |
+| ss_hot | 11.01 us | 2.79 us | 3.75 us | 7.89 us | 2.85 us | 2.71 us |
+| ff_hot | 6.82 us | 3.29 us | 4.21 us | 5.47 us | 3.31 us | 3.45 us |
+
+afe_steps.sp keeps ENA high and steps VIN between mid-scale and both ends of the range every 15 us, and it kicks G with 1 uA for 0.3 us in each direction at full scale after the loop has settled. At every corner the loop returns without a limit cycle. The fastest movement of G, over 0.2 us, is 0.05 V/us to 0.19 V/us after the input steps (0.45 V/us to 0.81 V/us right after the kicks, which move G themselves). The kick out of G at full scale in the wide range drives IOUT 60 % high, ota_aux saturates near VDD, and the loop needs 5.0 us (tt) to 6.4 us (ss_cold) to settle again.
+
+### In the whole circuit
+
+Loop bench (`signoff sim signoff/duivi.toml loop --corner C`, schematic), phase margin and crossover at low, mid and full-scale input:
+
+| Corner | wide low | wide mid | wide full | narrow low | narrow mid | narrow full | ota_aux, gain of two | ota_aux, follower |
+|--------|----------|----------|-----------|------------|------------|-------------|----------------------|-------------------|
+| tt | 81.8 deg, 107 kHz | 66.5 deg, 321 kHz | 58.9 deg, 479 kHz | 82.3 deg, 150 kHz | 73.6 deg, 312 kHz | 67.0 deg, 412 kHz | 82.6 deg | 64.0 deg |
+| ss_cold | 84.2 deg, 106 kHz | 64.1 deg, 320 kHz | 57.1 deg, 487 kHz | 85.4 deg, 156 kHz | 74.6 deg, 355 kHz | 66.7 deg, 430 kHz | 85.4 deg | 67.7 deg |
+| ss_hot | 83.9 deg, 75 kHz | 68.6 deg, 223 kHz | 66.4 deg, 325 kHz | 85.0 deg, 109 kHz | 78.2 deg, 234 kHz | 71.6 deg, 296 kHz | 83.5 deg | 68.8 deg |
+| ff_hot | 78.9 deg, 119 kHz | 62.1 deg, 342 kHz | 56.3 deg, 455 kHz | 79.6 deg, 147 kHz | 70.6 deg, 288 kHz | 65.9 deg, 356 kHz | 77.1 deg | 58.0 deg |
+
+Settle bench (`signoff sim signoff/duivi.toml settle --corner C`, schematic):
+
+| Corner | settle_en | worst event | settle_range | ready_order |
+|--------|-----------|-------------|--------------|-------------|
+| tt | 7.54 us | wide, 0.1 V | 3.41 us | +3.96 us |
+| ss_cold | 9.82 us | wide, 0.1 V | 3.70 us | +1.68 us |
+| ss_hot | 10.97 us | wide, 0.1 V | 4.00 us | +0.53 us |
+| ff_hot | 6.74 us | wide, 0.1 V | 3.27 us | +4.76 us |
+
+The narrow range at 0.1 V is the second slowest event (5.2 us at tt, 7.9 us at ss_hot). Every other event settles within 4.5 us.
+
+## Low-input settling
+
+Wake at VIN = 0.1 V is the slowest event in every corner, and it misses 10 us at ss_hot. Once the booster has brought IOUT within about 40 % of its final value, the rest is small-signal settling at the lowest crossover, 75 kHz at ss_hot in the wide range (time constant 2.1 us), where 0.5 % takes about 4.5 time constants. The crossover follows gm(T1) RS, which falls with the current in weak inversion, and the margin at full scale (56 deg at ff_hot) leaves no room to raise the crossover by gm or by a smaller CG.
+
+The fix is outside the present block boundaries: a tail for the core taken from a fixed current minus a small copy of T1's current, so that ota_main's gm falls as gm(T1) rises. With I0 at twice the present 48 nA (96 nA) and the tail at I0 (1 - I_T1 / 2.2 uA), the crossover in the wide range at tt would move from 107 kHz to about 204 kHz at VIN = 0.1 V, from 321 kHz to about 467 kHz at VDD/2, and stay at 479 kHz at full scale, so the full-scale margin stays as it is. The low-input time constant would fall from 1.5 us to 0.8 us, and the linear part of the wake from about 7 us to 3.6 us, which brings the wake at VIN = 0.1 V to about 6 us at tt and, scaled by the lower crossover there, about 8 us at ss_hot. The copy is T1/23, for example a device like MTCL on G, mirrored by an nMOS pair into the tail node, and the fold sinks must carry more than 96 nA. The extra supply current is about 50 nA for the tail and 40 nA for the sinks at IB = 100 nA, and twice that at 200 nA, which takes ota_main to about 1.2 uA in the narrow range at tt. It needs a new connection between mirror_out and ota_main, so it was not built.
 
 ## Open points
 
-- With IB = 200 nA the supply current is 1.41 uA at input common modes above about 0.8 V (tt), above the 1.2 uA target. The previous booster gave 1.26 uA there, and the fold sources of the present one add the difference. The target is met at 0.6 V input only.
-- The booster current at 15 mV reaches 4.1 nA at ff_hot, close to the 5 nA target. It is the subthreshold leakage of MSU and MSD at 70 C. Longer switches would lower it, at the cost of comparator speed.
-- At VDD - 0.2 V, M4 and M6 share 0.2 V and both leave saturation. A0 falls to 43 dB (tt) and 35 dB (ss_hot). At 0.4 V, A0 is just 60 dB at tt. A0 at OUT = 0.75 V is 58.6 dB at ss_hot.
-- A0 at ff_hot is 51 dB, and power-down current at ff_hot is 36 nA. Both come from leakage and output conductance at 70 C in the fast corner.
-- VBP settles over about 25 us after ENA (tt), because one 25 nA unit charges the gates of all the L=32u pMOS sources. The previous booster put 19 um of L=32u gate on VBP and took over 40 us. The booster is safe during that time, but the core tail MT also follows VBP, so the wake time of the core is set by it.
-- The comparators need about 1 us to 1.5 us to switch after a step, because each node is driven by only about 30 nA. Whether the booster overshoots or chatters in the closed loop must be checked with the loop benches.
+- settle_en misses 10 us at ss_hot (10.97 us) on the wake at VIN = 0.1 V in the wide range. See low-input settling.
+- G moves at 0.05 V/us to 0.19 V/us in the steps, not the 0.3 V/us of the plan. The booster current is bounded by the loop's gain margin at full scale, and a stronger booster rang or went into a limit cycle there (failures). The precharge takes most of the distance, so the wake at full scale settles within 4.5 us.
+- A0 is 56.6 dB at tt and 52.3 dB at ss_hot (62.2 dB and 58.5 dB before), and 41 dB at OUT = VDD - 0.2 V. M7/M8 and M9/M10 now have L = 8u for a fast wake. The dc bench still gives gm_ratio 1.998 and INL below 0.04 % at every corner.
+- The fold sinks M9/M10 have 80 um2 each instead of 168 um2. From the areas we expect their share of sigma(Vos) to rise from about 1.2 mV to 1.6 mV, and sigma(Vos) of ota_main from about 2 mV to 2.3 mV. This estimate has not been checked with a mismatch run of the block. The dc bench with 30 mismatch samples at tt gives 10.4 mV (wide) and 5.6 mV (narrow) for the whole circuit, which ota_aux dominates.
+- VBPC, VREF and O1 float in power-down. Their level after a long power-down is set by leakage, which the benches only see through the operating point at the start of each run (with rshunt at 1e12 Ohm). A power-down of milliseconds has not been simulated.
+- Until ota_aux is awake, about 1.1 us after ENA, INP sits near VSS and the booster pulls G down against the replica, so IOUT runs about 10 % above the precharge level for part of PRE at tt.
+- IDD at ss_hot is 0.657 uA at IB = 100 nA, 6 % above the earlier block, from the higher sense currents of the booster there. The supply current at input common modes above VREF was not rerun.
+- At ff_hot the booster leaks about 4 nA in each half below 15 mV (net 0.7 nA at balance), close to the 5 nA target.
 
 ## Failures met
 
@@ -162,6 +223,16 @@ Rows that name MCU, MCD, MCU2, MCD2, CU2 or CD2 concern the earlier booster with
 | up booster never on at VDD - 0.05 V input | DC sweep of the booster, tt | first cut of the ratio comparator put the nMOS sense drains on pMOS diodes at VDD - 0.25 V, below the nMOS tail node | folded nMOS sense drains (MFU, MFD, MCFU, MCFD) |
 | 10 nA booster leakage at balance, both switches together | DC sweep of the booster, ff_hot | 1u/4u switches at 70 C in the fast corner | switches at 0.5u/8u |
 | supply current 0.96 uA at high input common mode | operating-point sweep, tt | fold sources at twice the nMOS sense tail plus full-size sum copies | fold source diode fed with half the tail, halved sum copies with the comparator ratio kept at three |
+| tail 39 % above 48 nA, crossover 40 % higher, PM 49.7 deg at full scale | ota_main_dc.sp and loop bench, tt | MB1 as one 4u/8u device and MB2 at 1u/8u for twice the VBP current: the narrow-width effect made 4u/8u carry 2.5 units, not 2 | MB1, MB2 back to one unit, VBP kicked instead (CKP) |
+| limit cycle, IOUT 0.22 uA to 0.86 uA, and 40 % ripple at mid and full scale in the wide range | afe_wake.sp, tt | booster at six times, then three times the excess, with a trip ratio of three | twice the excess, trip ratio of four |
+| booster dead at full scale in the wide range for 2 us after wake | afe_wake.sp, tt | PFS (43 um2 at L = 8u) lagged the nMOS sense tail as the common mode rose with FB, so MFU/MFD passed less than the tail, FU and FD fell to TNS and MCFU/MCFD turned off | MFS, MFU, MFD at L = 2u, fold ratio 1.2 |
+| 7.8 nA out of the booster at balance, about 10 mV of offset | ota_main_transfer.sp, ff_hot | excess diodes 0.5u/4u and mirrors 2u/4u: at CU = 26 mV the diode took 3 nA of the balance current | MEU/MED at 0.25u/8u, MSU/MSD at L = 8u: 0.7 nA |
+| limit cycle of about 1 us period, IOUT 0.90 uA to 1.19 uA, on the wake at VDD - 0.1 V in the wide range | settle bench, tt | pull-up at four times and pull-down at twice the excess. Each overshoot saturated ota_aux at FB near VDD, which opened the loop | twice the excess in both halves |
+| PM at full scale in the wide range 54.2 deg (tt) and 50.2 deg (ss_cold) | loop bench | MSW at 4u/4u, tried against the kick of VREF below | MSW back at 8u/8u |
+| 10 mV input error held for 3 us at full scale in the wide range after wake, VREF kicked 0.12 V high | afe_wake.sp, tt | the bulks of MP1, MP2 and MSW on TP: the gate-to-bulk capacitance of the off devices loaded TP, which the 48 nA tail lifted at about 20 mV/us after FB came up, so the nMOS pair had no tail | bulks at VDD, which also raised the full-scale margin in the wide range from 60 deg to 65.5 deg at tt |
+| G down by 0.9 mV and IOUT up by 3 % at VIN = 0.1 V when EN fell | afe_wake.sp, tt | the kick capacitors moved OI within the edge of ENA, before MOP had opened | RKA, RKB |
+| 17 nA more supply current in power-down at ff_hot | operating point of the core in power-down | with VBPC floating low the fold cascodes conducted the leakage of the fold sources, and the off devices MK4/MK8 that were to let VBPC and VREF drift down fought MS4/MS8 | PFS to VDD (MD11), MK4/MK8 removed, MS4/MS8 at L = 0.5u |
+| IDD at ss_cold from a latched operating point, booster on | ota_main_dc.sp, ss_cold | the servo resistor of the gain copy (1e14 Ohm) is weaker than gmin, so the transient operating point found OUT at VDD | IDD taken from the copy with OUT held by a source |
 
 ## In the whole circuit
 
@@ -182,6 +253,20 @@ benches had passed:
   as long as the comparator delay (about 1 us) moves G by 0.2 V, more than the
   140 mV that spans the whole wide range, so it overshoots into the other
   comparator. We cut the limiters to 0.5u/8u (about 20 nA at IB = 100 nA),
-  which leaves the booster little more than the class-A slew. A booster whose
-  current falls as the error closes (proportional rather than on or off) is
-  the next attempt.
+  which leaves the booster little more than the class-A slew.
+
+With those two changes, settle_en was 14.3 us (ff_hot) to 15.0 us (ss_cold).
+The wake was then limited by the parked bias lines of this block and of
+mirror_out (see wake above and doc/mirror_out.md), by the precharge, and by the
+class-A slew of about 0.02 V/us at G. The attempts since, each measured with
+`signoff sim signoff/duivi.toml settle --corner C` on the schematic:
+
+| Attempt | Change | tt | ss_cold | ss_hot | ff_hot |
+|---------|--------|----|---------|--------|--------|
+| 3 | lines of ota_main and VBC wake from their fast sides, precharge at 2.4 uA with the RZG bypass, output switch, proportional booster at four (up) and two (down) times the excess | 14.95 us, limit cycle at VDD - 0.1 V | not run | 12.70 us | not run |
+| 4 | booster at twice the excess in both halves with the excess diodes at 0.25u/8u, faster fold sources, MSW at 4u/4u, replica at 16u/3.5u | 9.74 us | 11.79 us | 13.01 us | 7.79 us |
+| 5 | input pair bulks at VDD, MSW back at 8u/8u | 9.59 us | 11.96 us | 12.94 us | not run |
+| 6 | CG 1.6 pF, CX 73 fF | 7.71 us | 10.15 us | 11.19 us | not run |
+| 7 | replica at 22u/3.5u, MPSP, MD11, MS4/MS8 at L = 0.5u | 7.54 us | 9.82 us | 10.97 us | 6.74 us |
+
+Attempt 4 was not kept because of its phase margin. In every attempt the worst event was the wake at VIN = 0.1 V in the wide range, except the limit cycle of attempt 3. ready_order is positive at every corner from attempt 6 on (READY rises 11.5 us after EN with HOLD = 10).
