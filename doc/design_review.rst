@@ -188,40 +188,47 @@ What ran
 
 All runs below are on the schematic netlists (xschem leaf cells, hand-written
 levels, the sequencer's gate-level netlist), in `signoff run
-signoff/duivi.toml -j 6` on commit dbd892e and in single-bench runs of
+signoff/duivi.toml -j 8` on commit 1aafeab and in single-bench runs of
 `signoff sim signoff/duivi.toml BENCH --corner C`. The settle and mission
 runs take the sequencer's logic from d_cosim, and the power bench adds the
 transistor-level sequencer (doc/simulation.md). Every whole-circuit
 transient reached its end at every corner.
 
 - DR1: the power bench ran at every corner with CLK running. ipd was
-  1.8 nA to 17 nA at ss_cold, tt and ss_hot, but 401 nA at ff_hot, 267 nA
+  1.8 nA to 16 nA at ss_cold, tt and ss_hot, but 390 nA at ff_hot, 267 nA
   of it the sequencer's standard cells (doc/leakage.md), so ipd is open.
   doc/power_domain.md is the plan for a switched sequencer supply.
-- DR2, DR3: the settle bench ran at every corner. settle_en was 14.3 us to
-  14.9 us and ready_order -3.4 us to -2.9 us, so both are open. The wake
-  does not follow the plan: G is not placed by the precharge and then slews
-  far below 0.3 V/us.
-- DR4: settle_range was 5.3 us to 7.6 us over both directions and every
+- DR2, DR3: the settle bench ran at every corner. settle_en was 7.8 us
+  (tt), 10.7 us (ss_cold), 11.5 us (ss_hot) and 6.8 us (ff_hot), so it is
+  open at the slow corners, and ready_order was met everywhere (0.03 us to
+  4.7 us). Before the wake work on ota_main, mirror_out and bias (cascode
+  bias, precharge and bias lines held near their levels through power-down,
+  proportional booster) settle_en was 14.4 us to 14.9 us. The late event is
+  the wake at VIN = 0.1 V in the wide range, where the crossover is lowest;
+  G slews at 0.05 V/us to 0.19 V/us, below the plan's 0.3 V/us
+  (doc/ota_main.md).
+- DR4: settle_range was 3.2 us to 4.0 us over both directions and every
   corner, met.
 - DR5, R3: RNG made no edge beyond the RANGE pin's in the settle run at
   every corner (goal spec.rng_edges, met), through three wakes with RANGE
   high through power-down and one with EN and RANGE together.
-- DR3: the loop bench met 50 deg at every corner (worst 53.6 deg, wide,
-  ff_hot), with the lowest crossover at 93 kHz (VIN = 0.1 V, wide, tt).
+- DR3: the loop bench met 50 deg at every corner (worst 52.0 deg, wide,
+  ff_hot).
   At the crossings outside CI, fast MOS with high passives gave 13.8 deg
   (doc/crossings.md), which is open.
 - DR6: the mission run held READY at 0.06 V to 0.22 V through the VDD ramp
   (0.22 V at ss_cold, where the kit buffer at READY works below its
   threshold voltage), and the Icarus reset test found no unknown output.
 - DR7: inl_wide and gm_ratio were met at ff_hot (0.027 %, 1.999).
-- DR8: offset_wide and offset_narrow are met (2.59 mV and 1.68 mV sigma of
+- DR8: offset_wide and offset_narrow are met (3.21 mV and 2.39 mV sigma of
   30 samples, against 11.5 mV and 5.85 mV before ota_aux got its
   weak-inversion pair and degenerated mirrors). The block budget is in
   doc/offset.md.
-- DR9: the overload bench ran at every corner. IOUT stayed monotonic, but it
-  peaked at 3.60 uA at ff_hot and recovered in 11.3 us to 14.7 us, so both
-  goals are open.
+- DR9: the overload bench ran at every corner. IOUT stayed monotonic and
+  recovered in 4.8 us to 5.9 us, but it peaked at 3.61 uA at ff_hot, above
+  the 3 uA of the plan (2.4 uA to 2.95 uA elsewhere). The goal on
+  spec.overload_peak passed in that run although the ff_hot figure is above
+  its bound, so that goal does not watch ff_hot as configured.
 - DR10: the last-exit measurement passes its tests, ringing steps included.
 - R1: the sequencer bench checks that READY falls at the RANGE pin's edge with
   no CLK edge in between, and the planted fault seq_ready_on_range is caught.
@@ -230,7 +237,8 @@ transient reached its end at every corner.
   is the delay of the bridges and one buffer, not of the sequencer's cells.
 - R2: the headroom bench held the copy error within 0.047 % at every corner
   (goal 0.1 %).
-- The mission run tracked within 0.024 % of full scale at every corner
+- The mission run tracked within 0.022 % of full scale at every corner
   (function), and READY was high at every settled point. When EN fell,
-  IOUT rose to 2.1 to 3.3 times its settled value before it dropped (goal
-  spec.iout_at_power_down, open).
+  IOUT spiked to 1.03 to 1.04 times its settled value for a few
+  nanoseconds (goal spec.iout_at_power_down, open); before the power-down
+  order was mended it rose to 2.1 to 3.3 times.

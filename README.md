@@ -34,7 +34,7 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 ## Results
 
 The table is written by flow/results_table.py from `signoff run
-signoff/duivi.toml -j 6` on commit dbd892e (7 minutes on 6 cores). Every
+signoff/duivi.toml -j 8` on commit 1aafeab (5 minutes on 8 cores). Every
 figure comes from the schematic netlists: xschem leaf cells, hand-written
 levels and the sequencer's gate-level netlist; nothing is drawn or extracted
 yet ("configured" marks the power bench, a command that runs its own decks on
@@ -43,30 +43,29 @@ from its gate-level Verilog in ngspice's d_cosim with kit buffers at its
 outputs, because the kit's flip-flops stop long transients with "timestep
 too small"; the power bench adds the transistor-level sequencer's own supply
 (doc/simulation.md). Every row has a figure at every corner it is judged at.
-The verdict of that run was SIGNOFF FAIL only because two pending rows
-(offset_wide, offset_narrow) had become met and the new goal
-iout_at_power_down had no pending row; with those rows mended, everything
-that fails is in signoff/pending.
+The verdict of that run was SIGNOFF FAIL only because three pending rows
+(ready_order and the two overload goals) had become met; with those rows
+removed, everything that fails is in signoff/pending.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 2 | 2 | 1.999 | 1.999 | schematic |
-| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.994 to 2.004 (30 samples) |  |  |  | schematic |
-| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.007454 | 0.003147 | 0.01133 | 0.03313 | schematic |
-| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.003287 | 0.001312 | 0.003583 | 0.0342 | schematic |
-| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 2.59 (sigma of 30) |  |  |  | schematic |
-| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 1.68 (sigma of 30) |  |  |  | schematic |
-| pm_wide | loop.pm_wide_deg | >= 50 deg | 55.97 | 54.74 | 66.1 | 53.56 | schematic |
-| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 59.88 | 68 | 73.23 | 59.45 | schematic |
-| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 70.22 | 73.32 | 72.66 | 64.41 | schematic |
-| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 62.79 | 64.64 | 64.99 | 56.35 | schematic |
-| settle_en | settle.settle_en_us | <= 10 us | 14.63 | 14.92 | 14.86 | 14.36 | schematic |
-| settle_range | settle.settle_range_us | <= 10 us | 6.59 | 5.337 | 7.581 | 5.789 | schematic |
-| ready_order | settle.ready_margin_us | >= 0 us | -3.126 | -3.419 | -3.357 | -2.862 | schematic |
-| power_active | power.power_uw | <= 10 uW | 4.852 |  |  |  | configured |
-| ipd | power.ipd_na | <= 100 nA | 17.06 | 1.79 | 16.28 | 401.2 | configured |
-| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005457 |  |  |  | schematic |
-| function | mission.track_err_pct | <= 1 % of full scale | 0.005457 | 0.02559 | 0.00728 | 0.01928 | schematic |
+| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 2 | 1.999 | 1.999 | schematic |
+| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.992 to 2.006 (30 samples) |  |  |  | schematic |
+| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.008796 | 0.003682 | 0.008621 | 0.03883 | schematic |
+| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.004756 | 0.001831 | 0.003228 | 0.02075 | schematic |
+| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.21 (sigma of 30) |  |  |  | schematic |
+| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 2.39 (sigma of 30) |  |  |  | schematic |
+| pm_wide | loop.pm_wide_deg | >= 50 deg | 55.63 | 54.24 | 65.7 | 51.99 | schematic |
+| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 64.09 | 64.16 | 69.79 | 63.14 | schematic |
+| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 69.84 | 72.85 | 72.24 | 64.1 | schematic |
+| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 61.86 | 63.6 | 63.96 | 55.74 | schematic |
+| settle_en | settle.settle_en_us | <= 10 us | 7.836 | 10.66 | 11.47 | 6.77 | schematic |
+| settle_range | settle.settle_range_us | <= 10 us | 3.466 | 3.704 | 3.951 | 3.17 | schematic |
+| ready_order | settle.ready_margin_us | >= 0 us | 3.666 | 0.8423 | 0.02889 | 4.732 | schematic |
+| power_active | power.power_uw | <= 10 uW | 4.871 |  |  |  | configured |
+| ipd | power.ipd_na | <= 100 nA | 16.42 | 1.77 | 14.06 | 390.2 | configured |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.003323 |  |  |  | schematic |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.003323 | 0.003172 | 0.00498 | 0.02208 | schematic |
 | model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
 | model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
 | seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
@@ -74,18 +73,18 @@ that fails is in signoff/pending.
 | flow_setup | flow.setup_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
-| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 970 | 1052 | 1055 | 911.7 | schematic |
-| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 715.2 | 880 | 443 | 592.7 | schematic |
-| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 637.4 | 911.3 | 336.4 | 449.6 | schematic |
-| overload_peak | overload.iout_peak_ua | printed, stretch uA | 3.023 | 2.273 | 2.482 | 3.596 | schematic |
-| overload_recover | overload.recover_us | printed, stretch us | 13.2 | 14.25 | 14.67 | 11.34 | schematic |
+| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1051 | 1158 | 1171 | 964.5 | schematic |
+| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 608 | 929.1 | 473.6 | 606.3 | schematic |
+| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 564.7 | 917.2 | 344 | 470.8 | schematic |
+| overload_peak | overload.iout_peak_ua | printed, stretch uA | 2.951 | 2.421 | 2.589 | 3.613 | schematic |
+| overload_recover | overload.recover_us | printed, stretch us | 4.828 | 5.926 | 5.794 | 5.133 | schematic |
 | overload_monotonic | overload.falling_steps | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
-| mirror_headroom | headroom.copy_spread_pct | printed, stretch % | 0.02664 | 0.04718 | 0.03671 | 0.01124 | schematic |
+| mirror_headroom | headroom.copy_spread_pct | printed, stretch % | 0.0266 | 0.04707 | 0.03663 | 0.01054 | schematic |
 | ready_fall | settle.ready_fall_ns | printed, stretch ns | 1.235 | 1.267 | 1.263 | 1.216 | schematic |
 | rng_edges | settle.rng_extra_edges | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
-| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2183 | 0.1453 | 0.0609 | schematic |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1289 | 0.2173 | 0.1453 | 0.06086 | schematic |
 | ready_at_points | mission.ready_low_points | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
-| iout_at_power_down | mission.pd_peak_ratio | printed, stretch  | 2.64 | 3.28 | 2.767 | 2.065 | schematic |
+| iout_at_power_down | mission.pd_peak_ratio | printed, stretch  | 1.042 | 1.035 | 1.028 | 1.043 | schematic |
 
 The whole circuit tracks VIN in both ranges in the mission run at tt, and
 READY rises only after IOUT has settled:
@@ -93,7 +92,8 @@ READY rises only after IOUT has settled:
 ![mission run at tt](doc/mission_tt.png)
 
 The plot is made by `make demo` (mission bench, tt, schematic, sequencer
-logic in d_cosim). IOUT still jumps when EN falls at 164 us.
+logic in d_cosim), before the wake and power-down work on ota_main,
+mirror_out and bias.
 
 ## Ports
 
