@@ -92,8 +92,9 @@ READY rises only after IOUT has settled:
 ![mission run at tt](doc/mission_tt.png)
 
 The plot is made by `make demo` (mission bench, tt, schematic, sequencer
-logic in d_cosim), before the wake and power-down work on ota_main,
-mirror_out and bias.
+logic in d_cosim) on commit 5416e1d, in the CI run of a clean clone. At
+VIN = 0.1 V the wake overshoots to about 0.5 uA before it settles, because
+the precharge places G at its mid-scale level.
 
 ## Ports
 
