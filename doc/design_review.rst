@@ -54,16 +54,16 @@ Findings
        wake wrong and switch 3 us to 4 us later.
      - costs settle_en
      - RNG follows RANGE through a latch while EN is low.
-     - settle bench, three wakes with RANGE high through power-down; goal
-       settle.rng_extra_edges
+     - settle bench, three wakes with RANGE high through power-down; own
+       row rng_edges
    * - DR6
      - VDD ramps with EN high: the flops come up anywhere, READY can be high
        before IOUT exists.
      - requirement no row watched
      - Port rule: EN low while VDD ramps (the hub's power-on reset). Every
        output is gated by EN.
-     - mission bench ramps VDD with EN low (goal
-       mission.ready_before_en_v); Icarus reset test (seq_reset)
+     - mission bench ramps VDD with EN low (printed row
+       ready_in_ramp); Icarus reset test (seq_reset)
    * - DR7
      - Wide, VIN = 1.22 V, ff_hot: ota_aux must source 0.9 uA into R1 + R2.
      - blocks inl_wide, gm_ratio
@@ -79,7 +79,7 @@ Findings
      - requirement no row watched
      - Clamp of G: a 1/25 sense of T1 against 100 nA turns on a follower
        that holds G once T1 passes 2.5 uA.
-     - overload bench; goals overload.iout_peak_ua, recover_us,
+     - overload bench; own rows overload_peak, overload_recover,
        falling_steps
    * - DR10
      - A ringing step that enters the 0.5 % band early and leaves it again
@@ -94,7 +94,7 @@ Findings
      - READY wrong by 2x
      - READY is forced low combinationally while RANGE differs from RNG.
      - sequencer bench (READY falls at the pin's edge, no CLK edge between);
-       goal settle.ready_fall_ns at every corner; planted fault
+       own row ready_fall at every corner; planted fault
        seq_ready_on_range
    * - R2
      - Slow MOS with low resistors at 1.08 V: narrow full scale is 1.62 uA,
@@ -103,7 +103,7 @@ Findings
      - gain error at the top of narrow
      - T1C and T2C are sized with W/L = 4.7 and VBC leaves 0.15 V to 0.3 V
        across T1, checked at 1.62 uA with VA = 0.55 V.
-     - headroom bench at every corner (1.62 uA forced); goal
+     - headroom bench at every corner (1.62 uA forced); own row
        headroom.copy_spread_pct
    * - R3
      - EN and RANGE rise in one write: the latch closes on the old value and
@@ -114,7 +114,7 @@ Findings
        after the latch closed.
      - sequencer bench (EN with RANGE, RANGE just before and just after the
        release); settle bench event at 111 us with EN and RANGE together;
-       goal settle.rng_extra_edges
+       own row rng_edges
 
 Review of the sequencer supply domain
 -------------------------------------
@@ -162,8 +162,8 @@ the domain.
        RANGE high.
      - RNG edge on wake
      - A ninth always-on cell, an inverter on EN_OK (0.87 nA at ff_hot).
-     - wake with VSEQ from 0 V and RANGE high at every corner, goal
-       spec.rng_edges
+     - wake with VSEQ from 0 V and RANGE high at every corner, own
+       row rng_edges
    * - P4
      - The header carries 23 uA at ss_cold, not 50 uA, so EN_OK rises 75 ns
        and VSEQ reaches 90 % 105 ns after EN. Each clock edge droops VSEQ by
@@ -210,7 +210,7 @@ transient reached its end at every corner.
 - DR4: settle_range was 3.2 us to 4.0 us over both directions and every
   corner, met.
 - DR5, R3: RNG made no edge beyond the RANGE pin's in the settle run at
-  every corner (goal spec.rng_edges, met), through three wakes with RANGE
+  every corner (own row rng_edges, met), through three wakes with RANGE
   high through power-down and one with EN and RANGE together.
 - DR3: the loop bench met 50 deg at every corner (worst 52.0 deg, wide,
   ff_hot).
@@ -226,19 +226,20 @@ transient reached its end at every corner.
   doc/offset.md.
 - DR9: the overload bench ran at every corner. IOUT stayed monotonic and
   recovered in 4.8 us to 5.9 us, but it peaked at 3.61 uA at ff_hot, above
-  the 3 uA of the plan (2.4 uA to 2.95 uA elsewhere). The goal on
-  spec.overload_peak passed in that run although the ff_hot figure is above
-  its bound, so that goal does not watch ff_hot as configured.
+  the 3 uA of the plan (2.4 uA to 2.95 uA elsewhere). The own rows were
+  goals until then, and a goal sees the tt figure only, so this went
+  unseen; they are now rows judged at every corner, and overload_peak is
+  pending.
 - DR10: the last-exit measurement passes its tests, ringing steps included.
 - R1: the sequencer bench checks that READY falls at the RANGE pin's edge with
   no CLK edge in between, and the planted fault seq_ready_on_range is caught.
   The settle bench measured 1.2 ns to 1.3 ns from the pin's edge to READY
-  low at every corner (goal spec.ready_fall, at most 100 ns). In d_cosim this
+  low at every corner (own row ready_fall, at most 100 ns). In d_cosim this
   is the delay of the bridges and one buffer, not of the sequencer's cells.
 - R2: the headroom bench held the copy error within 0.047 % at every corner
-  (goal 0.1 %).
+  (own row mirror_headroom, at most 0.1 %).
 - The mission run tracked within 0.022 % of full scale at every corner
   (function), and READY was high at every settled point. When EN fell,
   IOUT spiked to 1.03 to 1.04 times its settled value for a few
-  nanoseconds (goal spec.iout_at_power_down, open); before the power-down
+  nanoseconds (own row iout_at_power_down, at most 1.005, open); before the power-down
   order was mended it rose to 2.1 to 3.3 times.

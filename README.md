@@ -45,7 +45,9 @@ too small"; the power bench adds the transistor-level sequencer's own supply
 (doc/simulation.md). Every row has a figure at every corner it is judged at.
 The verdict of that run was SIGNOFF FAIL only because three pending rows
 (ready_order and the two overload goals) had become met; with those rows
-removed, everything that fails is in signoff/pending.
+removed, everything that fails is in signoff/pending. The project's own
+rows were printed rows held by goals in that run; they are now rows judged
+at every corner (see the next run's verdict in signoff/pending).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|

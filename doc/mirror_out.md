@@ -143,8 +143,8 @@ scale of 1.62 uA, which is what slow MOS with low (bcs) resistors gives at
 at ss_cold, 0.037 % at ss_hot and 0.011 % at ff_hot (CI run of commit
 826299c, schematic). A single-corner run of the same bench at ss_cold
 (`signoff sim signoff/duivi.toml headroom --corner ss_cold`) showed 173 mV
-across T1 and 357 mV across T1C at 1.62 uA. The own goal
-headroom.copy_spread_pct (at most 0.1 %) holds it at every corner. The
+across T1 and 357 mV across T1C at 1.62 uA. The own row
+mirror_headroom (at most 0.1 %) holds it at every corner. The
 headroom bench was not rerun after the changes of this note, none of which
 touches T1, T2, their cascodes or VBC's level.
 
