@@ -34,7 +34,8 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 ## Results
 
 The table is written by flow/results_table.py from `signoff run
-signoff/duivi.toml -j 8` on commit 1aafeab (5 minutes on 8 cores). Every
+signoff/duivi.toml -j 8` on commit f36fd2f (5 minutes on 8 cores), whose
+verdict was SIGNOFF OPEN: everything that fails is in signoff/pending. Every
 figure comes from the schematic netlists: xschem leaf cells, hand-written
 levels and the sequencer's gate-level netlist; nothing is drawn or extracted
 yet ("configured" marks the power bench, a command that runs its own decks on
@@ -43,11 +44,6 @@ from its gate-level Verilog in ngspice's d_cosim with kit buffers at its
 outputs, because the kit's flip-flops stop long transients with "timestep
 too small"; the power bench adds the transistor-level sequencer's own supply
 (doc/simulation.md). Every row has a figure at every corner it is judged at.
-The verdict of that run was SIGNOFF FAIL only because three pending rows
-(ready_order and the two overload goals) had become met; with those rows
-removed, everything that fails is in signoff/pending. The project's own
-rows were printed rows held by goals in that run; they are now rows judged
-at every corner (see the next run's verdict in signoff/pending).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
@@ -78,15 +74,15 @@ at every corner (see the next run's verdict in signoff/pending).
 | noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1051 | 1158 | 1171 | 964.5 | schematic |
 | bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 608 | 929.1 | 473.6 | 606.3 | schematic |
 | bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 564.7 | 917.2 | 344 | 470.8 | schematic |
-| overload_peak | overload.iout_peak_ua | printed, stretch uA | 2.951 | 2.421 | 2.589 | 3.613 | schematic |
-| overload_recover | overload.recover_us | printed, stretch us | 4.828 | 5.926 | 5.794 | 5.133 | schematic |
-| overload_monotonic | overload.falling_steps | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
-| mirror_headroom | headroom.copy_spread_pct | printed, stretch % | 0.0266 | 0.04707 | 0.03663 | 0.01054 | schematic |
-| ready_fall | settle.ready_fall_ns | printed, stretch ns | 1.235 | 1.267 | 1.263 | 1.216 | schematic |
-| rng_edges | settle.rng_extra_edges | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
+| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.951 | 2.421 | 2.589 | 3.613 | schematic |
+| overload_recover | overload.recover_us | <= 10 us | 4.828 | 5.926 | 5.794 | 5.133 | schematic |
+| overload_monotonic | overload.falling_steps | <= 0  | 0 | 0 | 0 | 0 | schematic |
+| mirror_headroom | headroom.copy_spread_pct | <= 0.1 % | 0.0266 | 0.04707 | 0.03663 | 0.01054 | schematic |
+| ready_fall | settle.ready_fall_ns | <= 100 ns | 1.235 | 1.267 | 1.263 | 1.216 | schematic |
+| rng_edges | settle.rng_extra_edges | <= 0  | 0 | 0 | 0 | 0 | schematic |
 | ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1289 | 0.2173 | 0.1453 | 0.06086 | schematic |
-| ready_at_points | mission.ready_low_points | printed, stretch  | 0 | 0 | 0 | 0 | schematic |
-| iout_at_power_down | mission.pd_peak_ratio | printed, stretch  | 1.042 | 1.035 | 1.028 | 1.043 | schematic |
+| ready_at_points | mission.ready_low_points | <= 0  | 0 | 0 | 0 | 0 | schematic |
+| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.042 | 1.035 | 1.028 | 1.043 | schematic |
 
 The whole circuit tracks VIN in both ranges in the mission run at tt, and
 READY rises only after IOUT has settled:
