@@ -42,12 +42,16 @@ test:
 	python3 -m pytest -q tests
 
 # MISSION PLOT AT TT
-# The plot needs matplotlib, which a fresh machine lacks.
+# The plot needs matplotlib, which a fresh machine lacks. signoff sim exits
+# non-zero when a row of the bench is missed, which make check judges, so
+# the demo only requires a fresh plot: the post script draws it after every
+# figure of the run has been measured.
 DEMO_PLOT ?= $(CURDIR)/doc/mission_tt.png
 
 demo: all
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	DUIVI_PLOT=$(DEMO_PLOT) signoff sim signoff/duivi.toml mission --corner tt --samples 0 --out build/demo
+	rm -f $(DEMO_PLOT)
+	-DUIVI_PLOT=$(DEMO_PLOT) signoff sim signoff/duivi.toml mission --corner tt --samples 0 --out build/demo
 	test -s $(DEMO_PLOT)
 
 # NOISE BREAKDOWN AT TT
