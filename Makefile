@@ -6,7 +6,7 @@ BLOCKS := ota_main ota_aux atten mirror_out bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings
+.PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings layout
 
 all: netlists seq-netlist seq-cosim
 
@@ -27,6 +27,23 @@ ota-main-schematic:
 	python3 flow/ota_main_schematic.py xschem/ota_main.sch
 
 include flow/seq.mk
+
+# LAYOUT
+# Each script draws one cell with the kit's Magic generators and writes its
+# GDS; duivi_core.tcl sources the block scripts. A Tcl error must stop Magic
+# with a failing status, which a sourced script alone does not give.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/duivi_core.gds
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl $(wildcard layout/*.tcl) flow/gds_rhigh.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && printf 'if {[catch {source $(CURDIR)/layout/$*.tcl} message]} {puts stderr $$message; exit 1}\nquit -noprompt\n' | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC)
+	test -s $@
+	$(PYTHON_EXE) flow/gds_rhigh.py $@
 
 # SIGN-OFF AND MEASUREMENT TESTS
 check: all
