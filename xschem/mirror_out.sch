@@ -60,13 +60,13 @@ C {lab_pin.sym} 1220 330 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l87 lab=VSS}
 T {off device: its leakage lets VBC drift down in a long power-down, the side from which the VBC diode wakes fast} 1260 280 0 0 0.2 0.2 {}
 T {CLAMP OF G} 200 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MTCL l=28u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MTCL l=19u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l27 lab=G}
 C {lab_pin.sym} 220 370 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 220 430 0 0 {name=l29 lab=VCLR}
 C {lab_pin.sym} 220 400 0 0 {name=l30 lab=VDD}
 T {T1 sense, W/L 1/28 of T1: it sources T1/25 into VCLR against the 100 nA of ICLP, so VCLR rises only above 2.5 uA in T1} 260 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 550 0 0 {name=CX model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 550 0 0 {name=CX model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 520 0 0 {name=l34 lab=VCLR}
 C {lab_pin.sym} 200 580 0 0 {name=l35 lab=VSS}
 T {73 fF on VCLR makes it the dominant pole of the clamp loop, which closes through the follower MCL and C_G; 0.15 pF let IOUT overshoot to 3.2 uA before the clamp caught the stronger ota_main} 260 530 0 0 0.2 0.2 {}

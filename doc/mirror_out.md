@@ -18,9 +18,9 @@ and IOUT sit at different voltages.
 | MPSP | 2u/0.5u pMOS, gate PRE_B | in series with MPS, blocks the leakage of MPS and of the IPRE fingers in power-down |
 | MPN, MPP | 1u/0.13u | ties G to the replica while PRE is high |
 | MZN, MZP | 1u/0.13u | bypass RZG while PRE is high |
-| MTCL | 1u/28u, gate on G | senses T1 at 1/25 against the 100 nA of ICLP |
+| MTCL | 1u/19u, gate on G | senses T1 at about 1/19 (tt) against the 100 nA of ICLP |
 | MCL | 2u/0.5u nMOS from VDD to G | the clamp, driven by VCLR |
-| CX | 7u x 7u MIM on VCLR (73 fF) | dominant pole of the clamp loop |
+| CX | 4u x 4u MIM on VCLR (about 27 fF) | dominant pole of the clamp loop |
 | CG, RZG | 32.7u x 32.7u MIM (1.6 pF) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G |
 | MPD, MPDR | 0.3u/0.13u switch, gate ENA, in series with 0.3u/20u at gate VSS | pull GZ, and through RZG G, to VDD in power-down |
 
@@ -85,19 +85,35 @@ in weak inversion at the bottom of the range.
 
 ## Clamp of G
 
-When VIN leaves the range the loop drives G towards VSS. MTCL carries T1/25,
-and once that exceeds ICLP (T1 above 2.5 uA) VCLR rises and MCL sources current
-into G, which holds IOUT below 3 uA. In the range, VCLR sits near VSS and MCL
-is off with a negative gate-source voltage.
+When VIN leaves the range the loop drives G towards VSS. MTCL carries about
+T1/19 at tt, and once that exceeds ICLP VCLR rises and MCL sources current into G,
+which holds IOUT below 3 uA. In the range, VCLR sits near VSS and MCL is off
+with a negative gate-source voltage.
 
-ota_main now sinks up to about 0.2 uA from G in overload (its slew booster),
-and with CX at 0.15 pF IOUT overshot to 3.18 uA at tt before VCLR caught up
-(overload bench). CX at 73 fF halves the lag of the clamp, and the overshoot is
-2.96 uA at tt, 2.64 uA at ss_cold, 2.72 uA at ss_hot and 3.61 uA at ff_hot
-(`signoff sim signoff/duivi.toml overload --corner C`, schematic), against
-3.05 uA, 2.75 uA, 2.81 uA and 3.60 uA for the earlier circuit. The clamped
-level settles after one overshoot in the overload bench, and IOUT rises
-monotonically in its DC sweeps.
+The clamped level is not the same at every corner, because MTCL's channel is
+longer than T1's. In the DC sweeps of the overload bench it was 2.54 uA at
+tt, 2.27 uA at ss_cold and 3.06 uA at ff_hot with MTCL at 1u/28u, so the
+clamp alone broke 3 uA at ff_hot. The overshoot comes on top of that level:
+VCLR must swing from VSS to about one threshold above G before MCL conducts,
+and only the excess of the sense current over ICLP charges it. The attempts,
+each measured with `signoff sim signoff/duivi.toml overload --corner C` on
+the schematic:
+
+| attempt | MTCL | CX | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 (follower replaced by sense and compare, CX from 0.15 pF) | 1u/28u | 73 fF | 2.96 uA | 2.64 uA | 2.72 uA | 3.61 uA |
+| 2 | 1u/22u | 73 fF | 2.67 uA | 2.28 uA | not run | 3.33 uA |
+| 3 | 1u/22u | 5u x 5u | 2.54 uA | 2.18 uA | not run | 3.19 uA |
+| 4 | 1u/19u | 5u x 5u | 2.39 uA | 2.03 uA | not run | 2.98 uA |
+| 5, kept | 1u/19u | 4u x 4u | 2.34 uA | 1.97 uA | 2.08 uA | 2.89 uA |
+
+With attempt 5 the clamped DC level (narrow range) is 1.94 uA at tt, 1.68 uA
+at ss_cold, 1.73 uA at ss_hot and 2.26 uA at ff_hot, against a full-scale IOUT
+of 1.10 uA, 0.83 uA, 0.97 uA and 1.80 uA there, and the clamp settles
+after one overshoot. The dc bench at ff_hot gave inl_wide 0.039 % and at most
+0.116 % over its 30 samples, so the lower threshold does not reach into the
+range. The settle bench gave settle_en 7.71 us at tt and 6.63 us at ff_hot,
+as before. recover_us stayed at 4.8 us (tt) to 5.7 us (ss_hot).
 
 ## Power-down
 
@@ -190,7 +206,8 @@ touches T1, T2, their cascodes or VBC's level.
   GZ drew the charge of its own channel from GZ when it turned on and dipped G,
   and IOUT rose by 37 % at VIN = 0.1 V. Fix: a minimum switch and a series
   pMOS whose gate stays at VSS.
-- **Clamp overshoot.** See the clamp section: CX from 0.15 pF to 73 fF.
+- **Clamp overshoot.** See the clamp section: CX from 0.15 pF to 73 fF, then the
+  threshold and CX of attempt 5.
 - **Leakage of the precharge path.** With MPS alone at 4u/0.5u (and then
   8u/2u) between the replica and the 48 fingers of IPRE, 22 nA to 52 nA
   leaked from VDD through MTR in power-down at ff_hot (operating point of the
