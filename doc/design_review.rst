@@ -183,6 +183,95 @@ against 30 nA), no crowbar current with the VSEQ-side inputs floating at
 decks (EN falling just before or after EN_OK included), and VSEQ, EN_OK, PRE
 and READY held low through a VDD ramp with EN low.
 
+Review of ota_main's tail following T1
+--------------------------------------
+
+doc/ota_main.md proposed taking ota_main's tail from a fixed 96 nA minus a
+copy of T1's current at 1/23, to raise the main loop's lowest crossover for
+settle_en at the slow corners. It was reviewed against the specification and
+the plan alone, with the review's own decks on the kit (a stand-in ota_main
+with ideal biases, an ideal ota_aux and a behavioural clamp). The findings
+stopped the change, so it was not built and no test of the project covers
+them; the last column names the test that a revised scheme must bring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - A 1u/23u copy does not scale by W/L against the 7u/7u T1: the ratio
+       was 14.3 to 15.8 over the corners and the crossing, so the tail
+       reached zero at 1.43 uA to 1.53 uA of T1 current, inside the wide
+       range at ff_hot (full scale 1.81 uA).
+     - blocks nonlinearity and settling at ff_hot
+     - copy built from T1's own unit, ratio by unit count, knee above the
+       largest in-range T1 current
+     - DC bench of the tail against T1's current at every corner, with a
+       floor at the top of each range
+   * - T2
+     - Past the knee the loop locks at the clamp of G: the sink takes all of
+       MT's current and the feedback through the copy turns positive. In the
+       review's overload deck the present circuit recovered in every case
+       and the change stayed locked in the wide range at all five corners;
+       in-range steps (0.3 V to 1.1 V, wide, tt) locked it too.
+     - blocks settling and overload recovery
+     - a fixed floor of tail current that the copy cannot remove, the copy
+       subtracted in a separate node that clips at zero
+     - overload recovery in both ranges at every corner and the crossing,
+       wake at the top of each range, full-range step at ff_hot
+   * - T3
+     - The copy does not double with IB in the narrow range, so the narrow
+       full-scale crossover rose 26 % (tt) to 45 % (ss_cold), where the
+       crossing already gives 26.5 deg.
+     - margin
+     - copy ratio switched with RNG, after the floor of T2
+     - loop bench at 0.1 V and full scale, both ranges, every corner and the
+       crossing
+   * - T4
+     - Mismatch of the copy: knee sigma 49 nA (3.3 %), full-scale tail sigma
+       9 % over 30 seeds at tt.
+     - margin
+     - copy mirror sized with T1, floor above 3 sigma of the knee
+     - 30-seed run of the tail path
+   * - T5
+     - ota_main's input-referred offset scales with 1/tail, so it bows the
+       transfer (0.12 % gain error and 0.04 % bow per mV at tt) and grows
+       without bound as the tail falls to zero.
+     - margin
+     - the floor of T2; offset budgeted at the lowest tail
+     - linearity and gm_ratio at ff_hot over mismatch seeds
+   * - T6
+     - The copy adds 0.18 pF at G (0.80 pF from T1 and T2), which lowers
+       every crossover by about 7 %.
+     - cosmetic
+     - copy gate counted in the G budget
+     - loop bench, lowest crossover
+   * - T7
+     - The copy branch itself draws 40 nA at mid-scale (tt) to 117 nA at
+       the top of the wide range (ff_hot), which the proposal left out.
+     - cosmetic
+     - branch added to ota_main's budget
+     - power bench at tt
+   * - T8
+     - The proposal divided the crossover by the attenuation; in the wide
+       range VFB is twice VA, so the feedback multiplies it.
+     - cosmetic
+     - text corrected in doc/ota_main.md
+     - none
+
+The review found sound: the small-signal gain of the new local loop (about
+1/11000 of the main loop's), no direct differential offset from the copy,
+the low-input speed-up (a tail 1.7 to 1.9 times today's at VIN = 0.1 V), and
+power-down leakage (14 pA in the copy, at most 3.9 nA in its sink at ff_hot).
+A scheme with a floor whose knee follows RS at every corner was not designed
+in this round, so settle_en stays open at ss_cold and ss_hot
+(doc/open_limits.md).
+
 What ran
 --------
 

@@ -186,7 +186,7 @@ The narrow range at 0.1 V is the second slowest event (5.2 us at tt, 7.9 us at s
 
 Wake at VIN = 0.1 V is the slowest event in every corner, and it misses 10 us at ss_hot. Once the booster has brought IOUT within about 40 % of its final value, the rest is small-signal settling at the lowest crossover, 75 kHz at ss_hot in the wide range (time constant 2.1 us), where 0.5 % takes about 4.5 time constants. The crossover follows gm(T1) RS, which falls with the current in weak inversion, and the margin at full scale (56 deg at ff_hot) leaves no room to raise the crossover by gm or by a smaller CG.
 
-The fix is outside the present block boundaries: a tail for the core taken from a fixed current minus a small copy of T1's current, so that ota_main's gm falls as gm(T1) rises. With I0 at twice the present 48 nA (96 nA) and the tail at I0 (1 - I_T1 / 2.2 uA), the crossover in the wide range at tt would move from 107 kHz to about 204 kHz at VIN = 0.1 V, from 321 kHz to about 467 kHz at VDD/2, and stay at 479 kHz at full scale, so the full-scale margin stays as it is. The low-input time constant would fall from 1.5 us to 0.8 us, and the linear part of the wake from about 7 us to 3.6 us, which brings the wake at VIN = 0.1 V to about 6 us at tt and, scaled by the lower crossover there, about 8 us at ss_hot. The copy is T1/23, for example a device like MTCL on G, mirrored by an nMOS pair into the tail node, and the fold sinks must carry more than 96 nA. The extra supply current is about 50 nA for the tail and 40 nA for the sinks at IB = 100 nA, and twice that at 200 nA, which takes ota_main to about 1.2 uA in the narrow range at tt. It needs a new connection between mirror_out and ota_main, so it was not built.
+The fix is outside the present block boundaries: a tail for the core taken from a fixed current minus a small copy of T1's current, so that ota_main's gm falls as gm(T1) rises. With I0 at twice the present 48 nA (96 nA) and the tail at I0 (1 - I_T1 / 2.2 uA), the crossover in the wide range at tt would move from 107 kHz to about 204 kHz at VIN = 0.1 V, from 321 kHz to about 467 kHz at VDD/2, and stay at 479 kHz at full scale, so the full-scale margin stays as it is. The low-input time constant would fall from 1.5 us to 0.8 us, and the linear part of the wake from about 7 us to 3.6 us, which brings the wake at VIN = 0.1 V to about 6 us at tt and, scaled by the lower crossover there, about 8 us at ss_hot. The copy is T1/23, for example a device like MTCL on G, mirrored by an nMOS pair into the tail node, and the fold sinks must carry more than 96 nA. The extra supply current is about 50 nA for the tail and 40 nA for the sinks at IB = 100 nA, and twice that at 200 nA, which takes ota_main to about 1.2 uA in the narrow range at tt. It needs a new connection between mirror_out and ota_main. The review of this change (doc/design_review.rst, T1 to T8) found that such a copy does not scale by W/L against T1, that the tail then reaches zero inside the range at ff_hot, and that the loop locks at the clamp of G once it does, so it was not built. Note also that the attenuation multiplies the loop gain in the wide range (VFB is twice VA), not divides it.
 
 ## Open points
 
