@@ -53,6 +53,12 @@ C {lab_pin.sym} 1220 120 0 0 {name=l24 lab=VBCD}
 C {lab_pin.sym} 1220 180 0 0 {name=l25 lab=VBC}
 C {lab_pin.sym} 1220 150 0 0 {name=l26 lab=VDD}
 T {VBC diode switch at the drain: open in power-down, so VBC holds its level and the cascodes inject nothing into IOUT; minimum size for little charge at the edge} 1260 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 150 0 0 {name=MBCD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 150 0 0 {name=l190 lab=ENA}
+C {lab_pin.sym} 2420 120 0 0 {name=l191 lab=VBC}
+C {lab_pin.sym} 2420 180 0 0 {name=l192 lab=VBC}
+C {lab_pin.sym} 2420 150 0 0 {name=l193 lab=VDD}
+T {dummy of MBCS driven by ENA: takes back the channel charge that MBCS puts on VBC when it opens, which T2C would pass to IOUT} 2460 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MBCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 1220 270 0 0 {name=l85 lab=VBC}

@@ -12,6 +12,7 @@ and IOUT sit at different voltages.
 | T1C, T2C | 14u/3u | W/L = 4.7 keeps Vdsat near 0.1 V at 1.8 uA |
 | MBC | 0.3u/30u diode at 50 nA (ICAS) | puts VBC 0.65 V below VDD, leaving 0.15 V to 0.3 V across T1 |
 | MBCS | 0.5u/0.13u pMOS, gate ENA_B | in the drain of MBC, open in power-down so that VBC keeps its level |
+| MBCD | 0.5u/0.13u pMOS, gate ENA, drain and source on VBC | dummy that cancels the charge MBCS puts on VBC when it opens |
 | MBCK | 1u/0.13u nMOS, gate at VSS | off device whose leakage lets VBC drift down in a long power-down |
 | MTR | 22u/3.5u diode at 2.4 uA (IPRE) | replica of T1 for the precharge of G, see below |
 | MPS | 4u/0.5u nMOS, gate PRE | passes IPRE into the replica, wide enough for 2.4 uA at ss_cold |
@@ -124,7 +125,9 @@ channel charge out of its drain, into IOUT. The order is therefore:
 - ota_main opens its output switch at the edge of ENA, so neither its dying
   core nor its input, which ota_aux pulls to VSS, can pull G down (doc/ota_main.md).
 - VBC does not move. MBCS opens, ICAS stops, and VBC holds its level on the
-  gates of T1C and T2C.
+  gates of T1C and T2C. MBCD, a copy of MBCS with its drain and source on VBC
+  and its gate on ENA, takes back the channel charge that MBCS puts on VBC
+  as it opens.
 - MPD closes and pulls GZ up through MPDR, about 1 MOhm. G follows through
   RZG, so it starts to rise smoothly. IOUT is below 1 % of its settled value
   1.5 us after EN falls at tt, and G is within 50 mV of VDD after about 4 us.
@@ -150,6 +153,34 @@ charge that reaches the next stage.
 
 The earlier circuit gave 1.57 uA from 0.60 uA in the same bench (ratio 2.6),
 and 1.44 uA in the mission run at tt.
+
+In the mission run the ratio was still 1.028 (ss_hot) to 1.043 (ff_hot), a
+few nanoseconds long. We traced it with the same deck cut to the power-down
+(ENA high from the start, both control lines falling together in 1 ns at
+3 us, tt), freezing one power-down device at a time at its enabled level:
+
+| frozen | raw peak / settled |
+|---|---|
+| none | 1.022 |
+| kick resistors of ota_main (RKA, RKB) | 1.022 |
+| ota_aux's power-down devices | 1.025 |
+| the range switch of atten | 1.022 |
+| MPD | 1.022 |
+| MBCS | 1.006 |
+| ota_main's output switch | 1.142 |
+
+MBCS was the cause. When its gate rises it puts its channel charge on VBC,
+which lifted VBC by about 0.7 mV, and T2C passed the step to IOUT. A dummy
+MBCD of half, equal and twice the width of MBCS gave 1.011, 1.0053 and
+1.0058; we kept the equal one. With it, the mission run at tt gave 1.0053
+(`signoff sim signoff/duivi.toml mission --corner tt`, schematic).
+
+What remains is a slower bump of 0.5 % that peaks about 40 ns after the
+edge. Without the pull-up of G (MPD frozen) it is 0.27 %. Neither a shorter
+nor a longer MPDR (2u, 5u, 30u, 40u gave 1.020, 1.009, 1.010 and 1.019), nor
+a dummy on PDR, nor a smaller or larger output switch (MON at 0.5u, MOP at
+0.7u or 1.5u gave 1.007 to 1.008) brought it lower, so the own row
+iout_at_power_down (at most 1.005) stays open with 1.0053 at tt.
 
 ## Headroom at the crossing
 
