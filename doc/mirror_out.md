@@ -170,7 +170,7 @@ few nanoseconds long. We traced it with the same deck cut to the power-down
 | ota_main's output switch | 1.142 |
 
 MBCS was the cause. When its gate rises it puts its channel charge on VBC,
-which lifted VBC by about 0.7 mV, and T2C passed the step to IOUT. A dummy
+which lifted VBC by about 0.8 mV, and T2C passed the step to IOUT. A dummy
 MBCD of half, equal and twice the width of MBCS gave 1.011, 1.0053 and
 1.0058; we kept the equal one. With it, the mission run at tt gave 1.0053
 (`signoff sim signoff/duivi.toml mission --corner tt`, schematic).
