@@ -1,5 +1,16 @@
 # Drawing procedures shared by the block scripts. Coordinates are in um.
 
+# CELLS
+# Start a block cell afresh, also where an earlier run left its .mag.
+proc begin {name} {
+    array unset ::hooks
+    drc off
+    file delete $name.mag
+    load $name -silent
+    select top cell
+    edit
+}
+
 # TERMINALS
 # Centre of a device terminal's label, snapped to 10 nm. The kit's generators
 # label single-finger devices only (D G S B, R1 R2 B, C1 C2).
@@ -10,7 +21,11 @@ proc terminal {inst label} {
 }
 
 # SHAPES
+# Corners are rounded to the 5 nm grid, which sums of floats may miss.
 proc rect {layer x1 y1 x2 y2} {
+    foreach name {x1 y1 x2 y2} {
+        set $name [format %.3f [expr {round([set $name] * 200) / 200.0}]]
+    }
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -42,4 +57,167 @@ proc device {name generator x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$generator $name {*}$args
     select clear
+}
+
+# Single-finger transistor of the given type (nmos or pmos) in its own tap
+# ring. The generator's gate pads are too small for a via1 once its vias are
+# left out, so Metal1 of 0.5 x 0.21 um is added over both.
+proc transistor {name type x y w l} {
+    device $name sg13_lv_$type $x $y w $w l $l nf 1 m 1 guard 1 viasrc 0 viadrn 0 viagate 0
+    lassign [terminal $name G] gx gy
+    lassign [terminal $name D] - centre
+    foreach y [list $gy [expr {2 * $centre - $gy}]] {
+        rect metal1 [expr {$gx - 0.25}] [expr {$y - 0.105}] [expr {$gx + 0.25}] [expr {$y + 0.105}]
+    }
+}
+
+# RINGS AND EXITS
+# Centre lines of a generated device's guard ring, which lie 0.46 um inside
+# the cell's bounding box for every ringed generator of the kit.
+proc ring {inst} {
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x1 + 0.46}] [expr {$y1 + 0.46}] [expr {$x2 - 0.46}] [expr {$y2 - 0.46}]]
+}
+
+# Via2 landing at (x, y) for a Metal3 wire.
+proc land {x y} {
+    rect via2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# Metal3 exit of a terminal outside the device's ring, returned as {x y}.
+# D leaves to the left and S to the right at mid height, G through the gate
+# pad on the given side (up or down), a resistor head through the nearer ring
+# edge, a guard ring (B) from its left corner on that side. Transistors are drawn without the generator's vias (viasrc, viadrn and
+# viagate 0), whose Metal2 pads break M2.b on short devices, so a flat via1
+# of 0.29 x 0.2 um is placed on each terminal used.
+proc outlet {inst label {side up}} {
+    lassign [ring $inst] x1 y1 x2 y2
+    lassign [terminal $inst $label] x y
+    if {$label eq "D"} {
+        set ex [expr {$x1 - 0.6}]
+        set ey $y
+    } elseif {$label eq "S"} {
+        set ex [expr {$x2 + 0.6}]
+        set ey $y
+    } elseif {$label eq "G"} {
+        set ex $x
+        if {$side eq "down"} {
+            lassign [terminal $inst D] - centre
+            set y [expr {2 * $centre - $y}]
+            set ey [expr {$y1 - 0.6}]
+        } else {
+            set ey [expr {$y2 + 0.6}]
+        }
+    } elseif {$label eq "R1"} {
+        set ex $x
+        set ey [expr {$y2 + 0.6}]
+    } elseif {$label eq "R2"} {
+        set ex $x
+        set ey [expr {$y1 - 0.6}]
+    } elseif {$label eq "B"} {
+        set x $x1
+        if {$side eq "down"} {
+            set y $y1
+            set ey [expr {$y1 - 0.6}]
+        } else {
+            set y $y2
+            set ey [expr {$y2 + 0.6}]
+        }
+        set ex $x1
+        via via1 $x $y
+    } else {
+        error "no exit for $inst/$label"
+    }
+    if {$label in {D S G}} {
+        rect via1 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    }
+    wire metal2 0.2 $x $y $ex $ey
+    land $ex $ey
+    return [list $ex $ey]
+}
+
+# Guard ring to a Metal2 rail at height rail, from the ring's left corner on
+# that side.
+proc tie {inst rail} {
+    lassign [ring $inst] x1 y1 x2 y2
+    set y [expr {$rail < $y1 ? $y1 : $y2}]
+    via via1 $x1 $y
+    wire metal2 0.29 $x1 $y $x1 $rail
+}
+
+# MIM exits: the top plate through a TopMetal1 strap to the left, the bottom
+# plate through a Metal5 tab to the right, each down to a Metal3 landing 1.2 um
+# outside the plate. Returns {top_x top_y bottom_x bottom_y}.
+proc mim_exits {inst} {
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set y [expr {round(50 * ($y1 + $y2)) / 100.0}]
+    set left [expr {$x1 - 1.2}]
+    set right [expr {$x2 + 1.2}]
+    rect metal6 [expr {$left - 0.82}] [expr {$y - 0.82}] [expr {$x1 + 2.0}] [expr {$y + 0.82}]
+    rect metal5 [expr {$left - 0.5}] [expr {$y - 0.5}] [expr {$left + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$left - 0.31}] [expr {$y - 0.31}] [expr {$left + 0.31}] [expr {$y + 0.31}]
+    stack [expr {$left}] [expr {$y - 1.2}]
+    rect metal5 [expr {$left - 0.5}] [expr {$y - 1.5}] [expr {$left + 0.5}] [expr {$y}]
+    rect metal5 [expr {$x2 - 0.5}] [expr {$y - 0.5}] [expr {$right + 0.5}] [expr {$y + 0.5}]
+    stack $right $y
+    return [list $left [expr {$y - 1.2}] $right $y]
+}
+
+# Via3 and via4 on one spot, from Metal3 up to Metal5, with a Metal4 pad of
+# legal area.
+proc stack {x y} {
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 $x $y
+    via via4 $x $y
+}
+
+# Metal3 from an exit to a Metal2 track at height track.
+proc drop {point track} {
+    lassign $point x y
+    wire metal3 0.3 $x $y $x $track
+    land $x $track
+}
+
+# CHANNELS
+# A net runs on one Metal2 track per channel, at a height given by the block.
+# Each point hooked to it drops on Metal3 to the track, which spans them all.
+proc hook {channel net point} {
+    lappend ::hooks($channel,$net) $point
+}
+
+proc track {y x1 x2} {
+    rect metal2 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+}
+
+proc channel {channel tracks} {
+    foreach {net y} $tracks {
+        if {![info exists ::hooks($channel,$net)]} continue
+        set xs {}
+        foreach point $::hooks($channel,$net) {
+            drop $point $y
+            lappend xs [lindex $point 0]
+        }
+        track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
+# Heights of the tracks of a channel, bottom first, from y at a 0.6 um pitch.
+proc tracks {y nets} {
+    set result {}
+    foreach net $nets {
+        lappend result $net $y
+        set y [expr {$y + 0.6}]
+    }
+    return $result
+}
+
+# Metal2 between two resistor heads.
+proc link {inst1 label1 inst2 label2} {
+    lassign [terminal $inst1 $label1] x1 y1
+    lassign [terminal $inst2 $label2] x2 y2
+    wire metal2 0.36 $x1 $y1 $x2 $y2
 }
