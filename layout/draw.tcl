@@ -54,21 +54,40 @@ proc pin {name layer x y {size 0.5}} {
 # INSTANCES
 # Device from the kit's generator with its lower left corner at (x, y).
 proc device {name generator x y args} {
+    set ::generator($name) $generator
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$generator $name {*}$args
     select clear
 }
 
 # Single-finger transistor of the given type (nmos or pmos) in its own tap
-# ring. The generator's gate pads are too small for a via1 once its vias are
-# left out, so Metal1 of 0.5 x 0.21 um is added over both.
+# ring. The ring is drawn with Metal1 on its sides only (full_metal 0, no
+# contacts on top and bottom), so both gate contacts can leave it on Metal1,
+# which also gives them legal area. The generator's vias are left out because
+# its Metal2 pads break M2.b on short devices.
 proc transistor {name type x y w l} {
-    device $name sg13_lv_$type $x $y w $w l $l nf 1 m 1 guard 1 viasrc 0 viadrn 0 viagate 0
+    device $name sg13_lv_$type $x $y w $w l $l nf 1 m 1 guard 1 \
+        viasrc 0 viadrn 0 viagate 0 gtc 0 gbc 0 full_metal 0
+    lassign [ring $name] x1 y1 x2 y2
     lassign [terminal $name G] gx gy
     lassign [terminal $name D] - centre
-    foreach y [list $gy [expr {2 * $centre - $gy}]] {
-        rect metal1 [expr {$gx - 0.25}] [expr {$y - 0.105}] [expr {$gx + 0.25}] [expr {$y + 0.105}]
+    set bottom [expr {2 * $centre - $gy}]
+    rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$gx + 0.13}] $y2
+    rect metal1 [expr {$gx - 0.13}] $y1 [expr {$gx + 0.13}] [expr {$bottom + 0.08}]
+}
+
+# Transistors side by side from x, each given as {name type w l}, with their
+# rings' bottoms at y, or their tops at y where align is top. A ring is w +
+# 1.18 um high. Returns the x where the next device may start.
+proc row {x y gap devices {align bottom}} {
+    foreach device $devices {
+        lassign $device name type w l
+        set bottom [expr {$align eq "top" ? $y - $w - 1.18 : $y}]
+        transistor $name $type $x $bottom $w $l
+        lassign [ring $name] - - x2 -
+        set x [expr {$x2 + $gap}]
     }
+    return $x
 }
 
 # RINGS AND EXITS
@@ -87,29 +106,32 @@ proc land {x y} {
 }
 
 # Metal3 exit of a terminal outside the device's ring, returned as {x y}.
-# D leaves to the left and S to the right at mid height, G through the gate
-# pad on the given side (up or down), a resistor head through the nearer ring
-# edge, a guard ring (B) from its left corner on that side. Transistors are drawn without the generator's vias (viasrc, viadrn and
-# viagate 0), whose Metal2 pads break M2.b on short devices, so a flat via1
-# of 0.29 x 0.2 um is placed on each terminal used.
+# D leaves to the left and S to the right, G up or down as given, a resistor
+# head through the nearer ring edge, a guard ring (B) on its left side.
 proc outlet {inst label {side up}} {
     lassign [ring $inst] x1 y1 x2 y2
     lassign [terminal $inst $label] x y
-    if {$label eq "D"} {
-        set ex [expr {$x1 - 0.6}]
-        set ey $y
-    } elseif {$label eq "S"} {
-        set ex [expr {$x2 + 0.6}]
+    if {$label in {D S}} {
+        # Metal1 of the least legal area between the gate contacts and the ring.
+        set sign [expr {$label eq "D" ? 1 : -1}]
+        rect metal1 [expr {$x - $sign * 0.25}] [expr {$y - 0.11}] [expr {$x + $sign * 0.165}] [expr {$y + 0.11}]
+        rect via1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+        set ex [expr {$label eq "D" ? $x1 - 0.6 : $x2 + 0.6}]
         set ey $y
     } elseif {$label eq "G"} {
-        set ex $x
-        if {$side eq "down"} {
-            lassign [terminal $inst D] - centre
-            set y [expr {2 * $centre - $y}]
-            set ey [expr {$y1 - 0.6}]
-        } else {
+        lassign [terminal $inst D] - centre
+        if {$side eq "up"} {
+            set edge [expr {$y2 + 0.25}]
             set ey [expr {$y2 + 0.6}]
+            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $edge
+        } else {
+            set edge [expr {$y1 - 0.25}]
+            set ey [expr {$y1 - 0.6}]
+            rect metal1 [expr {$x - 0.13}] $edge [expr {$x + 0.13}] [expr {2 * $centre - $y}]
         }
+        set ex $x
+        via via1 $x $edge
+        set y $edge
     } elseif {$label eq "R1"} {
         set ex $x
         set ey [expr {$y2 + 0.6}]
@@ -117,34 +139,37 @@ proc outlet {inst label {side up}} {
         set ex $x
         set ey [expr {$y1 - 0.6}]
     } elseif {$label eq "B"} {
-        set x $x1
-        if {$side eq "down"} {
-            set y $y1
-            set ey [expr {$y1 - 0.6}]
-        } else {
-            set y $y2
-            set ey [expr {$y2 + 0.6}]
-        }
-        set ex $x1
-        via via1 $x $y
+        lassign [ring_via $inst $side] x y
+        set ex $x
+        set ey [expr {$side eq "down" ? $y1 - 0.6 : $y2 + 0.6}]
     } else {
         error "no exit for $inst/$label"
     }
-    if {$label in {D S G}} {
-        rect via1 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    }
-    wire metal2 0.2 $x $y $ex $ey
+    wire metal2 0.29 $x $y $ex $ey
     land $ex $ey
     return [list $ex $ey]
 }
 
-# Guard ring to a Metal2 rail at height rail, from the ring's left corner on
-# that side.
+# Via1 on a guard ring's left side, towards the given side (up or down):
+# 0.52 um off the centre of a transistor, clear of its D exit, and at the
+# corner of a resistor. Returns its centre.
+proc ring_via {inst side} {
+    lassign [ring $inst] x1 y1 x2 y2
+    if {[string match *mos $::generator($inst)]} {
+        lassign [terminal $inst D] - centre
+        set y [expr {$centre + ($side eq "down" ? -0.52 : 0.52)}]
+    } else {
+        set y [expr {$side eq "down" ? $y1 : $y2}]
+    }
+    via via1 $x1 $y
+    return [list $x1 $y]
+}
+
+# Guard ring to a Metal2 rail at height rail.
 proc tie {inst rail} {
     lassign [ring $inst] x1 y1 x2 y2
-    set y [expr {$rail < $y1 ? $y1 : $y2}]
-    via via1 $x1 $y
-    wire metal2 0.29 $x1 $y $x1 $rail
+    lassign [ring_via $inst [expr {$rail < $y1 ? "down" : "up"}]] x y
+    wire metal2 0.29 $x $y $x $rail
 }
 
 # MIM exits: the top plate through a TopMetal1 strap to the left, the bottom
