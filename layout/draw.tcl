@@ -112,9 +112,10 @@ proc outlet {inst label {side up}} {
     lassign [ring $inst] x1 y1 x2 y2
     lassign [terminal $inst $label] x y
     if {$label in {D S}} {
-        # Metal1 of the least legal area between the gate contacts and the ring.
+        # A bar on the ring side of the via gives the pad its legal area, clear
+        # of the gate contacts, which reach close to the via on narrow devices.
         set sign [expr {$label eq "D" ? 1 : -1}]
-        rect metal1 [expr {$x - $sign * 0.25}] [expr {$y - 0.11}] [expr {$x + $sign * 0.165}] [expr {$y + 0.11}]
+        rect metal1 [expr {$x - $sign * 0.25}] [expr {$y - 0.2}] [expr {$x - $sign * 0.055}] [expr {$y + 0.2}]
         rect via1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
         set ex [expr {$label eq "D" ? $x1 - 0.6 : $x2 + 0.6}]
         set ey $y
@@ -245,4 +246,18 @@ proc link {inst1 label1 inst2 label2} {
     lassign [terminal $inst1 $label1] x1 y1
     lassign [terminal $inst2 $label2] x2 y2
     wire metal2 0.36 $x1 $y1 $x2 $y2
+}
+
+# Resistor of count rhigh units in a row from x at the given pitch, in series
+# head to head. The string starts at the foot (R2) of unit 0; returns the
+# names of its first and last units and the label where it ends.
+proc series {prefix count x y pitch args} {
+    for {set i 0} {$i < $count} {incr i} {
+        device $prefix$i rhigh [expr {$x + $i * $pitch}] $y {*}$args m 1 nx 1 bar 0
+        if {$i > 0} {
+            set label [expr {$i % 2 ? "R1" : "R2"}]
+            link $prefix[expr {$i - 1}] $label $prefix$i $label
+        }
+    }
+    return [list ${prefix}0 $prefix[expr {$count - 1}] [expr {$count % 2 ? "R1" : "R2"}]]
 }
