@@ -96,7 +96,7 @@ variable rows {
     {RKA RKB CKI CKN CKP CKO}
 }
 
-variable ports {INP INN IB ENA ENA_B OUT}
+variable ports {INP INN OUT IB ENA ENA_B}
 
 # ROUTING GRID
 variable pitch 0.6        ;# tracks and stubs, Metal2 and Metal3 of 0.3 um
@@ -127,7 +127,7 @@ proc bulk {name} {
     }
 }
 
-# Nets that a row's stubs carry into the channel above it.
+# Nets of a row's channel
 proc row_nets {row} {
     set nets {}
     foreach entry $row {
@@ -152,16 +152,16 @@ proc bbox {name} {
     return $values
 }
 
-# A vertical Metal3 stub rises from (x, y) to the track of its net.
+# Terminal stub, drawn once the tracks are known
 proc stub {net x y} {
     variable stubs
     via via2 $x $y
     lappend stubs [list $net $x $y]
 }
 
-# DEVICE DRAWING
-# The drain and source stubs move sideways on Metal2 where the gate stub
-# would sit closer than one pitch.
+# DEVICES
+# Drain and source stubs step sideways on Metal2 where the gate stub would
+# sit closer than one pitch.
 proc mos {name type w l x y nets} {
     variable pitch
     set short [expr {$l < 0.3}]
@@ -191,7 +191,7 @@ proc mos {name type w l x y nets} {
         }
     }
 
-    # Small drain and source pads get more metal (M1.d, M2.d), away from the gate.
+    # Pads of narrow devices grow away from the gate (M1.d, M2.d)
     if {$w < 0.3} {
         rect metal1 [expr {$dx - 0.24}] [expr {$dy - 0.17}] [expr {$dx + 0.02}] [expr {$dy + 0.17}]
         rect metal1 [expr {$sx - 0.02}] [expr {$sy - 0.17}] [expr {$sx + 0.24}] [expr {$sy + 0.17}]
@@ -217,7 +217,7 @@ proc mos {name type w l x y nets} {
     stub $source $scol $sy
 }
 
-# Laid horizontal, with its tap ring on the row line like a MOS device.
+# Turned to lie along the row
 proc resistor {name w l x y nets} {
     device $name rhigh $x $y w $w l $l m 1 nx 1 bar 0
     select cell $name
@@ -270,8 +270,9 @@ proc bulk_tap {net x y} {
 }
 
 # ROW PLACEMENT
-# Returns the top of the row. Device origins are the lower left corner of
-# the tap ring's centre line, so every ring's bottom side lies on y.
+# A device's origin is the lower left corner of its tap ring's centre line,
+# so every ring's bottom side lies on the row line y. Returns the right end
+# and the top of the row.
 proc place_row {row x0 y} {
     variable gap
     variable well_gap
@@ -377,7 +378,7 @@ proc draw {} {
             set a [lindex $sorted [expr {$i - 1}]]
             set b [lindex $sorted $i]
             if {[lindex $b 1] - [lindex $a 1] < $pitch - 0.001} {
-                puts stderr "ota_main: stubs closer than $pitch at x [lindex $a 1] ([lindex $a 0], [lindex $b 0])"
+                error "ota_main: stubs of [lindex $a 0] and [lindex $b 0] closer than $pitch um at x = [lindex $a 1]"
             }
         }
 
@@ -410,11 +411,11 @@ proc draw {} {
     # RAILS AND PORTS
     set port_y [snap [expr {$y - 0.7}]]
     set height [snap [expr {$port_y + 0.75 + $rail}]]
-    rect metal2 0 0 $width $rail
-    label VSS FreeSans 0.5 0 0 0 c metal2
-    port make
     rect metal2 0 [expr {$height - $rail}] $width $height
     label VDD FreeSans 0.5 0 0 0 c metal2
+    port make
+    rect metal2 0 0 $width $rail
+    label VSS FreeSans 0.5 0 0 0 c metal2
     port make
     foreach net $ports {
         pin $net metal2 [dict get $trunk $net] $port_y
