@@ -337,10 +337,15 @@ proc draw {} {
     variable stubs
 
     # A saved ota_main.mag would be read back and drawn over, so the cell is
-    # created empty in memory first.
+    # created in memory, and first deleted where the session holds it.
     drc off
-    if {[cellname list exists ota_main] eq "0"} {cellname create ota_main}
+    if {[cellname list exists ota_main] ne "0"} {
+        load ota_main_empty -silent
+        cellname delete ota_main
+    }
+    cellname create ota_main
     load ota_main -silent
+    catch {cellname delete ota_main_empty}
     select top cell
     edit
 
