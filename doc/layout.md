@@ -50,7 +50,7 @@ Routing inside the cell uses Metal1 to Metal3. The capacitor plates are brought 
 
 ### Sign-off
 
-The cell was checked alone in a scratch signoff project (kind analog, ihp-sg13g2, corners tt, ss and ff) with the layout from `make build/layout/ota_main.gds` at commit 5e4479b and the schematic netlist from `make netlists`. `signoff run signoff/blk.toml` gave:
+The cell was checked alone in a scratch signoff project (kind analog, ihp-sg13g2, corners tt, ss and ff) with the layout from `make build/layout/ota_main.gds` at commit c1cdf54 and the schematic netlist from `make netlists`. `signoff run signoff/blk.toml` gave:
 
 | Check | Result |
 |-------|--------|
