@@ -6,7 +6,7 @@ BLOCKS := ota_main ota_aux atten mirror_out bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings layout
+.PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings layout layout-png
 
 all: netlists seq-netlist seq-cosim
 
@@ -36,6 +36,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 layout: build/layout/duivi_core.gds
+
+layout-png: build/layout/duivi_core.gds
+	$(PYTHON_EXE) flow/layout_png.py $< doc/layout_duivi_core.png
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl $(wildcard layout/*.tcl) flow/gds_rhigh.py
 	@mkdir -p build/layout

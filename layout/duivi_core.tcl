@@ -15,32 +15,38 @@ rename magic_gds gds
 source [file join $here draw.tcl]
 
 # FLOORPLAN
-# The blocks stand in one row on a common VSS rail. Ports of ota_aux, atten
-# and mirror_out face down into the lower channel, those of ota_main up into
-# the upper channel. Metal4 runs along the channels and Metal3 across them.
-# Three risers in the gap right of ota_main join the two channels.
+# ota_main, atten and ota_aux stand in one row on a common VSS rail, and
+# mirror_out stands upside down on ota_aux, the two sharing one VDD rail.
+# Ports of ota_aux and atten face down into the lower channel, those of
+# ota_main and mirror_out up into the upper channel. Metal4 runs along the
+# channels and Metal3 across them. Risers left of atten join the channels.
 set gap 10.0
-set blocks {xmain ota_main xaux ota_aux xatten atten xmirror mirror_out}
 set lower {FB -3 ENA -4 ENA_B -5 A -6 NM -7}
 set bottom -9.0
 
 begin duivi_core
-set x 0.0
-set height 0.0
-foreach {inst cell} $blocks {
-    box ${x}um 0 ${x}um 0
+
+proc place {inst cell x y {flip 0}} {
+    box ${x}um ${y}um ${x}um ${y}um
     getcell $cell
     identify $inst
+    if {$flip} { upsidedown }
     select cell $inst
-    lassign [box values] x1 y1 x2 y2
+    set bounds [box values]
     select clear
-    set origin($inst) $x1
-    set height [expr {max($height, $y2)}]
-    set x [expr {$x2 + $gap}]
+    return $bounds
 }
-set width [expr {$x - $gap}]
-set upper [list FB [expr {$height + 4}] ENA [expr {$height + 5}] ENA_B [expr {$height + 6}]]
-set vdd_y [expr {$height + 10}]
+
+lassign [place xmain ota_main 0 0] - - main_right main_top
+set atten_x [expr {$main_right + $gap}]
+lassign [place xatten atten $atten_x 0] - - atten_right atten_top
+set aux_x [expr {$atten_right + $gap}]
+lassign [place xaux ota_aux $aux_x 0] - - aux_right aux_top
+lassign [place xmirror mirror_out $aux_x [expr {$aux_top - 2.0}] 1] - - mirror_right mirror_top
+set width $aux_right
+set height [expr {max($main_top, $atten_top, $mirror_top)}]
+set upper [list FB [expr {$height + 4}] ENA [expr {$height + 5}] ENA_B [expr {$height + 6}] A [expr {$height + 7}]]
+set vdd_y [expr {$height + 11}]
 set top [expr {$vdd_y + 4}]
 
 # Metal3 between two heights at x, with via3 where a Metal4 track is met.
@@ -56,7 +62,8 @@ proc edge_pin {name layer x y} {
 }
 
 # WIRING OF SPICE/DUIVI_CORE.SP
-# Block pin, the net at the top level, and whether the net has a top port.
+# Block pin, the net at the top level, and whether the net is a port of its
+# own block alone, which then runs straight to the nearer edge.
 set wiring {
     xmain INP FB 0  xmain INN VIN 1  xmain OUT GX 1  xmain IB IBM 1
     xmain ENA ENA 0  xmain ENA_B ENA_B 0
@@ -71,35 +78,34 @@ set wiring {
 set reach {}
 foreach {inst pin net port} $wiring {
     lassign [terminal $inst $pin] px py
-    if {$inst eq "xmain"} {
-        if {$port} {
+    set up [expr {$inst in {xmain xmirror}}]
+    if {$port} {
+        if {$up} {
             column $px $py $top
             edge_pin $net metal3 $px [expr {$top - 0.5}]
         } else {
-            column $px $py [dict get $upper $net] [dict get $upper $net]
-            dict lappend reach upper,$net $px
-        }
-    } else {
-        if {$port} {
             column $px $py $bottom
             edge_pin $net metal3 $px $bottom
-        } else {
-            column $px $py [dict get $lower $net] [dict get $lower $net]
-            dict lappend reach lower,$net $px
         }
+    } else {
+        set side [expr {$up ? "upper" : "lower"}]
+        set y [dict get [set $side] $net]
+        column $px $py $y $y
+        dict lappend reach $side,$net $px
     }
 }
 
-# RISERS AND TOP PORTS OF SHARED NETS
-set x [expr {$origin(xaux) - $gap + 2.0}]
-foreach net {FB ENA ENA_B} {
+# RISERS
+# ENA and ENA_B continue down to their ports at the bottom edge.
+set x [expr {$main_right + 1.5}]
+foreach net {FB ENA ENA_B A} {
     set y1 [dict get $lower $net]
     set y2 [dict get $upper $net]
-    if {$net eq "FB"} {
-        column $x $y1 $y2 $y1 $y2
-    } else {
+    if {$net in {ENA ENA_B}} {
         column $x $bottom $y2 $y1 $y2
         edge_pin $net metal3 $x $bottom
+    } else {
+        column $x $y1 $y2 $y1 $y2
     }
     dict lappend reach lower,$net $x
     dict lappend reach upper,$net $x
@@ -112,28 +118,37 @@ dict for {key xs} $reach {
 }
 
 # SUPPLIES
-# VSS: one Metal2 strap along the blocks' rails, out to a pin at the bottom.
-# VDD: a Metal4 strap above the upper channel, fed from each block's rail.
+# VSS: a Metal2 strap along the rails of the row, which mirror_out's rail
+# reaches through the gap left of ota_aux, and a pin at the bottom edge.
+# VDD: a Metal4 strap above the upper channel, fed from every VDD rail.
 rect metal2 0 0 $width 2
-set x [expr {$origin(xaux) - $gap + 8.0}]
+lassign [terminal xmirror VSS] - mirror_vss
+set x [expr {$aux_x - 5.0}]
+rect metal2 $x [expr {$mirror_vss - 1}] $aux_x [expr {$mirror_vss + 1}]
+via via2 $x $mirror_vss
+via via2 $x 1
+column $x $mirror_vss 1
+set x [expr {$aux_x - 2.5}]
 via via2 $x 1
 column $x 1 $bottom
 edge_pin VSS metal3 $x $bottom
 
 rect metal4 0 [expr {$vdd_y - 2}] $width [expr {$vdd_y + 2}]
 edge_pin VDD metal4 0.25 [expr {$vdd_y - 0.25}]
-foreach {inst cell} $blocks {
-    lassign [terminal $inst VDD] - rail
-    if {$inst eq "xmain"} {
-        # ota_main's own VDD trunk on Metal3 reaches its rail at x = 3 um.
-        column [expr {$origin($inst) + 3.0}] $rail $vdd_y $vdd_y
-        continue
-    }
-    foreach offset {1.0 1.6} {
-        set x [expr {$origin($inst) + $offset}]
-        via via2 $x $rail
-        column $x $rail $vdd_y $vdd_y
-    }
+# ota_main's own VDD trunk on Metal3 reaches its rail at x = 3 um.
+lassign [terminal xmain VDD] - rail
+column 3.0 $rail $vdd_y $vdd_y
+lassign [terminal xatten VDD] - rail
+foreach x [list [expr {$atten_x + 1.0}] [expr {$atten_x + 1.6}]] {
+    via via2 $x $rail
+    column $x $rail $vdd_y $vdd_y
+}
+# The rail shared by ota_aux and mirror_out is open to the top beyond the
+# right end of mirror_out.
+lassign [terminal xaux VDD] - rail
+foreach x [list [expr {$mirror_right + 3.0}] [expr {$mirror_right + 3.6}]] {
+    via via2 $x $rail
+    column $x $rail $vdd_y $vdd_y
 }
 
 select top cell
