@@ -55,6 +55,7 @@ proc column {x y1 y2 args} {
     foreach y $args { via via3 $x $y }
 }
 
+# Pin of 0.5 um square from height y up, flush with the cell's edge.
 proc edge_pin {name layer x y} {
     rect $layer [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + 0.5}]
     label $name FreeSans 0.2 0 0 0 c $layer
@@ -82,10 +83,10 @@ foreach {inst pin net port} $wiring {
     if {$port} {
         if {$up} {
             column $px $py $top
-            edge_pin $net metal3 $px [expr {$top - 0.5}]
+            edge_pin $net metal3 $px [expr {$top - 0.35}]
         } else {
             column $px $py $bottom
-            edge_pin $net metal3 $px $bottom
+            edge_pin $net metal3 $px [expr {$bottom - 0.15}]
         }
     } else {
         set side [expr {$up ? "upper" : "lower"}]
@@ -103,7 +104,7 @@ foreach net {FB ENA ENA_B A} {
     set y2 [dict get $upper $net]
     if {$net in {ENA ENA_B}} {
         column $x $bottom $y2 $y1 $y2
-        edge_pin $net metal3 $x $bottom
+        edge_pin $net metal3 $x [expr {$bottom - 0.15}]
     } else {
         column $x $y1 $y2 $y1 $y2
     }
@@ -131,7 +132,7 @@ column $x $mirror_vss 1
 set x [expr {$aux_x - 2.5}]
 via via2 $x 1
 column $x 1 $bottom
-edge_pin VSS metal3 $x $bottom
+edge_pin VSS metal3 $x [expr {$bottom - 0.15}]
 
 rect metal4 0 [expr {$vdd_y - 2}] $width [expr {$vdd_y + 2}]
 edge_pin VDD metal4 0.25 [expr {$vdd_y - 0.25}]
