@@ -46,13 +46,12 @@ foreach kind {R1 R2 RS} {
     for {set k 1} {$k < [llength $units]} {incr k} {
         set a [lindex $units [expr {$k - 1}]]
         set b [lindex $units $k]
+        set net LINK_${kind}_$k
         if {$k % 2} {
-            set net LINK_${kind}_$k
             dict set channel_t $net [dict get $channel_t LINK_$kind]
             hook T $net [outlet $a R1]
             hook T $net [outlet $b R1]
         } else {
-            set net LINK_${kind}_$k
             dict set channel_r $net [dict get $channel_r LINK_$kind]
             hook R $net [outlet $a R2]
             hook R $net [outlet $b R2]
@@ -103,7 +102,6 @@ device CF cap_cmim $cap_x 24.0 w $cf l $cf
 lassign [mim_exits CF] top_x top_y bottom_x bottom_y
 hook R FB [list $top_x $top_y]
 hook R X [list $bottom_x $bottom_y]
-lassign [ring CF] - - cap_right -
 set width [expr {$bottom_x + 3.0}]
 
 # JOINS AND PORTS

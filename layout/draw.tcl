@@ -52,7 +52,8 @@ proc pin {name layer x y {size 0.5}} {
 }
 
 # INSTANCES
-# Device from the kit's generator with its lower left corner at (x, y).
+# Device from the kit's generator. (x, y) is the lower left corner of its
+# guard ring's centre line, or of a MIM's bottom plate.
 proc device {name generator x y args} {
     set ::generator($name) $generator
     box ${x}um ${y}um ${x}um ${y}um
