@@ -60,3 +60,171 @@ The cell was checked alone in a scratch signoff project (kind analog, ihp-sg13g2
 | area | 191.24 um x 123.39 um, 23597 um2 (ota_main.area_um2, layout) |
 
 The spec check of that project has no rows and was not counted.
+
+## Block drawing (ota_aux, atten, mirror_out)
+
+The three blocks are drawn by layout/ota_aux.tcl, layout/atten.tcl and layout/mirror_out.tcl with the procedures of layout/draw.tcl. Every transistor is a single-finger device from the kit's generator in its own tap ring, a ptap ring for nMOS and an ntap ring in its own N-well for pMOS. Every resistor is a chain of rhigh units (`bar 0`), each in its own ptap ring at VSS.
+
+We draw the rows the same way in all three blocks:
+
+- Each terminal has a via2 landing outside its device's ring, D to the left and S to the right at mid height, G above or below the ring, and a resistor head beyond the nearer end of its ring.
+- A row of devices feeds its own channel of horizontal Metal2 tracks at a 0.6 um pitch, one track per net, and every landing drops on Metal3 to its track. Terminals on VDD or VSS drop straight to the rail beside the row.
+- Nets that meet in two channels, and the ports, join on vertical Metal3 columns at 0.8 um pitch right of the rows.
+- Rings of the row next to a rail are tied to it by a Metal2 strap, the others by a landing on a VDD or VSS track.
+- MIM top plates are brought out through a TopMetal1 tab and TopVia1 on the left, bottom plates through a Metal5 tab on the right, each down to Metal3 through a via4 and via3 stack. Routing stays on Metal1 to Metal3 otherwise.
+
+The Metal4 pads of these stacks (0.4 um square) lie inside the regions below, in block coordinates, and Metal4 at the top level must keep clear of them.
+
+| Cell | x (um) | y (um) |
+|------|--------|--------|
+| ota_aux | 312.1 to 355.5 | 26.9 to 29.8 |
+| atten | 89.4 to 102.7 | 27.8 to 29.5 |
+| mirror_out | 190.1 to 247.3 | 10.3 to 30.4 |
+
+VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bottom edges. Every other port is a 0.5 um Metal2 square centred 3.0 um above the bottom edge, on its Metal3 column, with nothing on Metal3 below it.
+
+### Kit notes
+
+- The generator's transistor rings are drawn with `gtc 0 gbc 0 full_metal 0`, which leaves Metal1 on the left and right sides of the ring only. The gate contacts then leave the ring on Metal1 to a via1 just outside it. Both gate contacts are kept, because `topc 0` or `botc 0` gives pSD.i and pSD.j violations.
+- With `viasrc 0 viadrn 0 viagate 0` the drain and source contacts of the 0.25 um and 0.3 um wide devices are below the Metal1 minimum area. Their via1 gets a Metal1 bar on the ring side of the contact, 0.18 um clear of the gate contacts and of the ring.
+- The ring's Metal1 is no longer closed, so the tie to a rail lands on the ring's left side, 0.52 um off the device's centre, clear of the D landing.
+
+## ota_aux
+
+From left to right the cell holds the rhigh strings, the two transistor rows with their channels, the join and port columns, and the MIMs CB1, CB2 and CC over the channels. The nMOS row stands on the VSS rail and feeds channel N above it. The pMOS row stands above channel P and feeds it from above, and the pMOS wells and VDD terminals join a VDD track there, which rises to the rail on its column. The strings stand on the VSS rail and drop into channel N, from their feet or from their heads.
+
+| String | Units | w (um) | Unit l (um) | Ends |
+|--------|-------|--------|-------------|------|
+| RB | 7 | 0.5 | 58 | VSS, SNB |
+| RR | 26 | 0.5 | 52 | VSS, SNR |
+| RF1, RF2 | 7 | 1 | 57.57 | VSS, SF1 or SF2 |
+| RL1, RL2 | 10 | 0.5 | 49 | VDD, SL1 or SL2 |
+| RO | 2 | 0.5 | 42 | VSS, SNO |
+
+The unit counts keep every unit near 55 um, so the strings fit the height of the cell. RF1 and RF2 come to 402.99 um against 403 um.
+
+### Matching
+
+MP1 and MP2 (12u/1.5u, ng=2) are drawn as four 6u/1.5u fingers in the order MP1A MP2A MP2B MP1B, between two dummy fingers of the same size whose terminals and wells are all on VDD. Netgen merges the fingers back into the schematic devices and drops the dummies.
+
+### Ports
+
+| Port | Centre (um) |
+|------|-------------|
+| INP | 298.59, 3.0 |
+| INN | 299.39, 3.0 |
+| OUT | 300.19, 3.0 |
+| IB | 300.99, 3.0 |
+| ENA | 301.79, 3.0 |
+| ENA_B | 302.59, 3.0 |
+
+The cell is 358.79 um x 67.48 um (24211 um2, ota_aux.area_um2, layout).
+
+## atten
+
+The 20 rhigh units (1.4u/121u) of R1, R2 and RS stand in one row with a dummy unit at each end. The order from the left is
+
+DUM R1 R2 RS R1 R2 R1 R2 RS R1 R2 | R2 R1 RS R2 R1 R2 R1 RS R2 R1 DUM
+
+which is mirrored about the centre, so each string has its centroid at the centre of the array. Each string starts at the foot of its first unit and alternates between head links in a channel above the array and foot links in channel R below it. The links of one string share a track. The dummies have both heads and their rings on VSS.
+
+Below channel R, the switch row stands on the VSS rail and feeds channel M. MSW1 and MSW2 (8u/0.13u, ng=4) are four 2u/0.13u fingers each. MNW, MNN, MPW and MPN follow, and the wells of MPW and MPN join a VDD track of channel M, which rises to the VDD rail on its column. CF stands right of the join columns.
+
+| Port | Centre (um) |
+|------|-------------|
+| FB | 77.8, 3.0 |
+| A | 80.2, 3.0 |
+| NM | 81.0, 3.0 |
+| RNG | 81.8, 3.0 |
+| RNG_B | 82.6, 3.0 |
+| ENA | 83.4, 3.0 |
+
+The cell is 105.5 um x 147.78 um (15591 um2, atten.area_um2, layout).
+
+## mirror_out
+
+RZG stands at the left as five 1.4u/29u units on the VSS rail. The lower row holds the nMOS devices and the long pMOS devices MBC, MTCL and MPDR, and feeds channel N above it. The upper row of pMOS hangs from the VDD rail and feeds channel P below it. CG and CX stand right of the join columns, over the channels. The four units of CG form two columns of two, where the top plates of a column share the Metal3 column left of it and the bottom plates the column right of it, which rises to VDD.
+
+### Matching
+
+T1, T2, T1C and T2C are each split into two halves of half width, placed A B B A between two dummies of the same size with all terminals on VDD:
+
+| Group | Half W/L | Order |
+|-------|----------|-------|
+| T1, T2 | 3.5u/7u | TD1 T1A T2A T2B T1B TD2 |
+| T1C, T2C | 7u/3u | TCD1 T1CA T2CA T2CB T1CB TCD2 |
+
+MTR (22u/3.5u) is drawn as four 5.5u/3.5u quarters to keep the upper row low.
+
+### CG split
+
+The kit's MIM is at most 30 um on a side, so CG in xschem/mirror_out.sch is now four 16.35u x 16.35u units in parallel (m=4) instead of one 32.7u square. The area is the same (1069 um2) and the perimeter doubles. We ran the loop and settle benches at tt on the schematic before (an export of 68335de) and after the change:
+
+| Figure | Before | After |
+|--------|--------|-------|
+| pm_wide (loop) | 55.63 deg | 55.72 deg |
+| pm_narrow (loop) | 64.09 deg | 64.19 deg |
+| pm_aux_wide (loop) | 69.84 deg | 69.84 deg |
+| pm_aux_narrow (loop) | 61.86 deg | 61.86 deg |
+| settle_en (settle) | 7.836 us | 7.861 us |
+| settle_range (settle) | 3.466 us | 3.471 us |
+| ready_margin (settle) | 3.666 us | 3.640 us |
+| ready_fall (settle) | 1.235 ns | 1.235 ns |
+| rng_extra_edges (settle) | 0 | 0 |
+
+The runs were `signoff sim signoff/duivi.toml loop --corner tt` and `signoff sim signoff/duivi.toml settle --corner tt`, after the change at commit 9a15d37. The main loop gains 0.1 deg and the enable settling moves by 25 ns, so the split does no harm.
+
+| Port | Centre (um) |
+|------|-------------|
+| G | 174.95, 3.0 |
+| A | 175.75, 3.0 |
+| IOUT | 176.55, 3.0 |
+| PRE | 177.35, 3.0 |
+| ENA | 178.15, 3.0 |
+| ENA_B | 178.95, 3.0 |
+| VBC | 179.75, 3.0 |
+| VCLR | 180.55, 3.0 |
+| IPRE | 181.35, 3.0 |
+
+The cell is 250.05 um x 40.2 um (10052 um2, mirror_out.area_um2, layout).
+
+## duivi_core
+
+layout/duivi_core.tcl sources the four block scripts and places their cells. ota_main, atten and ota_aux stand in one row on a common VSS rail, in that order with 10 um between them. mirror_out stands upside down on ota_aux, so the two share the VDD rail along the top of ota_aux, and its ports face up.
+
+The ports of atten and ota_aux face down into a lower channel, those of ota_main and mirror_out up into an upper channel above the tallest block. The channels carry the shared nets (FB, A, NM, ENA, ENA_B) on Metal4 tracks at 1 um pitch, and Metal3 columns drop from the block ports to them. Four risers in the gap right of ota_main join the channels for FB, A, ENA and ENA_B. The wiring follows spice/duivi_core.sp without its estimated wire loads.
+
+- VSS: a Metal2 strap over the bottom rails of the row, joined to the rail of mirror_out (now at its top) by a Metal3 riser in the gap left of ota_aux.
+- VDD: a 4 um Metal4 strap above the upper channel, fed on Metal3 from the VDD rail of every block. The rail shared by ota_aux and mirror_out is reached right of mirror_out.
+
+A port used by one block only runs on its Metal3 column straight to the nearer edge. Every port of the cell is labelled there, flush with the edge.
+
+| Port | Layer | Edge | x (um) |
+|------|-------|------|--------|
+| VIN, GX, IBM | Metal3 | top | 7.0, 9.0, 11.0 |
+| G, IOUT, PRE | Metal3 | top | 491.69, 493.29, 494.09 |
+| VBC, VCLR, IPRE | Metal3 | top | 496.49, 497.29, 498.09 |
+| ENA, ENA_B | Metal3 | bottom | 194.74, 196.74 |
+| RNG, RNG_B | Metal3 | bottom | 283.04, 283.84 |
+| VSS | Metal3 | bottom | 314.24 |
+| IBA | Metal3 | bottom | 617.73 |
+| VDD | Metal4 | left | y = 158.78 |
+
+Magic drops the pSD over an rhigh body when a generated cell is written to GDS a second time in one session. The top script therefore mutes the block scripts' own `gds write` while it sources them.
+
+The cell is 675.53 um x 172.08 um (116245 um2, duivi_core.area_um2, layout). `make layout-png` draws doc/layout_duivi_core.png from build/layout/duivi_core.gds.
+
+![duivi_core](layout_duivi_core.png)
+
+## Sign-off of ota_aux, atten, mirror_out and duivi_core
+
+Each cell was checked alone in a scratch signoff project outside the repository, with one configuration per cell (kind analog, kit ihp-sg13g2, corners tt, ss and ff). The layouts came from `make build/layout/CELL.gds` and `make layout` at commit 21c6aa9, and the schematics from `make netlists`. For duivi_core the schematic is the four block netlists followed by the duivi_core subcircuit of spice/duivi_core.sp without its cw_ capacitors. `signoff run signoff/CELL.toml` gave:
+
+| Cell | drc | lvs | Wiring (pex, extracted) | Size (um) | Area (um2) |
+|------|-----|-----|-------------------------|-----------|------------|
+| ota_aux | pass, no violation | pass, 33 devices and 8 ports match | 1165 fF | 358.79 x 67.48 | 24211 |
+| atten | pass, no violation | pass, 27 devices and 8 ports match | 873 fF | 105.5 x 147.78 | 15591 |
+| mirror_out | pass, no violation | pass, 24 devices and 11 ports match | 668 fF | 250.05 x 40.2 | 10052 |
+| duivi_core | pass, no violation | pass, 160 devices and 16 ports match | 5167 fF | 675.53 x 172.08 | 116245 |
+
+The wiring figures are capacitance only. The areas are CELL.area_um2 of the same runs. The spec check of that project has no rows and was not counted.

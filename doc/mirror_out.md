@@ -21,7 +21,7 @@ and IOUT sit at different voltages.
 | MTCL | 1u/28u, gate on G | senses T1 at 1/25 against the 100 nA of ICLP |
 | MCL | 2u/0.5u nMOS from VDD to G | the clamp, driven by VCLR |
 | CX | 7u x 7u MIM on VCLR (73 fF) | dominant pole of the clamp loop |
-| CG, RZG | 32.7u x 32.7u MIM (1.6 pF) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G |
+| CG, RZG | four 16.35u x 16.35u MIMs in parallel (1.6 pF, m=4) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G; the kit's MIM is at most 30 um on a side |
 | MPD, MPDR | 0.3u/0.13u switch, gate ENA, in series with 0.3u/20u at gate VSS | pull GZ, and through RZG G, to VDD in power-down |
 
 ## Precharge of G
