@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings layout layout-png
 
-all: netlists seq-netlist seq-cosim
+all: netlists seq-netlist seq-cosim layout
 
 netlists: $(NETLISTS)
 

@@ -1,6 +1,5 @@
 * ac: small-signal IOUT/VIN at mid-scale in both ranges
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
 .include $ROOT/benches/surroundings.sp
 

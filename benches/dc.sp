@@ -1,7 +1,7 @@
 * dc: IOUT against VIN in both ranges
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
+.include $ROOT/build/netlist/bias.spice
 .include $ROOT/benches/surroundings.sp
 
 * SUPPLIES AND SOURCES

@@ -1,6 +1,5 @@
 * loop: phase margin of the main loop and of ota_aux's own loop by Tian's method
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/benches/surroundings.sp
 
 * SUPPLIES AND SOURCES
@@ -11,8 +10,8 @@ rsrc vsrc vin 10k
 xiref iref 0 iref_source
 
 * MAIN LOOP
-* duivi_core with its loop opened between GX and G
-xcore vdd 0 vin iout ena ena_b rng rng_b pre ibm iba vbc vclr ipre gx g duivi_core
+* duivi_core with its main loop opened between GX and G
+xcore vdd 0 vin iout ena ena_b rng rng_b pre ibm iba vbc vclr ipre gx g fb fb duivi_core
 xbias vdd 0 iref ena ena_b rng_b ibm iba vbc vclr ipre bias
 cw_ibm ibm 0 40f
 cw_iba iba 0 40f
@@ -23,21 +22,24 @@ vprobe g gx dc 0 ac 1
 iprobe 0 g dc 0 ac 0
 
 * OTA_AUX LOOP WITH ITS ATTENUATOR
-* Node A is held by a source, so only ota_aux's own loop closes.
+* A second duivi_core with ota_aux's loop opened between FBX and FB. Its main
+* loop closes through 1 MH at DC only, so node A sits at its operating point
+* and only ota_aux's own loop closes at the probe's frequencies.
+vsrc_aux vsrc_aux 0 0.6
+rsrc_aux vsrc_aux vin_aux 10k
 xiref_aux iref_aux 0 iref_source
+xcore_aux vdd 0 vin_aux iout_aux ena ena_b rng rng_b pre ibm_aux iba_aux vbc_aux vclr_aux ipre_aux
++ gx_aux g_aux fbx_aux fb_aux duivi_core
 xbias_aux vdd 0 iref_aux ena ena_b rng_b ibm_aux iba_aux vbc_aux vclr_aux ipre_aux bias
-xaux vdd 0 a_aux nm_aux fbx_aux iba_aux ena ena_b ota_aux
-xatten vdd 0 a_aux fb_aux nm_aux rng rng_b ena atten
-xmain_load vdd 0 fb_aux vin_aux gx_aux ibm_aux ena ena_b ota_main
-vin_aux vin_aux 0 0.3
-cw_fb_aux fb_aux 0 30f
-cw_nm_aux nm_aux 0 10f
-va_aux a_aux 0 0.3
+cw_ibm_aux ibm_aux 0 40f
+cw_iba_aux iba_aux 0 40f
+cw_ipre_aux ipre_aux 0 40f
+cw_vclr_aux vclr_aux 0 40f
+xload_aux iout_aux 0 vdd next_stage
+lbreak_aux gx_aux g_aux 1meg
+cbreak_aux g_aux vdd 1
 vprobe_aux fb_aux fbx_aux dc 0 ac 1
 iprobe_aux 0 fb_aux dc 0 ac 0
-rvbc_aux vbc_aux vdd 10meg
-rvclr_aux vclr_aux vdd 10meg
-rgx_aux gx_aux vdd 10meg
 
 * CONTROLS, ENABLED
 vena_in ena_in 0 {vdd}
@@ -76,14 +78,11 @@ foreach iswide 1 0
   foreach level low mid full
     if $iswide = 1
       let vin_now = vin_wide[point]
-      let va_now = vin_now / 2
     else
       let vin_now = vin_narrow[point]
-      let va_now = vin_now
     end
     alter vsrc = $&vin_now
-    alter vin_aux = $&vin_now
-    alter va_aux = $&va_now
+    alter vsrc_aux = $&vin_now
     alter @vprobe[acmag] = 1
     alter @iprobe[acmag] = 0
     alter @vprobe_aux[acmag] = 1

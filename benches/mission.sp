@@ -1,6 +1,5 @@
 * mission: whole circuit from power-up through both ranges and back to power-down
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
 .include $ROOT/cosim/duivi_cosim.sp
 .include $ROOT/cosim/duivi_seq_cosim.sp

@@ -1,6 +1,5 @@
 * noise: input-referred noise in the narrow range at mid-scale, a .noise estimate
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
 .include $ROOT/benches/surroundings.sp
 

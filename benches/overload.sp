@@ -1,6 +1,5 @@
 * overload: VIN from 0 V to VDD in both ranges, peak IOUT and recovery into range
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
 .include $ROOT/benches/surroundings.sp
 

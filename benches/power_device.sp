@@ -1,6 +1,5 @@
 * power_device: whole circuit in d_cosim, supply current in power-down with CLK running and active at mid-scale
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
 .include $ROOT/cosim/duivi_cosim.sp
 .include $ROOT/cosim/duivi_seq_cosim.sp

@@ -1,6 +1,5 @@
 * settle: whole circuit, EN and RANGE events, settling of IOUT and READY order
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
 .include $ROOT/cosim/duivi_cosim.sp
 .include $ROOT/cosim/duivi_seq_cosim.sp

@@ -71,7 +71,7 @@ set wiring {
     xmirror G G 1  xmirror A A 0  xmirror IOUT IOUT 1  xmirror PRE PRE 1
     xmirror ENA ENA 0  xmirror ENA_B ENA_B 0  xmirror VBC VBC 1
     xmirror VCLR VCLR 1  xmirror IPRE IPRE 1
-    xaux INP A 0  xaux INN NM 0  xaux OUT FB 0  xaux IB IBA 1
+    xaux INP A 0  xaux INN NM 0  xaux OUT FBX 1  xaux IB IBA 1
     xaux ENA ENA 0  xaux ENA_B ENA_B 0
     xatten A A 0  xatten FB FB 0  xatten NM NM 0  xatten RNG RNG 1
     xatten RNG_B RNG_B 1  xatten ENA ENA 0
@@ -97,12 +97,12 @@ foreach {inst pin net port} $wiring {
 }
 
 # RISERS
-# ENA and ENA_B continue down to their ports at the bottom edge.
+# ENA, ENA_B and FB continue down to their ports at the bottom edge.
 set x [expr {$main_right + 1.5}]
 foreach net {FB ENA ENA_B A} {
     set y1 [dict get $lower $net]
     set y2 [dict get $upper $net]
-    if {$net in {ENA ENA_B}} {
+    if {$net in {ENA ENA_B FB}} {
         column $x $bottom $y2 $y1 $y2
         edge_pin $net metal3 $x [expr {$bottom - 0.15}]
     } else {

@@ -7,15 +7,15 @@ set sizes {
     T    {3.5 7}
     TC   {7 3}
     MTR  {5.5 3.5}
-    MBC  {0.3 30}  MBCS {0.5 0.13} MBCK {1 0.13}
-    MTCL {1 28}    MCL  {2 0.5}    MCLD {0.5 0.5}
+    MBC  {0.3 30}  MBCS {0.5 0.13} MBCD {0.5 0.13} MBCK {1 0.13}
+    MTCL {1 19}    MCL  {2 0.5}    MCLD {0.5 0.5}
     MPS  {4 0.5}   MPSP {2 0.5}
     MPN  {1 0.13}  MPP  {1 0.13}   MZN  {1 0.13}  MZP {1 0.13}
     MIP  {0.5 0.13} MIN {0.3 0.13}
     MPD  {0.3 0.13} MPDR {0.3 20}
 }
 set rzg {w 1.4 l 29}                    ;# five units in series for 145u
-set cx 7
+set cx 4
 set cg 16.35                            ;# four in parallel
 
 proc size {name} { dict get $::sizes $name }
@@ -53,7 +53,7 @@ set devices {}
 foreach name {TD1 T1A T2A T2B T1B TD2} { lappend devices [list $name pmos {*}[size T]] }
 foreach name {TCD1 T1CA T2CA T2CB T1CB TCD2} { lappend devices [list $name pmos {*}[size TC]] }
 foreach name {MTR1 MTR2 MTR3 MTR4} { lappend devices [list $name pmos {*}[size MTR]] }
-foreach name {MBCS MPSP MPP MZP MIP MPD} { lappend devices [list $name pmos {*}[size $name]] }
+foreach name {MBCS MBCD MPSP MPP MZP MIP MPD} { lappend devices [list $name pmos {*}[size $name]] }
 set upper_end [row 24.0 $upper_top 2.0 $devices top]
 
 # LOWER ROW
@@ -69,7 +69,7 @@ set upper {
     T1A N1 G VDD  T1B N1 G VDD  T2A N2 G VDD  T2B N2 G VDD
     T1CA A VBC N1  T1CB A VBC N1  T2CA IOUT VBC N2  T2CB IOUT VBC N2
     MTR1 VR VR VDD  MTR2 VR VR VDD  MTR3 VR VR VDD  MTR4 VR VR VDD
-    MBCS VBC ENA_B VBCD  MPSP VRS PRE_B VR  MPP VR PRE_B G  MZP GZ PRE_B G
+    MBCS VBC ENA_B VBCD  MBCD VBC ENA VBC  MPSP VRS PRE_B VR  MPP VR PRE_B G  MZP GZ PRE_B G
     MIP PRE_B PRE VDD  MPD PDR ENA VDD
     TD1 VDD VDD VDD  TD2 VDD VDD VDD  TCD1 VDD VDD VDD  TCD2 VDD VDD VDD
 }

@@ -1,7 +1,7 @@
 * duivi_afe: duivi_core with its bias
 
 .subckt duivi_afe VDD VSS VIN IOUT IREF ENA ENA_B RNG RNG_B PRE
-xcore VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR IPRE G G duivi_core
+xcore VDD VSS VIN IOUT ENA ENA_B RNG RNG_B PRE IBM IBA VBC VCLR IPRE G G FB FB duivi_core
 xbias VDD VSS IREF ENA ENA_B RNG_B IBM IBA VBC VCLR IPRE bias
 
 * ESTIMATED WIRE LOADS
