@@ -182,6 +182,14 @@ a dummy on PDR, nor a smaller or larger output switch (MON at 0.5u, MOP at
 0.7u or 1.5u gave 1.007 to 1.008) brought it lower, so the own row
 iout_at_power_down (at most 1.005) stays open with 1.0053 at tt.
 
+Two bumps add up there. The dying core and ota_aux leave IOUT 0.4 % high
+about 10 ns after the edge, and that excess decays over about 100 ns, while the
+pull-up through MPD and MPDR adds its own bump of about 0.5 % at 40 ns. In the
+same deck with MPD's gate falling 200 ns after ENA the two came apart and the
+peak was 1.004. A delay of that length on MPD's gate needs about 0.5 us of RC,
+which at wake would also hold MPD on against the precharge of G, so it was not
+built; an asymmetric delay (slow on, fast off) is the next step.
+
 ## Headroom at the crossing
 
 The headroom bench holds node A at 0.55 V and sweeps G through the narrow full
