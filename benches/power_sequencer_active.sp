@@ -1,6 +1,7 @@
 * power_sequencer_active: the transistor-level sequencer alone for five active cycles
 
-.include $ROOT/build/seq/duivi_seq.spice
+.include $ROOT/build/seq/duivi_seq_core.spice
+.include $ROOT/spice/duivi_seq.sp
 .include $ROOT/benches/surroundings.sp
 
 .param vhigh = {vdd}
@@ -32,10 +33,12 @@ crng_b rng_b 0 60f
 cpre pre 0 60f
 cready ready 0 10f
 
+* The step is held to 0.2 ns. With the flops on VSEQ, steps of 0.5 ns and
+* more stopped this deck at a clock edge at tt and ff_hot (doc/simulation.md).
 .options method=gear maxord=2 reltol=1e-4 rshunt=1e12
 .control
 save i(vdd_seq) v(pre)
-tran 10n 7u 0 50n
+tran 1n 7u 0 0.2n
 meas tran iseq_active avg i(vdd_seq) from=2.6u to=5.6u
 let supply = @vdd_seq[dc]
 let half = supply / 2

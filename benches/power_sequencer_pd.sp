@@ -1,6 +1,7 @@
 * power_sequencer_pd: the transistor-level sequencer alone in power-down with CLK running
 
-.include $ROOT/build/seq/duivi_seq.spice
+.include $ROOT/build/seq/duivi_seq_core.spice
+.include $ROOT/spice/duivi_seq.sp
 .include $ROOT/benches/surroundings.sp
 
 .param vhigh = {vdd}

@@ -1,6 +1,7 @@
-* duivi_seq_cosim: the sequencer's gate-level netlist in Icarus, with kit output buffers
+* duivi_seq_cosim: the sequencer's cell-level netlist in Icarus, with kit output buffers
 
-* The synthesised netlist (kit cells, zero delay) runs in d_cosim. Its outputs
+* The synthesised core inside the always-on cells (kit cells, zero delay,
+* power-good tied high) runs in d_cosim. Its outputs
 * leave through sg13g2_buf_1 cells on VDD, so the core's control lines have
 * transistor edges and the buffers' supply current lands on VDD. The cells'
 * own supply current is not simulated in this view.

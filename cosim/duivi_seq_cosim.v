@@ -1,4 +1,4 @@
-// Scalar-port wrapper of the synthesised duivi_seq for ngspice's d_cosim.
+// Scalar-port wrapper of the cell-level duivi_seq for ngspice's d_cosim.
 
 `timescale 1ns/10ps
 
@@ -22,19 +22,16 @@ module duivi_seq_cosim (
 );
 
   duivi_seq seq (
-    .CLK       (CLK),
-    .EN        (EN),
-    .RANGE     (RANGE),
-    .\HOLD[0]  (HOLD0),
-    .\HOLD[1]  (HOLD1),
-    .\HOLD[2]  (HOLD2),
-    .\HOLD[3]  (HOLD3),
-    .ENA       (ENA),
-    .ENA_B     (ENA_B),
-    .RNG       (RNG),
-    .RNG_B     (RNG_B),
-    .PRE       (PRE),
-    .READY     (READY)
+    .CLK   (CLK),
+    .EN    (EN),
+    .RANGE (RANGE),
+    .HOLD  ({HOLD3, HOLD2, HOLD1, HOLD0}),
+    .ENA   (ENA),
+    .ENA_B (ENA_B),
+    .RNG   (RNG),
+    .RNG_B (RNG_B),
+    .PRE   (PRE),
+    .READY (READY)
   );
 
 endmodule

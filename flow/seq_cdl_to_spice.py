@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
-"""Turn the OpenROAD CDL of duivi_seq into an ngspice netlist of kit cells."""
+"""Turn the OpenROAD CDL of duivi_seq_core into an ngspice netlist of kit cells."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-TOP = "duivi_seq"
-PORTS = ["VDD", "VSS", "CLK", "EN", "RANGE", "HOLD0", "HOLD1", "HOLD2", "HOLD3",
-         "ENA", "ENA_B", "RNG", "RNG_B", "PRE", "READY"]
+TOP = "duivi_seq_core"
+PORTS = ["VDD", "VSS", "CLK", "RESET_B", "RANGE", "HOLD0", "HOLD1", "HOLD2", "HOLD3",
+         "RNG", "PRE", "READY"]
 FLOP_PREFIXES = ("sg13g2_dfrbp", "sg13g2_sdfrbp", "sg13g2_sdfbbp")
 
 
@@ -72,24 +72,16 @@ def read_cdl(cdl_path):
     return ports, instances
 
 
-def check_clock_gate(instances):
-    drivers = {}
-    for name, cell, pins in instances:
-        if cell.startswith("sg13g2_and2_"):
-            drivers[pins["X"]] = (name, {pins["A"], pins["B"]})
-
-    clocks = set()
-    for name, cell, pins in instances:
-        if cell.startswith(FLOP_PREFIXES):
-            clocks.add(pins["CLK"])
-    if not clocks:
+def check_flops(instances):
+    """Every flop is clocked by the gated clock port and reset by RESET_B."""
+    flops = [(name, pins) for name, cell, pins in instances if cell.startswith(FLOP_PREFIXES)]
+    if not flops:
         fail("no flops found")
-    if len(clocks) != 1:
-        fail(f"flops sit on {len(clocks)} clock nets: {sorted(clocks)}")
-
-    clock = clocks.pop()
-    if clock not in drivers or drivers[clock][1] != {"CLK", "EN"}:
-        fail(f"flop clock {clock} is not an AND of CLK and EN")
+    for name, pins in flops:
+        if pins["CLK"] != "CLK":
+            fail(f"flop {name} is clocked by {pins['CLK']}, not by the port CLK")
+        if pins["RESET_B"] != "RESET_B":
+            fail(f"flop {name} is reset by {pins['RESET_B']}, not by the port RESET_B")
 
 
 def main():
@@ -120,7 +112,7 @@ def main():
             fail(f"{name} does not match the pins of {cell}")
         instances.append((name, cell, dict(zip(master_pins[cell], nets))))
 
-    check_clock_gate(instances)
+    check_flops(instances)
 
     # WRITE
     lines = [f"* {TOP} cells from {arguments.cdl}", f".subckt {TOP} " + " ".join(PORTS)]

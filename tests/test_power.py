@@ -13,8 +13,9 @@ SEQUENCER = {"seq_pd_na": 5.0, "seq_active_ua": 0.3, "seq_release_us": 2.5}
 @pytest.mark.parametrize("wide, narrow", [(3.0, 3.5), (3.5, 3.0)])
 def test_sums_known_answer(wide, narrow):
     device = {"device_pd_na": 10.0, "device_wide_ua": wide, "device_narrow_ua": narrow, "ready_us": 27.5}
-    down = power.power_down(device, SEQUENCER)
-    assert down["ipd_na"] == pytest.approx(15.0)
+    whole = {"whole_pd_na": 42.0, "vseq_down_mv": 3.0}
+    down = power.power_down(whole, device)
+    assert down["ipd_na"] == pytest.approx(42.0)
     assert down["analog_pd_na"] == pytest.approx(10.0)
     found = power.active(device, SEQUENCER, 1.2)
     assert found["power_wide_uw"] == pytest.approx((wide + 0.3) * 1.2)

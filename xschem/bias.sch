@@ -56,9 +56,15 @@ T {IPRE 2.4 uA, four times the mid-scale current of T1 into the replica, 48 unit
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MFEED l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 200 0 0 {name=l25 lab=NG}
 C {lab_pin.sym} 1720 170 0 0 {name=l26 lab=PG}
-C {lab_pin.sym} 1720 230 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 1720 230 0 0 {name=l27 lab=NFEED}
 C {lab_pin.sym} 1720 200 0 0 {name=l28 lab=VSS}
 T {200 nA into the pMOS diode, four units} 1760 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MFSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 200 0 0 {name=l53 lab=ENA}
+C {lab_pin.sym} 2220 170 0 0 {name=l54 lab=NFEED}
+C {lab_pin.sym} 2220 230 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 2220 200 0 0 {name=l56 lab=VSS}
+T {feed switch, off in power-down: MFEED alone leaks about 42 nA at ff_hot with PG at VDD, the stack 0.4 nA} 2260 180 0 0 0.2 0.2 {}
 T {pMOS SOURCES} 200 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPDIO l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l29 lab=PG}

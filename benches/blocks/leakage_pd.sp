@@ -2,6 +2,7 @@
 
 * MODELS
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
 .param vdd=1.32
@@ -14,7 +15,8 @@
 .include ../../build/netlist/atten.spice
 .include ../../build/netlist/mirror_out.spice
 .include ../../build/netlist/bias.spice
-.include ../../build/seq/duivi_seq.spice
+.include ../../build/seq/duivi_seq_core.spice
+.include ../../spice/duivi_seq.sp
 .include ../surroundings.sp
 
 * SUPPLIES

@@ -10,6 +10,7 @@ import measure
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 DECKS = {
+    "whole_pd": ("benches/power_down.sp", ("whole_pd_na", "vseq_down_mv")),
     "device": ("benches/power_device.sp", ("device_pd_na", "device_wide_ua", "device_narrow_ua", "ready_us")),
     "sequencer_pd": ("benches/power_sequencer_pd.sp", ("seq_pd_na",)),
     "sequencer_active": ("benches/power_sequencer_active.sp", ("seq_active_ua", "seq_release_us")),
@@ -39,10 +40,10 @@ def figures(log, names):
     return found
 
 
-def power_down(device, sequencer):
-    """Supply current in power-down: the d_cosim device plus the transistor-level sequencer."""
+def power_down(whole, device):
+    """Supply current in power-down: the whole circuit with the transistor-level sequencer."""
     return {
-        "ipd_na": device["device_pd_na"] + sequencer["seq_pd_na"],
+        "ipd_na": whole["whole_pd_na"],
         "analog_pd_na": device["device_pd_na"],
     }
 
@@ -97,9 +98,10 @@ def main():
         raise measure.MeasureError(f"no {spiceinit}")
     shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
 
+    whole = run("whole_pd", folder)
     device = run("device", folder)
     sequencer = run("sequencer_pd", folder)
-    for name, value in {**device, **sequencer, **power_down(device, sequencer)}.items():
+    for name, value in {**whole, **device, **sequencer, **power_down(whole, device)}.items():
         measure.emit(name, value)
 
     # The active run of the transistor-level sequencer can stop at a clock

@@ -37,7 +37,7 @@ module duivi_seq_reset_tb;
 
     // The cold instance must really start unknown, or the test proves nothing
     #10;
-    if (!$isunknown({cold.enable_sync, cold.range_sync, cold.owned, cold.count, cold.done}))
+    if (!$isunknown({cold.core.enable_sync, cold.core.range_sync, cold.core.owned, cold.core.count, cold.core.done}))
       $fatal(1, "cold instance flops are not unknown at start");
 
     // Power-down with CLK running and RANGE moving

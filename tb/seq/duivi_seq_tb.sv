@@ -243,7 +243,7 @@ module duivi_seq_tb;
     #1;
     check(READY === 1'b0 && PRE === 1'b0 && ENA === 1'b0 && ENA_B === 1'b1 && RNG === RANGE,
           "EN low mid-count: outputs at power-down values");
-    check(dut.count == 4'd0 && dut.done == 1'b0 && dut.enable_sync == 2'b00 && dut.owned == 1'b0,
+    check(dut.core.count == 4'd0 && dut.core.done == 1'b0 && dut.core.enable_sync == 2'b00 && dut.core.owned == 1'b0,
           "EN low mid-count: flops reset");
     repeat (2) @(posedge CLK);
     low_phase(200);

@@ -124,7 +124,7 @@ is not met or not built yet, which CI prints.
 
 | command | what it does |
 |---|---|
-| `make` | xschem netlists of the five leaf blocks, Yosys synthesis of duivi_seq to sg13g2_stdcell, OpenROAD's write_cdl and the ngspice netlist of the sequencer, and its Icarus build for d_cosim |
+| `make` | xschem netlists of the five leaf blocks, Yosys synthesis of the sequencer's core (duivi_seq_core) to sg13g2_stdcell, OpenROAD's write_cdl and the core's ngspice netlist, and the Icarus build of the sequencer for d_cosim |
 | `make check` | builds, runs `signoff run` on every configuration in signoff/ and the measurement tests, and ends with `N passed, N failed` |
 | `make demo` | installs matplotlib where it is missing, runs the mission bench at tt and writes doc/mission_tt.png (DEMO_PLOT sets another path) |
 | `make noise-breakdown` | each device's share of the input-referred noise at 1 kHz, narrow range, tt |
@@ -142,8 +142,8 @@ served here, so none is replaced.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: ota_main, ota_aux, atten, mirror_out, bias |
-| spice/ | hand-written levels: duivi_core, duivi_afe, duivi |
-| cosim/ | the sequencer's d_cosim view and duivi_cosim, the top that the long transients use |
+| spice/ | hand-written levels: duivi_core, duivi_afe, duivi, and duivi_seq (the sequencer's switched supply and always-on cells) |
+| cosim/ | the sequencer's d_cosim view (its always-on level in kit cells around the synthesised core) and duivi_cosim, the top that the long transients use |
 | rtl/, tb/seq/ | the sequencer and its Verilator and Icarus benches |
 | flow/ | synthesis, CDL and netlist scripts, and the generator of the ota_main schematic |
 | benches/ | ngspice decks named as the locked figures, their post scripts, and block benches |

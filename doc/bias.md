@@ -21,7 +21,9 @@ built from equal 2u/2u fingers.
 
 The pMOS sources hang from the diode MPDIO (five fingers), fed with 200 nA by
 MFEED. In power-down MPASS opens, MNGD pulls NG to VSS and MPGU pulls PG to
-VDD, so every mirror gate is at its rail and only IREF flows.
+VDD, so every mirror gate is at its rail and only IREF flows. MFSW, an nMOS
+switch (1 um / 0.13 um) on ENA, sits under MFEED's source and opens in
+power-down, because MFEED alone has VDD across it there.
 
 The second 100 nA of IBM is switched by MRSW (on while RNG_B is low). The
 narrow range halves the feedback factor of the main loop, and doubling
@@ -60,3 +62,8 @@ ota_main, fed by IBM, is within 10 mV 0.25 us after ENA at tt.
 - **Precharge too slow.** With twelve fingers (600 nA), IPRE needed about 2 us
   to take G and the 2 pF of CG from VDD to the replica level, longer than PRE
   (doc/mirror_out.md). Fix: 48 fingers, 2.4 uA.
+- **Feed leakage in power-down.** MFEED (8 um / 2 um) had its gate at VSS
+  and PG at VDD in power-down, and at ff_hot leaked 42 nA, the whole block's
+  figure in benches/blocks/leakage_pd.sp. In this kit a long nMOS leaks more
+  than a short one there. Fix: the stacked switch MFSW, after which the
+  block draws 1.1 nA at ff_hot in the same deck (schematic).

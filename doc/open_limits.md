@@ -1,12 +1,13 @@
 # Open limits and attempts
 
 Each limit below is missed in the signoff run of commit 1aafeab
-(schematic). The attempts counted are changes made to meet that limit and
-measured afterwards.
+(schematic). ipd has since been met in single-bench runs and stays here
+until a whole signoff run confirms it. The attempts counted are changes
+made to meet that limit and measured afterwards.
 
 | limit | best figure | attempts so far |
 |---|---|---|
-| ipd (100 nA) | 390 nA at ff_hot, 16 nA at tt | none yet. The breakdown at ff_hot is in doc/leakage.md and the reviewed plan for a switched sequencer supply in doc/power_domain.md |
+| ipd (100 nA) | met in single power runs (schematic, `signoff sim signoff/duivi.toml power --corner C`): 81.1 nA at ff_hot, 5.0 nA at tt, 5.7 nA at ss_hot, 0.58 nA at ss_cold | 1: the sequencer moved onto a switched supply VSEQ behind a thick-oxide header, with always-on cells, a power-good detector and output isolation (doc/power_domain.md); the sequencer's share at ff_hot fell from 274 nA to 29.8 nA in benches/blocks/leakage_pd.sp, and ipd at tt from 16 nA to 7.2 nA. 2: a stacked switch under the bias block's MFEED, whose leakage fell from 42 nA to 1.1 nA at ff_hot (doc/bias.md). The bench now measures ipd on the whole circuit, so the six interface buffers of the d_cosim view are no longer counted twice. Changes to the off devices of ota_main and ota_aux that would save up to 27 nA more at ff_hot are measured in doc/leakage.md but not made |
 | settle_en (10 us) | 10.7 us at ss_cold, 11.5 us at ss_hot (7.8 us at tt, 6.8 us at ff_hot) | 1: ota_main's bias sources shortened from L = 32u to 8u, which let the mission run track; 2: booster current cut from 0.6 uA to 20 nA against chatter; 3: bias lines and VBC held near their levels through power-down, precharge at 2.4 uA, proportional booster (from 14.4 us to 14.9 us down to the figures here). The remaining late event is the wake at VIN = 0.1 V, wide; attempts in doc/ota_main.md |
 | iout_at_power_down, own row (1.005) | 1.028 to 1.043, a spike of a few nanoseconds | 1: power-down order mended in ota_main and mirror_out (from 2.07 to 3.28 before) |
 | main-loop margin at the crossings (50 deg) | 13.8 deg, fast MOS with high passives at 1.32 V and 0 C | none yet (doc/crossings.md) |

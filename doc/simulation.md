@@ -39,8 +39,9 @@ We therefore run the sequencer's logic, not its transistors, in the long
 whole-circuit transients:
 
 - cosim/duivi_seq_cosim.sp is a second view of duivi_seq with the same pins.
-  The synthesised gate-level netlist (build/seq/duivi_seq.v, kit cells) runs
-  in Icarus inside ngspice's d_cosim. Inputs pass adc_bridge at VDD/2.
+  The synthesised core (build/seq/duivi_seq_core.v) inside the always-on
+  level in kit cells (cosim/duivi_seq.v, with power-good tied high) runs in
+  Icarus inside ngspice's d_cosim. Inputs pass adc_bridge at VDD/2.
   Each output leaves through a dac_bridge with 0.1 ns edges into an
   sg13g2_buf_1 on VDD, so the core's control lines still see transistor
   edges and their wire loads.
@@ -65,39 +66,53 @@ sequencer's XNOR and AND3 cells.
 
 ## Supply figures
 
-The power bench is a command (benches/post/power.py) that runs three decks
-at each corner with the corner's models and the listed blocks, and sums
-their figures:
+The power bench is a command (benches/post/power.py) that runs four decks
+at each corner with the corner's models and the listed blocks:
 
 | deck | circuit | window |
 |---|---|---|
-| benches/power_device.sp | duivi_cosim, the next stage's copy on the bench supply | power-down from 3 us to 15 us with CLK running, wide at VDD/2 from 30 us to 40 us, narrow at 0.325 V from 55 us to 65 us |
+| benches/power_down.sp | duivi, with the transistor-level sequencer on its switched supply | power-down from 3 us to 15 us with CLK running |
+| benches/power_device.sp | duivi_cosim, the next stage's copy on the bench supply | power-down from 3 us to 15 us, wide at VDD/2 from 30 us to 40 us, narrow at 0.325 V from 55 us to 65 us |
 | benches/power_sequencer_pd.sp | the transistor-level duivi_seq alone | EN low with CLK running, 3 us to 15 us |
 | benches/power_sequencer_active.sp | the transistor-level duivi_seq alone | EN from 1 us to 6 us, six CLK pulses, averaged from 2.6 us to 5.6 us after the release |
 
-| figure | what it sums |
+| figure | what it is |
 |---|---|
-| ipd_na | the device's VDD current in power-down plus the sequencer's in power-down |
-| analog_pd_na | the device alone: the analog blocks and the six interface buffers of the d_cosim view |
-| seq_pd_na | the transistor-level sequencer in power-down |
+| ipd_na | the whole circuit's VDD current in power-down (power_down.sp) |
+| vseq_down_mv | highest VSEQ in that window |
+| analog_pd_na | the d_cosim device in power-down: the analog blocks and the six interface buffers of the d_cosim view |
+| seq_pd_na | the transistor-level sequencer alone in power-down |
 | power_uw | VDD times the device's current at mid-scale in the worse range plus the sequencer's active current |
 | seq_active_ua | the transistor-level sequencer, active |
 | seq_active_stops | 1 where the active sequencer run stopped with "timestep too small", else 0 |
 
-The six interface buffers stand for the sequencer's own output cells, which
-the transistor-level sequencer also holds, so their leakage counts twice in
-ipd_na and their switching twice in power_uw. Both figures are pessimistic
-by that amount (about 28 nA at ff_hot). The device deck fails when READY
-never rises, and the active sequencer deck when PRE is never released, which
-shows that each logic ran.
+In power-down the sequencer's clock is gated, every flop is held in reset
+on a supply that is switched off, and no flop toggles, so the whole-circuit
+deck does not stop. The six interface buffers of the d_cosim view stand for
+the sequencer's own output cells, so their switching counts twice in
+power_uw, which is pessimistic by that amount. The device deck fails when
+READY never rises, and the active sequencer deck when PRE is never
+released, which shows that each logic ran. Until the switched supply was
+built, ipd_na was the sum of the device's and the sequencer's power-down
+currents, and so counted the interface buffers' leakage twice.
 
-The sequencer runs alone, so a change of the analog blocks cannot move its
-stops. In power-down its clock is gated and no flip-flop toggles, so that
-run does not stop. The active run stopped at ss_cold (at 3.5 us, the second
-clock edge after EN), as did every earlier variant of it there (15.5 us and
-17.5 us into longer decks). Its figures and power_uw are then not printed
-at that corner, where no row judges them, and seq_active_stops reads 1. At
-tt, where power_active is judged, a stop would leave the row without a
-figure and fail it. The next stage's copy device draws from the bench
-supply, because its current is the oscillator's (it carried IOUT, 0.6 uA
-at mid-scale, from VDD in the first version of the bench).
+With the flops on VSEQ, the active sequencer deck stopped at the first clock
+edge after EN at tt with a step limit of 50 ns or 0.5 ns, and at 2.5 us at
+ff_hot with 0.5 ns. cshunt of 1 fF moved the stop, and 10 fF ran but raised
+the sequencer's active current from 0.33 uA to 0.81 uA. The deck now limits
+the step to 0.2 ns, which ran to its end at tt, ss_cold and ff_hot in single
+runs and takes about 400 s per corner. Should it still stop, its figures
+and power_uw are not printed at that corner and seq_active_stops reads 1;
+at tt, where power_active is judged, that leaves the row without a figure
+and fails it. The next stage's copy device draws from the bench supply,
+because its current is the oscillator's (it carried IOUT, 0.6 uA at
+mid-scale, from VDD in the first version of the bench).
+
+## Wake of the switched supply
+
+benches/wake.sp is the transistor-level sequencer alone, waking at 1.1 us
+with VSEQ from 0 V and RANGE high through power-down. It limits the step to
+0.5 ns, because with 5 ns it stopped during the VSEQ ramp at tt and ff_hot,
+and it ends at 1.9 us, after the first clock edge, because at ff_hot it
+stopped at the following CLK fall (2.0 us). Its figures are in
+doc/power_domain.md.
