@@ -82,8 +82,16 @@ edge. Schematic netlists, `signoff sim signoff/duivi.toml wake --corner C`:
 | ff_hot | 0.029 | 1.05 | 14 | 0 | no |
 
 The first gated clock edge set enable_sync[0] at every corner, so the core
-runs once EN_OK is up. The own rows wake_en_ok (at most 0.2 us), wake_flops
-and wake_rng (both 0) hold these figures at every corner. PRE rises with
+runs once EN_OK is up. The own rows wake_en_ok (at most 0.2 us),
+wake_reset_order (at least 0 ns), wake_flops and wake_rng (both 0) hold
+these figures at every corner.
+
+Two altered copies of the ss_cold run were made to see that the bench
+bites. With ENA_B in place of EN_OK_B at the mux (the review's case P3), RNG
+fell below VDD/2 on wake. With POK_B tied low, EN_OK rose 63 ns before VSEQ
+reached 0.59 V and RNG fell as well. The flops still read their reset
+values in that copy, because the simulated flops come up at 0 from a slow
+ramp, so wake_flops alone would not have caught it. PRE rises with
 EN_OK, tens of nanoseconds after EN, which the d_cosim view (POK always
 high) does not show.
 
