@@ -38,13 +38,15 @@ cpre pre 0 60f
 cready ready 0 10f
 .ic v(xseq.vseq)=0
 
+* Steps of 0.5 ns and more stopped this deck in the VSEQ ramp or at the
+* first clock edge at tt and ff_hot (doc/simulation.md).
 .options method=gear maxord=2 reltol=1e-4 rshunt=1e12
 .control
 save v(en) v(rng) v(pre) v(xseq.vseq) v(xseq.en_ok) v(xseq.pok_b)
 + v(xseq.xcore.done) v(xseq.xcore.count_0_) v(xseq.xcore.count_1_) v(xseq.xcore.count_2_)
 + v(xseq.xcore.count_3_) v(xseq.xcore.owned) v(xseq.xcore.range_sync_0_)
 + v(xseq.xcore.range_sync_1_) v(xseq.xcore.enable_sync_0_) v(xseq.xcore.released)
-tran 1n 1.9u 0 0.5n
+tran 1n 1.9u 0 0.2n
 let supply = @vdd[dc]
 let half = supply / 2
 

@@ -257,8 +257,8 @@ sequencer at transistor level):
 - P3: EN_OK_B is an inv_1 on EN_OK. In the wake bench with RANGE high
   through power-down, RNG stayed above VDD/2 at every corner (own row
   wake_rng).
-- P4: the power-good detector (doc/power_domain.md) put EN_OK 29 ns to
-  89 ns after EN, at VSEQ = 0.74 V (ss_cold) to 1.05 V (ff_hot), and 14 ns
-  to 22 ns after VSEQ passed 0.59 V. Every flop was at its reset value
-  before its first clock edge at every corner (own rows wake_en_ok and
-  wake_flops).
+- P4: the power-good detector (doc/power_domain.md) put EN_OK 33 ns to
+  104 ns after EN, at VSEQ = 0.85 V (ss_cold) to 1.15 V (ff_hot), and 18 ns
+  to 35 ns after VSEQ passed 0.59 V. Every flop was at its reset value
+  before its first clock edge at every corner (own rows wake_en_ok,
+  wake_reset_order and wake_flops).

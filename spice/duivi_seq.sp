@@ -18,7 +18,7 @@ xcore VSEQ VSS GCLK EN_OK RANGE HOLD0 HOLD1 HOLD2 HOLD3 CORE_RNG CORE_PRE CORE_R
 xmpok POK_B VSEQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmnpok1 POK_B VSEQ NPOK VSS sg13_lv_nmos w=0.15u l=1u ng=1
 xmnpok2 NPOK VSEQ VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
-xcpok POK_B VSS cap_cmim w=5u l=5u
+xcpok POK_B VSS cap_cmim w=8u l=8u
 
 * ALWAYS-ON CELLS
 * Every input from VSEQ enters a cell whose other input is low in

@@ -56,7 +56,7 @@ the mux overlap for a moment rather than leaving a gap.
 
 POK_B comes from a ratioed inverter on VDD whose input is VSEQ: a pMOS
 (1 um / 0.13 um) against a stack of two weak nMOS (0.15 um / 1 um each),
-with a 5 um square cap_cmim (CPOK) on its output. The pMOS turns off only
+with an 8 um square cap_cmim (CPOK) on its output. The pMOS turns off only
 when VSEQ is within about its threshold of VDD, and the weak stack then
 discharges CPOK, which adds a delay of some tens of nanoseconds. The flops'
 reset has therefore long taken hold when EN_OK rises. In power-down VSEQ is
@@ -76,24 +76,23 @@ edge. Schematic netlists, `signoff sim signoff/duivi.toml wake --corner C`:
 
 | corner | EN to EN_OK (us) | VSEQ at EN_OK (V) | EN_OK after VSEQ passed 0.59 V (ns) | flops off reset | RNG below VDD/2 |
 |---|---|---|---|---|---|
-| tt | 0.044 | 0.88 | 15 | 0 | no |
-| ss_cold | 0.089 | 0.74 | 20 | 0 | no |
-| ss_hot | 0.082 | 1.6 | 22 | 0 | no |
-| ff_hot | 0.029 | 1.05 | 14 | 0 | no |
+| tt | 0.051 | 0.98 | 22 | 0 | no |
+| ss_cold | 0.104 | 0.85 | 34 | 0 | no |
+| ss_hot | 0.096 | 0.89 | 35 | 0 | no |
+| ff_hot | 0.033 | 1.15 | 18 | 0 | no |
 
 The first gated clock edge set enable_sync[0] at every corner, so the core
 runs once EN_OK is up. The own rows wake_en_ok (at most 0.2 us),
 wake_reset_order (at least 0 ns), wake_flops and wake_rng (both 0) hold
-these figures at every corner.
+these figures at every corner. PRE rises with EN_OK, tens of nanoseconds
+after EN, which the d_cosim view (POK always high) does not show.
 
-Two altered copies of the ss_cold run were made to see that the bench
-bites. With ENA_B in place of EN_OK_B at the mux (the review's case P3), RNG
-fell below VDD/2 on wake. With POK_B tied low, EN_OK rose 63 ns before VSEQ
-reached 0.59 V and RNG fell as well. The flops still read their reset
+Two altered copies of an ss_cold run (CPOK then 5 um square) were made to
+see that the bench bites. With ENA_B in place of EN_OK_B at the mux (the
+review's case P3), RNG fell below VDD/2 on wake. With POK_B tied low, EN_OK
+rose 63 ns before VSEQ reached 0.59 V and RNG fell as well. The flops still read their reset
 values in that copy, because the simulated flops come up at 0 from a slow
-ramp, so wake_flops alone would not have caught it. PRE rises with
-EN_OK, tens of nanoseconds after EN, which the d_cosim view (POK always
-high) does not show.
+ramp, so wake_flops alone would not have caught it.
 
 ## Power-down current
 
@@ -131,13 +130,17 @@ breakdown is in doc/leakage.md.
 - **Threshold too close to the reset level.** The first detector (a 0.13 um
   nMOS stack, no CPOK) switched at VSEQ = 0.60 V at ss_cold, about 10 mV
   above the highest level at which the flops' reset took hold. Fix: weak
-  stack (1 um channels) and CPOK, which moved EN_OK to VSEQ = 0.74 V and
-  89 ns after EN at ss_cold.
+  stack (1 um channels) and CPOK. With CPOK at 5 um square, EN_OK rose at
+  VSEQ = 0.74 V and 89 ns after EN at ss_cold, but only 14 ns (ff_hot) to
+  22 ns (ss_hot) after VSEQ passed 0.59 V. At 8 um square it rises at
+  0.85 V and 104 ns after EN at ss_cold, 18 ns to 35 ns after VSEQ passed
+  0.59 V.
 - **Wake bench stopped during the VSEQ ramp.** With a 5 ns step limit the
   wake stopped with "timestep too small" at 1.13 us (tt) and 1.14 us
   (ff_hot), during the ramp. A 0.5 ns limit ran through the ramp, but at
-  ff_hot it stopped at the CLK fall at 2.0 us. Fix: 0.5 ns limit, and the
-  run ends at 1.9 us, after the first edge.
+  ff_hot it stopped at the CLK fall at 2.0 us, and with the larger CPOK it
+  stopped at tt at the first clock edge. Fix: a 0.2 ns limit, and the run
+  ends at 1.9 us, after the first edge.
 - **Active sequencer deck stopped at tt.** Once the flops moved onto VSEQ,
   benches/power_sequencer_active.sp stopped at the first clock edge after EN
   (1.5 us) at tt, where power_active is judged. A 0.5 ns step limit and

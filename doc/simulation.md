@@ -112,7 +112,8 @@ mid-scale, from VDD in the first version of the bench).
 
 benches/wake.sp is the transistor-level sequencer alone, waking at 1.1 us
 with VSEQ from 0 V and RANGE high through power-down. It limits the step to
-0.5 ns, because with 5 ns it stopped during the VSEQ ramp at tt and ff_hot,
-and it ends at 1.9 us, after the first clock edge, because at ff_hot it
-stopped at the following CLK fall (2.0 us). Its figures are in
+0.2 ns, because with 5 ns it stopped during the VSEQ ramp at tt and ff_hot,
+and with 0.5 ns at the first clock edge at tt once CPOK was enlarged. It
+ends at 1.9 us, after the first clock edge, because at ff_hot it stopped at
+the following CLK fall (2.0 us). Its figures are in
 doc/power_domain.md.
