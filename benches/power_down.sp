@@ -1,6 +1,5 @@
 * power_down: whole circuit with the transistor-level sequencer, supply current in power-down with CLK running
 
-.include $ROOT/spice/duivi_core.sp
 .include $ROOT/spice/duivi_afe.sp
 .include $ROOT/build/seq/duivi_seq_core.spice
 .include $ROOT/spice/duivi_seq.sp
