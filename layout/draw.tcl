@@ -232,12 +232,13 @@ proc channel {channel tracks} {
     }
 }
 
-# Heights of the tracks of a channel, bottom first, from y at a 0.6 um pitch.
-proc tracks {y nets} {
+# Heights of the tracks of a channel, bottom first, from y at the given pitch.
+# A "-" leaves a track empty, which spaces its neighbours apart.
+proc tracks {y nets {pitch 0.6}} {
     set result {}
     foreach net $nets {
-        lappend result $net $y
-        set y [expr {$y + 0.6}]
+        if {$net ne "-"} { lappend result $net $y }
+        set y [expr {$y + $pitch}]
     }
     return $result
 }

@@ -26,9 +26,11 @@ begin mirror_out
 # Lower row (nMOS and the long pMOS) feeds channel N above it, the upper row
 # of pMOS feeds channel P below it. RZG stands at the left, the MIMs at the
 # right over the channels.
-set channel_n [tracks 10.4 {VBC VDD VCLR G ENA_B VRS PRE IPRE VR GZ PRE_B VBCD PDR VSS}]
-set channel_p [tracks 18.8 {N1 N2 G A VBC IOUT VR ENA_B VBCD VRS PRE_B GZ PRE PDR ENA VCLR}]
-set upper_top 37.2
+# Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
+# between G, A and the cascode nodes down.
+set channel_n [tracks 10.4 {VBC VDD VCLR G ENA_B VRS PRE IPRE VR GZ PRE_B VBCD PDR VSS} 1.2]
+set channel_p [tracks 27.2 {N1 N2 G VBC A IOUT VR ENA_B VBCD VRS PRE_B GZ PRE PDR ENA VCLR} 1.2]
+set upper_top 54.6
 set height [expr {$upper_top + 3.0}]
 set vdd_rail [expr {$height - 1}]
 

@@ -30,9 +30,11 @@ begin ota_aux
 # FLOORPLAN
 # The rhigh strings stand at the left. nMOS feed channel N above them, pMOS
 # channel P below them. The MIMs sit right of the joins, over the channels.
-set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 D1 O1 OUT SNO ENA_B SL1 SL2 VDD}]
-set channel_p [tracks 20.8 {PB VBC TAIL F1 INN F2 INP D1 SL1 O1 SL2 OUT ENA VDD}]
-set upper_y 30.0
+# Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
+# between the folding, mirror and output nodes down.
+set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 D1 O1 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
+set channel_p [tracks 31.0 {PB VBC TAIL F1 INN F2 INP D1 SL1 O1 SL2 OUT ENA VDD} 1.2]
+set upper_y 48.0
 
 # RESISTORS
 # Each string starts at its foot. VSS ends go straight down to the rail.

@@ -98,6 +98,10 @@ variable rows {
 
 variable ports {INP INN OUT IB ENA ENA_B}
 
+# Nets whose channel tracks have an empty track on either side, against
+# coupling into the inputs and the high-impedance nodes
+variable spaced {INP INN OUT OI O1 NF1 NF2 PF1 PF2 PBU}
+
 # ROUTING GRID
 variable pitch 0.6        ;# tracks and stubs, Metal2 and Metal3 of 0.3 um
 variable gap 1.0          ;# between device outlines in a row
@@ -335,6 +339,7 @@ proc draw {} {
     variable pitch
     variable rail
     variable stubs
+    variable spaced
 
     # A saved ota_main.mag would be read back and drawn over, so the cell is
     # created in memory, and first deleted where the session holds it.
@@ -388,7 +393,13 @@ proc draw {} {
         }
 
         set level [snap [expr {$top + 0.9}]]
+        set after 0
         foreach net [row_nets $row] {
+            set spacing [expr {$net in $spaced}]
+            if {$spacing && !$after} {
+                set level [snap [expr {$level + $pitch}]]
+            }
+            set after $spacing
             set xs {}
             foreach s $stubs {
                 if {[lindex $s 0] eq $net} {lappend xs [lindex $s 1]}
@@ -407,9 +418,9 @@ proc draw {} {
                 via via2 [dict get $trunk $net] $level
                 lappend tracks [list $net $level]
             }
-            set level [snap [expr {$level + $pitch}]]
+            set level [snap [expr {$level + $pitch * (1 + $spacing)}]]
         }
-        set y [snap [expr {$level - $pitch + 1.9}]]
+        set y [snap [expr {$level - $pitch * (1 + $after) + 1.9}]]
     }
     set width [snap [expr {$width + 1.5}]]
 
