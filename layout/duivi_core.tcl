@@ -17,36 +17,41 @@ source [file join $here draw.tcl]
 # FLOORPLAN
 # ota_main, atten and ota_aux stand in one row on a common VSS rail, and
 # mirror_out stands upside down on ota_aux, the two sharing one VDD rail.
-# Ports of ota_aux and atten face down into the lower channel, those of
-# ota_main and mirror_out up into the upper channel. Metal4 runs along the
-# channels and Metal3 across them. Risers left of atten join the channels.
+# ota_main, ota_aux and mirror_out are mirrored left to right, so that the
+# ports of every block face atten, whose ports gather FB, A and NM.
 set gap 10.0
-set lower {FB -3 ENA -4 ENA_B -5 A -6 NM -7}
-set bottom -9.0
 
 begin duivi_core
 
-proc place {inst cell x y {flip 0}} {
+# Cell at (x, y), then turned by the given Magic commands (upsidedown,
+# sideways), which keep the lower left corner of its bounds in place.
+proc place {inst cell x y {turns {}}} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell
     identify $inst
-    if {$flip} { upsidedown }
     select cell $inst
+    foreach turn $turns { $turn }
     set bounds [box values]
     select clear
     return $bounds
 }
 
-lassign [place xmain ota_main 0 0] - - main_right main_top
+lassign [place xmain ota_main 0 0 sideways] - - main_right main_top
 set atten_x [expr {$main_right + $gap}]
 lassign [place xatten atten $atten_x 0] - - atten_right atten_top
 set aux_x [expr {$atten_right + $gap}]
-lassign [place xaux ota_aux $aux_x 0] - - aux_right aux_top
-lassign [place xmirror mirror_out $aux_x [expr {$aux_top - 2.0}] 1] - - mirror_right mirror_top
+lassign [place xaux ota_aux $aux_x 0 sideways] - - aux_right aux_top
+lassign [place xmirror mirror_out $aux_x [expr {$aux_top - 2.0}] {upsidedown sideways}] - - mirror_right mirror_top
 set width $aux_right
 set height [expr {max($main_top, $atten_top, $mirror_top)}]
-set upper [list FB [expr {$height + 4}] ENA [expr {$height + 5}] ENA_B [expr {$height + 6}] A [expr {$height + 7}]]
-set vdd_y [expr {$height + 11}]
+
+# CHANNELS
+# Below the row, FB, A and NM run on Metal4 with 3 um between them and away
+# from the enables, because every fF on A or FB costs phase margin.
+set lower {FB -3.5 A -3.5 NM -6.5 ENA -9.5 ENA_B -10.5}
+set bottom -12.5
+set upper [list ENA [expr {$height + 3}] ENA_B [expr {$height + 4}]]
+set vdd_y [expr {$height + 7}]
 set top [expr {$vdd_y + 4}]
 
 # Metal3 between two heights at x, with via3 where a Metal4 track is met.
@@ -62,61 +67,80 @@ proc edge_pin {name layer x y} {
     port make
 }
 
+proc top_pin {name x y} {
+    column $x $y $::top
+    edge_pin $name metal3 $x [expr {$::top - 0.35}]
+}
+
+proc bottom_pin {name x y} {
+    column $x $y $::bottom
+    edge_pin $name metal3 $x [expr {$::bottom - 0.15}]
+}
+
 # WIRING OF SPICE/DUIVI_CORE.SP
-# Block pin, the net at the top level, and whether the net is a port of its
-# own block alone, which then runs straight to the nearer edge.
+# Block pin, the net at the top level, and where it goes: a pin at the top or
+# bottom edge, or a Metal4 track of the upper or lower channel.
 set wiring {
-    xmain INP FB 0  xmain INN VIN 1  xmain OUT GX 1  xmain IB IBM 1
-    xmain ENA ENA 0  xmain ENA_B ENA_B 0
-    xmirror G G 1  xmirror A A 0  xmirror IOUT IOUT 1  xmirror PRE PRE 1
-    xmirror ENA ENA 0  xmirror ENA_B ENA_B 0  xmirror VBC VBC 1
-    xmirror VCLR VCLR 1  xmirror IPRE IPRE 1
-    xaux INP A 0  xaux INN NM 0  xaux OUT FBX 1  xaux IB IBA 1
-    xaux ENA ENA 0  xaux ENA_B ENA_B 0
-    xatten A A 0  xatten FB FB 0  xatten NM NM 0  xatten RNG RNG 1
-    xatten RNG_B RNG_B 1  xatten ENA ENA 0
+    xmain INP FB lower  xmain INN VIN top  xmain OUT GX top  xmain IB IBM top
+    xmain ENA ENA both  xmain ENA_B ENA_B both
+    xmirror G G top  xmirror IOUT IOUT top  xmirror PRE PRE top
+    xmirror ENA ENA upper  xmirror ENA_B ENA_B upper  xmirror VBC VBC top
+    xmirror VCLR VCLR top  xmirror IPRE IPRE top
+    xaux INP A lower  xaux INN NM lower  xaux OUT FBX bottom  xaux IB IBA bottom
+    xaux ENA ENA lower  xaux ENA_B ENA_B lower
+    xatten A A lower  xatten FB FB lower  xatten NM NM lower  xatten RNG RNG bottom
+    xatten RNG_B RNG_B bottom  xatten ENA ENA lower
 }
 set reach {}
-foreach {inst pin net port} $wiring {
+foreach {inst pin net route} $wiring {
     lassign [terminal $inst $pin] px py
-    set up [expr {$inst in {xmain xmirror}}]
-    if {$port} {
-        if {$up} {
-            column $px $py $top
-            edge_pin $net metal3 $px [expr {$top - 0.35}]
-        } else {
-            column $px $py $bottom
-            edge_pin $net metal3 $px [expr {$bottom - 0.15}]
+    switch $route {
+        top { top_pin $net $px $py }
+        bottom { bottom_pin $net $px $py }
+        upper - lower {
+            set y [dict get [set $route] $net]
+            column $px $py $y $y
+            dict lappend reach $route,$net $px
         }
-    } else {
-        set side [expr {$up ? "upper" : "lower"}]
-        set y [dict get [set $side] $net]
-        column $px $py $y $y
-        dict lappend reach $side,$net $px
+        both {
+            # ota_main's trunk continues from its port at the top down
+            # through the cell to the lower channel.
+            set y1 [dict get $lower $net]
+            set y2 [dict get $upper $net]
+            column $px $y1 $y2 $y1 $y2
+            dict lappend reach lower,$net $px
+            dict lappend reach upper,$net $px
+        }
     }
 }
 
-# RISERS
-# ENA, ENA_B and FB continue down to their ports at the bottom edge.
-set x [expr {$main_right + 1.5}]
-foreach net {FB ENA ENA_B A} {
-    set y1 [dict get $lower $net]
-    set y2 [dict get $upper $net]
-    if {$net in {ENA ENA_B FB}} {
-        column $x $bottom $y2 $y1 $y2
-        edge_pin $net metal3 $x [expr {$bottom - 0.15}]
-    } else {
-        column $x $y1 $y2 $y1 $y2
-    }
-    dict lappend reach lower,$net $x
-    dict lappend reach upper,$net $x
-    set x [expr {$x + 2.0}]
-}
+# ota_main's INP trunk runs down to the lower channel in the same way.
+lassign [terminal xmain INP] px py
+column $px $py [dict get $lower FB]
+
 dict for {key xs} $reach {
     lassign [split $key ,] side net
     set y [dict get [set $side] $net]
     rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
 }
+
+# Core pins of the enables and of FB, under the blocks that use them
+foreach net {ENA ENA_B} {
+    lassign [terminal xmain $net] px -
+    bottom_pin $net $px [dict get $lower $net]
+}
+lassign [terminal xatten FB] px -
+bottom_pin FB $px [dict get $lower FB]
+
+# NODE A
+# mirror_out's A column and ota_aux's INP column are carried on Metal3 into
+# the empty strip above ota_aux's upper row and joined there on Metal4.
+set jog [expr {$aux_top - 6.0}]
+lassign [terminal xmirror A] mirror_a mirror_port
+lassign [terminal xaux INP] aux_a -
+column $mirror_a $mirror_port $jog $jog
+column $aux_a [dict get $lower A] $jog $jog
+rect metal4 [expr {min($mirror_a, $aux_a) - 0.2}] [expr {$jog - 0.2}] [expr {max($mirror_a, $aux_a) + 0.2}] [expr {$jog + 0.2}]
 
 # SUPPLIES
 # VSS: a Metal2 strap along the rails of the row, which mirror_out's rail
@@ -131,14 +155,13 @@ via via2 $x 1
 column $x $mirror_vss 1
 set x [expr {$aux_x - 2.5}]
 via via2 $x 1
-column $x 1 $bottom
-edge_pin VSS metal3 $x [expr {$bottom - 0.15}]
+bottom_pin VSS $x 1
 
 rect metal4 0 [expr {$vdd_y - 2}] $width [expr {$vdd_y + 2}]
 edge_pin VDD metal4 0.25 [expr {$vdd_y - 0.25}]
-# ota_main's own VDD trunk on Metal3 reaches its rail at x = 3 um.
+# ota_main's own VDD trunk on Metal3 reaches its rail 3 um inside its edge.
 lassign [terminal xmain VDD] - rail
-column 3.0 $rail $vdd_y $vdd_y
+column [expr {$main_right - 3.0}] $rail $vdd_y $vdd_y
 lassign [terminal xatten VDD] - rail
 foreach x [list [expr {$atten_x + 1.0}] [expr {$atten_x + 1.6}]] {
     via via2 $x $rail
