@@ -32,7 +32,10 @@ begin ota_aux
 # channel P below them. The MIMs sit right of the joins, over the channels.
 # Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
 # between the folding, mirror and output nodes down.
-set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 D1 O1 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
+# The cascode drains (D1, O1) rise straight across channel N to their
+# tracks in channel P, because a join at the columns would add some 80 um to
+# each of these high-impedance nodes.
+set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
 set channel_p [tracks 31.0 {PB VBC TAIL F1 INN F2 INP D1 SL1 O1 SL2 OUT ENA VDD} 1.2]
 set upper_y 48.0
 
@@ -90,6 +93,8 @@ foreach {name d g s} $lower {
     foreach label {D G S} net [list $d $g $s] {
         if {$net eq "VSS"} {
             drop [outlet $name $label down] 1
+        } elseif {$net in {D1 O1}} {
+            hook P $net [outlet $name $label up]
         } else {
             hook N $net [outlet $name $label up]
         }
@@ -118,7 +123,7 @@ set column [expr {max($upper_end, $lower_end) + 1.0}]
 set port_y 3.0
 foreach {net port} {
     INP 1  INN 1  OUT 1  IB 1  ENA 1  ENA_B 1
-    PB 0  VBC 0  F1 0  F2 0  D1 0  O1 0  SL1 0  SL2 0  VDD 0} {
+    PB 0  VBC 0  F1 0  F2 0  SL1 0  SL2 0  VDD 0} {
     set in_n [dict exists $channel_n $net]
     set in_p [dict exists $channel_p $net]
     set channel [expr {$in_n ? "N" : "P"}]
