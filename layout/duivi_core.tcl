@@ -114,10 +114,6 @@ foreach {inst pin net route} $wiring {
     }
 }
 
-# ota_main's INP trunk runs down to the lower channel in the same way.
-lassign [terminal xmain INP] px py
-column $px $py [dict get $lower FB]
-
 dict for {key xs} $reach {
     lassign [split $key ,] side net
     set y [dict get [set $side] $net]

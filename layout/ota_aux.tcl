@@ -32,11 +32,10 @@ begin ota_aux
 # channel P below them. The MIMs sit right of the joins, over the channels.
 # Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
 # between the folding, mirror and output nodes down.
-# The cascode drains (D1, O1) rise straight across channel N to their
-# tracks in channel P, because a join at the columns would add some 80 um to
-# each of these high-impedance nodes.
+# The cascode drain D1 rises straight across channel N to its track in
+# channel P, because a join at the columns would add some 80 um to it.
 set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
-set channel_p [tracks 31.0 {PB VBC TAIL F1 INN F2 INP D1 SL1 O1 SL2 OUT ENA VDD} 1.2]
+set channel_p [tracks 31.0 {PB VBC TAIL F1 INN F2 INP D1 SL1 SL2 OUT ENA VSS VDD} 1.2]
 set upper_y 48.0
 
 # RESISTORS
@@ -68,7 +67,7 @@ set vdd_rail [expr {$height - 1}]
 set devices {}
 foreach {name kind} {
     MND1 MND  MNB MNB  MNR MNR  MNK2 MNK2  MNK1 MNK1  MND2 MND  MNF1 MNF
-    MNC1 MNC  MNC2 MNC  MNF2 MNF  MNO MNO  MND3 MND} {
+    MNC1 MNC  MNF2 MNF  MNO MNO  MND3 MND} {
     lappend devices [list $name nmos {*}[size $kind]]
 }
 set lower_end [row [expr {$x + 1.0}] 4.0 2.0 $devices]
@@ -77,23 +76,30 @@ set lower_end [row [expr {$x + 1.0}] 4.0 2.0 $devices]
 set devices {}
 foreach {name kind} {
     MPD1 MPD  MPB MPB  MPC MPC  MPT MPT  MPX1 MP  MP1A MP  MP2A MP  MP2B MP
-    MP1B MP  MPX2 MP  MPL1 MPL  MPL2 MPL  MPD2 MPD  MPD3 MPD  MPO MPO} {
+    MP1B MP  MPX2 MP  MPL1 MPL  MPD2 MPD  MPL2 MPL  MPD3 MPD  MPO MPO} {
     lappend devices [list $name pmos {*}[size $kind]]
 }
 set upper_end [row [expr {$x + 1.0}] $upper_y 2.0 $devices]
+
+# O1, the gate of MPO, is the most sensitive node of the cell: each fF on it
+# costs about 2 deg of the loop's phase margin. MNC2 therefore stands in the
+# upper row beside MPO, 3 um clear of the pMOS wells, and O1 is joined on a
+# short Metal2 strap just above the row.
+set upper_end [row [expr {$upper_end + 1.0}] $upper_y 2.0 [list [list MNC2 nmos {*}[size MNC]]]]
+set strap_y [expr {$upper_y + 3.6}]
 
 # TRANSISTOR TERMINALS
 # d g s per transistor. nMOS sources on VSS go down to the rail.
 set lower {
     MNB IB IB SNB  MNR PB IB SNR  MNK1 VBC VBC CAS_MID  MNK2 CAS_MID CAS_MID VSS
-    MNF1 F1 IB SF1  MNF2 F2 IB SF2  MNC1 D1 VBC F1  MNC2 O1 VBC F2  MNO OUT IB SNO
+    MNF1 F1 IB SF1  MNF2 F2 IB SF2  MNC1 D1 VBC F1  MNO OUT IB SNO
     MND1 IB ENA_B VSS  MND2 VBC ENA_B VSS  MND3 OUT ENA_B VSS
 }
 foreach {name d g s} $lower {
     foreach label {D G S} net [list $d $g $s] {
         if {$net eq "VSS"} {
             drop [outlet $name $label down] 1
-        } elseif {$net in {D1 O1}} {
+        } elseif {$net eq "D1"} {
             hook P $net [outlet $name $label up]
         } else {
             hook N $net [outlet $name $label up]
@@ -108,13 +114,17 @@ set upper {
     MP1A F1 INN TAIL  MP1B F1 INN TAIL  MP2A F2 INP TAIL  MP2B F2 INP TAIL
     MPX1 VDD VDD VDD  MPX2 VDD VDD VDD
     MPL1 D1 D1 SL1  MPL2 O1 D1 SL2  MPO OUT O1 VDD
-    MPD1 PB ENA VDD  MPD2 D1 ENA VDD  MPD3 O1 ENA VDD
+    MPD1 PB ENA VDD  MPD2 D1 ENA VDD  MPD3 O1 ENA VDD  MNC2 O1 VBC F2
 }
 foreach {name d g s} $upper {
     foreach label {D G S} net [list $d $g $s] {
-        hook P $net [outlet $name $label down]
+        if {$net eq "O1"} {
+            hook T O1 [outlet $name $label up]
+        } else {
+            hook P $net [outlet $name $label down]
+        }
     }
-    hook P VDD [outlet $name B down]
+    hook P [expr {$name eq "MNC2" ? "VSS" : "VDD"}] [outlet $name B down]
 }
 
 # JOINS AND PORTS
@@ -123,7 +133,7 @@ set column [expr {max($upper_end, $lower_end) + 1.0}]
 set port_y 3.0
 foreach {net port} {
     INP 1  INN 1  OUT 1  IB 1  ENA 1  ENA_B 1
-    PB 0  VBC 0  F1 0  F2 0  SL1 0  SL2 0  VDD 0} {
+    PB 0  VBC 0  F1 0  F2 0  SL1 0  SL2 0  VSS 0  VDD 0} {
     set in_n [dict exists $channel_n $net]
     set in_p [dict exists $channel_p $net]
     set channel [expr {$in_n ? "N" : "P"}]
@@ -135,6 +145,10 @@ foreach {net port} {
         hook $channel $net [list $column $port_y]
         land $column $port_y
         pin $net metal2 $column $port_y
+    }
+    if {$net eq "VSS"} {
+        hook P VSS [list $column 1]
+        land $column 1
     }
     if {$net eq "VDD"} {
         hook P VDD [list $column $vdd_rail]
@@ -160,6 +174,7 @@ set width [expr {$x}]
 
 channel N $channel_n
 channel P $channel_p
+channel T [list O1 $strap_y]
 
 # RAILS
 rect metal2 0 0 $width 2

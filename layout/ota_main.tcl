@@ -88,10 +88,10 @@ variable devices {
 # so that a pair can be placed in common centroid (A B B A).
 variable rows {
     {MB0A MB0B MB0C MB0D MB1 MB3 MB7 MD4 MD5 M9 M10 MS1 MS2 MD6}
-    {MB6 MN1/2 MN2/2 MN2/2 MN1/2 MNS1/2 MNS2/2 MNS2/2 MNS1/2}
+    {MN1/2 MN2/2 MN2/2 MN1/2 MNS1/2 MNS2/2 MNS2/2 MNS1/2 MB6}
     {M7 M8 MSS1 MSS2 MSS3 MD8 MDA MDA2 MDA3 MDD MDD2 MDD3 MEU MED MSU MSD MD9 MD10 MON}
     {MTS MPS1/2 MPS2/2 MPS2/2 MPS1/2 MSWS MFS MFU MFD MCFU MCFD MPU MPU2 MPD MPD2 MPBU MBU MOP MD11}
-    {MT MSW MP1/2 MP2/2 MP2/2 MP1/2 M3 M4 M5 M6}
+    {MP1/2 MP2/2 MP2/2 MP1/2 MSW MT M3 M4 M5 M6}
     {MB2 MB5 MD1 MB4 MS4 MB8 MS8}
     {RKA RKB CKI CKN CKP CKO}
 }
@@ -433,8 +433,11 @@ proc draw {} {
     rect metal2 0 0 $width $rail
     label VSS FreeSans 0.5 0 0 0 c metal2
     port make
+    # INP is taken out at the bottom edge, where the attenuator's FB is met,
+    # which spares FB the trunk above its last track.
+    set low_port_y [expr {$rail + 1.0}]
     foreach net $ports {
-        pin $net metal2 [dict get $trunk $net] $port_y
+        pin $net metal2 [dict get $trunk $net] [expr {$net eq "INP" ? $low_port_y : $port_y}]
     }
 
     # TRUNKS
@@ -450,7 +453,10 @@ proc draw {} {
             VSS {set low 0.35; set half 0.5}
             VDD {set high [expr {$height - 0.35}]; set half 0.5}
         }
-        if {[lsearch -exact $ports $net] >= 0} {
+        if {$net eq "INP"} {
+            set low $low_port_y
+            via via2 $tx $low_port_y
+        } elseif {[lsearch -exact $ports $net] >= 0} {
             set high $port_y
             via via2 $tx $port_y
         }
