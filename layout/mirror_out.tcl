@@ -52,10 +52,12 @@ hook N GZ [outlet RZG4 R1]
 
 # UPPER ROW
 set devices {}
-foreach name {TD1 T1A T2A T2B T1B TD2} { lappend devices [list $name pmos {*}[size T]] }
-foreach name {TCD1 T1CA T2CA T2CB T1CB TCD2} { lappend devices [list $name pmos {*}[size TC]] }
+# The mirror stands at the right end, next to the columns, so that A and IOUT
+# are short.
 foreach name {MTR1 MTR2 MTR3 MTR4} { lappend devices [list $name pmos {*}[size MTR]] }
 foreach name {MBCS MBCD MPSP MPP MZP MIP MPD} { lappend devices [list $name pmos {*}[size $name]] }
+foreach name {TD1 T1A T2A T2B T1B TD2} { lappend devices [list $name pmos {*}[size T]] }
+foreach name {TCD1 T1CA T2CA T2CB T1CB TCD2} { lappend devices [list $name pmos {*}[size TC]] }
 set upper_end [row 24.0 $upper_top 2.0 $devices top]
 
 # LOWER ROW
