@@ -85,22 +85,25 @@ variable devices {
 
 # FLOORPLAN
 # Rows from the bottom. NAME/2 is one of two parallel units of half width,
-# so that a pair can be placed in common centroid (A B B A).
+# so that a pair can be placed in common centroid (A B B A). Devices on the
+# signal path stand at the left end of their rows, next to the trunks, and
+# the bias devices further right.
 variable rows {
-    {MB0A MB0B MB0C MB0D MB1 MB3 MB7 MD4 MD5 M9 M10 MS1 MS2 MD6}
+    {M9 M10 MS1 MS2 MD6 MB0A MB0B MB0C MB0D MB1 MB3 MB7 MD4 MD5}
     {MN1/2 MN2/2 MN2/2 MN1/2 MNS1/2 MNS2/2 MNS2/2 MNS1/2 MB6}
-    {M7 M8 MSS1 MSS2 MSS3 MD8 MDA MDA2 MDA3 MDD MDD2 MDD3 MEU MED MSU MSD MD9 MD10 MON}
-    {MTS MPS1/2 MPS2/2 MPS2/2 MPS1/2 MSWS MFS MFU MFD MCFU MCFD MPU MPU2 MPD MPD2 MPBU MBU MOP MD11}
+    {M7 M8 MON MSD MSS1 MSS2 MSS3 MD8 MDA MDA2 MDA3 MDD MDD2 MDD3 MEU MED MSU MD9 MD10}
+    {MBU MOP MTS MPS1/2 MPS2/2 MPS2/2 MPS1/2 MSWS MFS MFU MFD MCFU MCFD MPU MPU2 MPD MPD2 MPBU MD11}
     {MP1/2 MP2/2 MP2/2 MP1/2 MSW MT M3 M4 M5 M6}
     {MB2 MB5 MD1 MB4 MS4 MB8 MS8}
-    {RKA RKB CKI CKN CKP CKO}
+    {CKO RKA RKB CKI CKN CKP}
 }
 
 variable ports {INP INN OUT IB ENA ENA_B}
 
-# Nets whose channel tracks have an empty track on either side, against
-# coupling into the inputs and the high-impedance nodes
-variable spaced {INP INN OUT OI O1 NF1 NF2 PF1 PF2 PBU}
+# Nets whose channel tracks have an empty track on either side, and whose
+# trunks two, against coupling into the inputs and the folding and output
+# nodes
+variable spaced {INP INN OUT OI O1 NF1 NF2 PF1 PF2 PBU TN}
 
 # ROUTING GRID
 variable pitch 0.6        ;# tracks and stubs, Metal2 and Metal3 of 0.3 um
@@ -367,10 +370,14 @@ proc draw {} {
         dict set trunk $net $x
         set x [expr {$x + 2.0}]
     }
+    set after 0
     foreach net [lsort [dict keys $seen]] {
         if {[dict exists $trunk $net] || [dict get $seen $net] < 2} {continue}
+        set spacing [expr {$net in $spaced}]
+        if {$spacing && !$after} {set x [expr {$x + 2 * $pitch}]}
         dict set trunk $net [snap $x]
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + $pitch * (1 + 2 * $spacing)}]
+        set after $spacing
     }
     set x0 [snap [expr {$x + 1.0}]]
 
