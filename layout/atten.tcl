@@ -15,7 +15,7 @@ begin atten
 
 # RESISTOR ARRAY
 set pitch 3.4
-set array_y 23.4
+set array_y 24.0
 set left 2.0
 set strings {R1 {} R2 {} RS {}}
 for {set i 0} {$i < [llength $order]} {incr i} {
@@ -32,7 +32,7 @@ set right [expr {$left + [llength $order] * $pitch}]
 # above. The top channel links the heads of the strings.
 # Empty tracks (-) keep FB, A and NM away from their neighbours.
 set channel_m [tracks 8.4 {FOOT RNG_B SW_MID ENA X - NM - RNG VDD - FB}]
-set channel_r [tracks 15.6 {VSS - A - FOOT X - FB - LINK_RS LINK_R2 LINK_R1}]
+set channel_r [tracks 15.6 {- VSS - A - FOOT X - FB - LINK_RS LINK_R2 LINK_R1}]
 set channel_t [tracks [expr {$array_top + 1.2}] {LINK_R1 LINK_R2 LINK_RS}]
 set height [expr {[lindex $channel_t end] + 3.2}]
 

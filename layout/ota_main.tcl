@@ -403,7 +403,7 @@ proc draw {} {
         set after 0
         foreach net [row_nets $row] {
             set spacing [expr {$net in $spaced}]
-            if {$spacing && !$after} {
+            if {$spacing} {
                 set level [snap [expr {$level + $pitch}]]
             }
             set after $spacing
