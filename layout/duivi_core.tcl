@@ -19,7 +19,7 @@ source [file join $here draw.tcl]
 # mirror_out stands upside down on ota_aux, the two sharing one VDD rail.
 # ota_main, ota_aux and mirror_out are mirrored left to right, so that the
 # ports of every block face atten, whose ports gather FB, A and NM.
-set gap 10.0
+set gap 6.0
 
 begin duivi_core
 

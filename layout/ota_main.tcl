@@ -366,7 +366,7 @@ proc draw {} {
     }
     set trunk [dict create VSS 1.5 VDD 3.0]
     set x 5.0
-    foreach net $ports {
+    foreach net {IB ENA ENA_B} {
         dict set trunk $net $x
         set x [expr {$x + 2.0}]
     }
@@ -379,7 +379,15 @@ proc draw {} {
         set x [expr {$x + $pitch * (1 + 2 * $spacing)}]
         set after $spacing
     }
-    set x0 [snap [expr {$x + 1.0}]]
+
+    # The input and output trunks stand last, next to the rows, which keeps
+    # their tracks short.
+    set x [expr {$x + 1.4}]
+    foreach net {OUT INN INP} {
+        dict set trunk $net [snap $x]
+        set x [expr {$x + 2.0}]
+    }
+    set x0 [snap [expr {$x - 0.4}]]
 
     # ROWS AND CHANNELS
     set y [expr {$rail + 1.5}]
