@@ -124,9 +124,12 @@ foreach {net port} {
         hook P $net [list $column [dict get $channel_p $net]]
     }
     if {$port} {
-        hook $channel $net [list $column $port_y]
-        land $column $port_y
-        pin $net metal2 $column $port_y
+        # A leaves above channel P, towards the VDD rail, where ota_aux's
+        # input meets it at the top level.
+        set y [expr {$net eq "A" ? $vdd_rail - 5.0 : $port_y}]
+        hook $channel $net [list $column $y]
+        land $column $y
+        pin $net metal2 $column $y
     }
     if {$net eq "VSS"} {
         hook N VSS [list $column 1]

@@ -32,10 +32,11 @@ begin ota_aux
 # channel P below them. The MIMs sit right of the joins, over the channels.
 # Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
 # between the folding, mirror and output nodes down.
-# The cascode drain D1 rises straight across channel N to its track in
-# channel P, because a join at the columns would add some 80 um to it.
+# The cascode drain D1 rises straight across channel N to its track at the
+# bottom of channel P, because a join at the columns would add some 80 um to
+# it. Its track is the lowest so that no drop from the pMOS row meets it.
 set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
-set channel_p [tracks 31.0 {PB VBC TAIL F1 INN F2 INP D1 SL1 SL2 OUT ENA VSS VDD} 1.2]
+set channel_p [tracks 31.0 {D1 PB VBC TAIL F1 INN F2 INP SL1 SL2 OUT ENA VSS VDD} 1.2]
 set upper_y 48.0
 
 # RESISTORS
@@ -73,19 +74,24 @@ foreach {name kind} {
 set lower_end [row [expr {$x + 1.0}] 4.0 2.0 $devices]
 
 # UPPER ROW
-set devices {}
-foreach {name kind} {
-    MPD1 MPD  MPB MPB  MPC MPC  MPT MPT  MPX1 MP  MP1A MP  MP2A MP  MP2B MP
-    MP1B MP  MPX2 MP  MPL1 MPL  MPD2 MPD  MPL2 MPL  MPD3 MPD  MPO MPO} {
-    lappend devices [list $name pmos {*}[size $kind]]
-}
-set upper_end [row [expr {$x + 1.0}] $upper_y 2.0 $devices]
-
 # O1, the gate of MPO, is the most sensitive node of the cell: each fF on it
 # costs about 2 deg of the loop's phase margin. MNC2 therefore stands in the
 # upper row beside MPO, 3 um clear of the pMOS wells, and O1 is joined on a
-# short Metal2 strap just above the row.
+# short Metal2 strap just above the row. The input pair stands at the right
+# end, next to the columns, so that INP (node A) and INN are short.
+set devices {}
+foreach {name kind} {
+    MPD1 MPD  MPB MPB  MPC MPC  MPL1 MPL  MPD2 MPD  MPL2 MPL  MPD3 MPD  MPO MPO} {
+    lappend devices [list $name pmos {*}[size $kind]]
+}
+set upper_end [row [expr {$x + 1.0}] $upper_y 2.0 $devices]
 set upper_end [row [expr {$upper_end + 1.0}] $upper_y 2.0 [list [list MNC2 nmos {*}[size MNC]]]]
+set devices {}
+foreach {name kind} {
+    MPT MPT  MPX1 MP  MP1A MP  MP2A MP  MP2B MP  MP1B MP  MPX2 MP} {
+    lappend devices [list $name pmos {*}[size $kind]]
+}
+set upper_end [row [expr {$upper_end + 1.0}] $upper_y 2.0 $devices]
 set strap_y [expr {$upper_y + 3.6}]
 
 # TRANSISTOR TERMINALS
