@@ -39,9 +39,11 @@ set height [expr {[lindex $channel_t end] + 3.2}]
 # SERIES STRINGS
 # Each string starts at the foot of its first unit and alternates between
 # head links above and foot links below. Links of one string share a track.
+# R1 and RS run from the right, so that FB and A start next to the columns.
 set ends {R1 {FB X} R2 {X FOOT} RS {A VSS}}
 foreach kind {R1 R2 RS} {
     set units [dict get $strings $kind]
+    if {$kind in {R1 RS}} { set units [lreverse $units] }
     lassign [dict get $ends $kind] first last
     hook R $first [outlet [lindex $units 0] R2]
     for {set k 1} {$k < [llength $units]} {incr k} {
