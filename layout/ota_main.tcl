@@ -370,9 +370,10 @@ proc draw {} {
         dict set trunk $net $x
         set x [expr {$x + 2.0}]
     }
+    set inner {OUT INN INP NF2 NF1 PF2 PF1}
     set after 0
     foreach net [lsort [dict keys $seen]] {
-        if {[dict exists $trunk $net] || [dict get $seen $net] < 2} {continue}
+        if {[dict exists $trunk $net] || [dict get $seen $net] < 2 || $net in $inner} {continue}
         set spacing [expr {$net in $spaced}]
         if {$spacing && !$after} {set x [expr {$x + 2 * $pitch}]}
         dict set trunk $net [snap $x]
@@ -380,10 +381,10 @@ proc draw {} {
         set after $spacing
     }
 
-    # The input and output trunks stand last, next to the rows, which keeps
-    # their tracks short.
+    # The trunks of the ports on the signal path and of the folding nodes
+    # stand last, next to the rows, which keeps their tracks short.
     set x [expr {$x + 1.4}]
-    foreach net {OUT INN INP} {
+    foreach net $inner {
         dict set trunk $net [snap $x]
         set x [expr {$x + 2.0}]
     }
