@@ -29,14 +29,16 @@ begin ota_aux
 
 # FLOORPLAN
 # The rhigh strings stand at the left. nMOS feed channel N above them, pMOS
-# channel P below them. The MIMs sit right of the joins, over the channels.
+# channel P below them. The MIMs sit right of the joins, over the channels,
+# CC first because F2 and OUT are the more sensitive nets.
 # Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
 # between the folding, mirror and output nodes down.
 # The cascode drain D1 rises straight across channel N to its track at the
 # bottom of channel P, because a join at the columns would add some 80 um to
 # it. Its track is the lowest so that no drop from the pMOS row meets it.
-set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
-set channel_p [tracks 31.0 {D1 PB VBC TAIL F1 INN F2 INP SL1 SL2 OUT ENA VSS VDD} 1.2]
+# SL1 and SL2 run apart, each between bias nets.
+set channel_n [tracks 9.4 {IB SNB PB SNR SL1 VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL2 VDD} 1.2]
+set channel_p [tracks 31.0 {D1 PB SL1 VBC TAIL F1 INN F2 INP OUT ENA SL2 VSS VDD} 1.2]
 set upper_y 48.0
 
 # RESISTORS
@@ -165,7 +167,7 @@ foreach {net port} {
 
 # MIM
 set x [expr {$column + 3.0}]
-foreach {name size top_net bottom_net} [list CB1 $cb SL1 VDD CB2 $cb SL2 VDD CC $cc F2 OUT] {
+foreach {name size top_net bottom_net} [list CC $cc F2 OUT CB1 $cb SL1 VDD CB2 $cb SL2 VDD] {
     device $name cap_cmim $x 24.0 w $size l $size
     lassign [mim_exits $name] top_x top_y bottom_x bottom_y
     hook P $top_net [list $top_x $top_y]
