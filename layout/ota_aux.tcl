@@ -36,9 +36,8 @@ begin ota_aux
 # The cascode drain D1 rises straight across channel N to its track at the
 # bottom of channel P, because a join at the columns would add some 80 um to
 # it. Its track is the lowest so that no drop from the pMOS row meets it.
-# SL1 and SL2 run apart, each between bias nets.
-set channel_n [tracks 9.4 {IB SNB PB SNR SL1 VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL2 VDD} 1.2]
-set channel_p [tracks 31.0 {D1 PB SL1 VBC TAIL F1 INN F2 INP OUT ENA SL2 VSS VDD} 1.2]
+set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
+set channel_p [tracks 31.0 {D1 PB VBC TAIL F1 INN F2 INP SL1 SL2 OUT ENA VSS VDD} 1.2]
 set upper_y 48.0
 
 # RESISTORS

@@ -4,15 +4,16 @@
 
 layout/ota_main.tcl draws the cell in seven rows of devices from the kit's Magic generators. Every transistor and resistor has its own tap ring, a ptap ring at VSS for nMOS devices and an ntap ring in its own N-well for pMOS devices. From the bottom the rows are:
 
-- bias nMOS (IB diode units, MB1, MB3, MB7), the fold sinks M9 and M10, and the steering mirror MS1/MS2
-- MB6, the nMOS input pair and the nMOS sense pair
-- the nMOS cascodes M7 and M8, and the nMOS devices of the slew booster
-- the pMOS devices of the slew booster, MOP and MD11
-- the pMOS core: MT, MSW, the pMOS input pair, the load mirror M3/M4 and the cascodes M5/M6
-- bias pMOS (MB2, MB4, MB5, MB8 and the switches MS4, MS8)
-- RKA, RKB and the kick capacitors CKI, CKN, CKP and CKO along the top edge
 
-The bias devices sit at the left end of their rows and the booster at the right end. Above each row a channel holds one horizontal Metal2 track per net, and every terminal rises to its track on a Metal3 stub. Nets that meet in more than one channel, and the ports, join through vertical Metal3 trunks at the left edge. The rings of a row are joined by a Metal1 bar along the bottom of the row, which is tapped to the channel. MPS1, MPS2 and MSWS have their bulk at TPS, so they form a group of their own with a separate bar and 1.2 um clear on each side of it.
+- the fold sinks M9 and M10 and the steering mirror MS1/MS2, then the bias nMOS (IB diode units, MB1, MB3, MB7)
+- the nMOS input pair, the nMOS sense pair and MB6
+- the nMOS cascodes M7 and M8, the output switch MON and MSD, then the nMOS devices of the slew booster
+- MBU and MOP, then the pMOS devices of the slew booster and MD11
+- the pMOS core: the pMOS input pair, MSW, MT, the load mirror M3/M4 and the cascodes M5/M6
+- bias pMOS (MB2, MB4, MB5, MB8 and the switches MS4, MS8)
+- CKO, RKA, RKB and the kick capacitors CKI, CKN and CKP along the top edge
+
+Devices on the signal path stand at the left end of their rows, next to the trunks, and the bias devices further right. Above each row a channel holds one horizontal Metal2 track per net at a 0.6 um pitch, and every terminal rises to its track on a Metal3 stub. The inputs, OUT, and the folding and output nodes (INP, INN, OUT, OI, O1, NF1, NF2, PF1, PF2, PBU and TN) have an empty track on either side. Nets that meet in more than one channel, and the ports, join through vertical Metal3 trunks at the left edge. The trunks of OUT, INN, INP, NF2, NF1, PF2 and PF1 stand last, in that order next to the rows, at a 2 um pitch, and the other spaced nets have two empty trunk places on either side. The rings of a row are joined by a Metal1 bar along the bottom of the row, which is tapped to the channel. MPS1, MPS2 and MSWS have their bulk at TPS, so they form a group of their own with a separate bar and 1.2 um clear on each side of it.
 
 ### Matching
 
@@ -20,7 +21,7 @@ Each pair is split into two parallel units of half width, placed A B B A in one 
 
 | Pair | Unit W/L | Row |
 |------|----------|-----|
-| MP1, MP2 | 4u/8u | pMOS core, MSW beside the pair |
+| MP1, MP2 | 4u/8u | pMOS core, at the left end, MSW beside the pair |
 | MN1, MN2 | 2u/16u | second from the bottom |
 | MPS1, MPS2 | 2u/1u | booster pMOS, in the TPS group with MSWS |
 | MNS1, MNS2 | 1u/8u | second from the bottom, beside MN1/MN2 |
@@ -29,18 +30,20 @@ No dummies are drawn.
 
 ### Ports
 
-VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bottom edges. The other ports are 0.5 um Metal2 squares 2.75 um below the top edge, and nothing on Metal3 lies above them.
+VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bottom edges. The other ports are 0.5 um Metal2 squares on their trunks, 2.75 um below the top edge, and nothing on Metal3 lies above them. INP is the exception: it sits 3 um above the bottom edge, where the top level takes FB to the attenuator, so FB carries no trunk above its last track.
 
 | Port | Centre (um) |
 |------|-------------|
-| INP | 5.0, 120.64 |
-| INN | 7.0, 120.64 |
-| OUT | 9.0, 120.64 |
-| IB | 11.0, 120.64 |
-| ENA | 13.0, 120.64 |
-| ENA_B | 15.0, 120.64 |
+| INP | 35.6, 3.0 |
+| INN | 33.6, 154.24 |
+| OUT | 31.6, 154.24 |
+| IB | 5.0, 154.24 |
+| ENA | 7.0, 154.24 |
+| ENA_B | 9.0, 154.24 |
 
-Routing inside the cell uses Metal1 to Metal3. The capacitor plates are brought down to Metal3 beside each capacitor, the top plate through a TopMetal1 tab and TopVia1 on its left and the bottom plate through a Metal5 tab on its right. Each of these via stacks has a Metal4 pad of 0.29 um by 0.89 um, so Metal4 at the top level must keep clear of the eight pads between x = 100 um and 159 um, y = 103 um and 108 um.
+The cell is 204.04 um x 156.99 um.
+
+Routing inside the cell uses Metal1 to Metal3. The capacitor plates are brought down to Metal3 beside each capacitor, the top plate through a TopMetal1 tab and TopVia1 on its left and the bottom plate through a Metal5 tab on its right. Each of these via stacks has a Metal4 pad of 0.29 um by 0.89 um, so Metal4 at the top level must keep clear of the eight pads between x = 48 um and 171.5 um, y = 135.5 um and 141 um.
 
 ### Kit notes
 
@@ -50,7 +53,7 @@ Routing inside the cell uses Metal1 to Metal3. The capacitor plates are brought 
 
 ### Sign-off
 
-The cell was checked alone in a scratch signoff project (kind analog, ihp-sg13g2, corners tt, ss and ff) with the layout from `make build/layout/ota_main.gds` at commit c1cdf54 and the schematic netlist from `make netlists`. `signoff run signoff/blk.toml` gave:
+The first drawing of the cell was checked alone in a scratch signoff project (kind analog, ihp-sg13g2, corners tt, ss and ff) with the layout from `make build/layout/ota_main.gds` at commit c1cdf54 and the schematic netlist from `make netlists`. `signoff run signoff/blk.toml` gave:
 
 | Check | Result |
 |-------|--------|
@@ -68,7 +71,7 @@ The three blocks are drawn by layout/ota_aux.tcl, layout/atten.tcl and layout/mi
 We draw the rows the same way in all three blocks:
 
 - Each terminal has a via2 landing outside its device's ring, D to the left and S to the right at mid height, G above or below the ring, and a resistor head beyond the nearer end of its ring.
-- A row of devices feeds its own channel of horizontal Metal2 tracks at a 0.6 um pitch, one track per net, and every landing drops on Metal3 to its track. Terminals on VDD or VSS drop straight to the rail beside the row.
+- A row of devices feeds its own channel of horizontal Metal2 tracks, one track per net, and every landing drops on Metal3 to its track. Terminals on VDD or VSS drop straight to the rail beside the row. The pitch is 0.6 um in atten and 1.2 um in ota_aux and mirror_out, and a channel may leave a track empty to keep two nets apart.
 - Nets that meet in two channels, and the ports, join on vertical Metal3 columns at 0.8 um pitch right of the rows.
 - Rings of the row next to a rail are tied to it by a Metal2 strap, the others by a landing on a VDD or VSS track.
 - MIM top plates are brought out through a TopMetal1 tab and TopVia1 on the left, bottom plates through a Metal5 tab on the right, each down to Metal3 through a via4 and via3 stack. Routing stays on Metal1 to Metal3 otherwise.
@@ -77,11 +80,11 @@ The Metal4 pads of these stacks (0.4 um square) lie inside the regions below, in
 
 | Cell | x (um) | y (um) |
 |------|--------|--------|
-| ota_aux | 312.1 to 355.5 | 26.9 to 29.8 |
+| ota_aux | 306.9 to 350.3 | 26.9 to 29.8 |
 | atten | 89.4 to 102.7 | 27.8 to 29.5 |
-| mirror_out | 190.1 to 247.3 | 10.3 to 30.4 |
+| mirror_out | 193.5 to 247.8 | 10.3 to 30.4 |
 
-VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bottom edges. Every other port is a 0.5 um Metal2 square centred 3.0 um above the bottom edge, on its Metal3 column, with nothing on Metal3 below it.
+VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bottom edges. Every other port is a 0.5 um Metal2 square centred 3.0 um above the bottom edge, on its Metal3 column, with nothing on Metal3 below it. A of mirror_out is the exception (see below).
 
 ### Kit notes
 
@@ -91,7 +94,14 @@ VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bott
 
 ## ota_aux
 
-From left to right the cell holds the rhigh strings, the two transistor rows with their channels, the join and port columns, and the MIMs CB1, CB2 and CC over the channels. The nMOS row stands on the VSS rail and feeds channel N above it. The pMOS row stands above channel P and feeds it from above, and the pMOS wells and VDD terminals join a VDD track there, which rises to the rail on its column. The strings stand on the VSS rail and drop into channel N, from their feet or from their heads.
+From left to right the cell holds the rhigh strings, the two transistor rows with their channels, the join and port columns, and the MIMs CC, CB1 and CB2 over the channels. The nMOS row stands on the VSS rail and feeds channel N above it. The pMOS row stands above channel P and feeds it from above, and the pMOS wells and VDD terminals join a VDD track there, which rises to the rail on its column. The strings stand on the VSS rail and drop into channel N, from their feet or from their heads.
+
+The loop margins of the core depend on a few nodes of this cell more than on any other wiring, so the rows are arranged around them:
+
+- O1, the gate of MPO, is the most sensitive node: each fF on it cost about 2 deg of pm_aux_narrow in our extracted runs. MNC2 stands in the upper row between MPO and the input pair, 3 um clear of the pMOS wells, with its ring tied to a VSS track of channel P. O1 (MPL2, MPD3, MPO and MNC2) is joined on a short Metal2 strap just above the row and comes to about 3 fF.
+- D1 rises from MNC1 straight across channel N to the lowest track of channel P, instead of joining at the columns.
+- The input pair (MPT, the dummies and MP1/MP2) stands at the right end of the upper row, next to the columns, so that INP (node A) and INN are short.
+- Both channels have a 1.2 um pitch.
 
 | String | Units | w (um) | Unit l (um) | Ends |
 |--------|-------|--------|-------------|------|
@@ -111,14 +121,14 @@ MP1 and MP2 (12u/1.5u, ng=2) are drawn as four 6u/1.5u fingers in the order MP1A
 
 | Port | Centre (um) |
 |------|-------------|
-| INP | 298.59, 3.0 |
-| INN | 299.39, 3.0 |
-| OUT | 300.19, 3.0 |
-| IB | 300.99, 3.0 |
-| ENA | 301.79, 3.0 |
-| ENA_B | 302.59, 3.0 |
+| INP | 294.19, 3.0 |
+| INN | 294.99, 3.0 |
+| OUT | 295.79, 3.0 |
+| IB | 296.59, 3.0 |
+| ENA | 297.39, 3.0 |
+| ENA_B | 298.19, 3.0 |
 
-The cell is 358.79 um x 67.48 um (24211 um2, ota_aux.area_um2, layout).
+The cell is 353.59 um x 67.48 um.
 
 ## atten
 
@@ -126,7 +136,7 @@ The 20 rhigh units (1.4u/121u) of R1, R2 and RS stand in one row with a dummy un
 
 DUM R1 R2 RS R1 R2 R1 R2 RS R1 R2 | R2 R1 RS R2 R1 R2 R1 RS R2 R1 DUM
 
-which is mirrored about the centre, so each string has its centroid at the centre of the array. Each string starts at the foot of its first unit and alternates between head links in a channel above the array and foot links in channel R below it. The links of one string share a track. The dummies have both heads and their rings on VSS.
+which is mirrored about the centre, so each string has its centroid at the centre of the array. Each string starts at the foot of its first unit and alternates between head links in a channel above the array and foot links in channel R below it. R1 and RS run from the right end of the array, so that FB and A start next to the join columns. The links of one string share a track. The dummies have both heads and their rings on VSS. In channels M and R, FB, A and NM have an empty track on either side.
 
 Below channel R, the switch row stands on the VSS rail and feeds channel M. MSW1 and MSW2 (8u/0.13u, ng=4) are four 2u/0.13u fingers each. MNW, MNN, MPW and MPN follow, and the wells of MPW and MPN join a VDD track of channel M, which rises to the VDD rail on its column. CF stands right of the join columns.
 
@@ -139,11 +149,11 @@ Below channel R, the switch row stands on the VSS rail and feeds channel M. MSW1
 | RNG_B | 82.6, 3.0 |
 | ENA | 83.4, 3.0 |
 
-The cell is 105.5 um x 147.78 um (15591 um2, atten.area_um2, layout).
+The cell is 105.5 um x 152.58 um.
 
 ## mirror_out
 
-RZG stands at the left as five 1.4u/29u units on the VSS rail. The lower row holds the nMOS devices and the long pMOS devices MBC, MTCL and MPDR, and feeds channel N above it. The upper row of pMOS hangs from the VDD rail and feeds channel P below it. CG and CX stand right of the join columns, over the channels. The four units of CG form two columns of two, where the top plates of a column share the Metal3 column left of it and the bottom plates the column right of it, which rises to VDD.
+RZG stands at the left as five 1.4u/29u units on the VSS rail. The lower row holds the nMOS devices and the long pMOS devices MBC, MTCL and MPDR, and feeds channel N above it. The upper row of pMOS hangs from the VDD rail and feeds channel P below it. MTR and the small pMOS devices stand at its left, and the mirror groups (T1/T2, then T1C/T2C) at its right end, next to the columns, so that A and IOUT are short. CG and CX stand right of the join columns, over the channels. Both channels have a 1.2 um pitch, and A runs between VBC and IOUT, away from G. The four units of CG form two columns of two, where the top plates of a column share the Metal3 column left of it and the bottom plates the column right of it, which rises to VDD.
 
 ### Matching
 
@@ -174,19 +184,21 @@ The kit's MIM is at most 30 um on a side, so CG in xschem/mirror_out.sch is now 
 
 The runs were `signoff sim signoff/duivi.toml loop --corner tt` and `signoff sim signoff/duivi.toml settle --corner tt`, after the change at commit 9a15d37. The main loop gains 0.1 deg and the enable settling moves by 25 ns, so the split does no harm.
 
+A leaves its column above channel P, 5 um below the VDD edge, where the top level meets ota_aux's INP.
+
 | Port | Centre (um) |
 |------|-------------|
-| G | 174.95, 3.0 |
-| A | 175.75, 3.0 |
-| IOUT | 176.55, 3.0 |
-| PRE | 177.35, 3.0 |
-| ENA | 178.15, 3.0 |
-| ENA_B | 178.95, 3.0 |
-| VBC | 179.75, 3.0 |
-| VCLR | 180.55, 3.0 |
-| IPRE | 181.35, 3.0 |
+| G | 178.48, 3.0 |
+| A | 179.28, 51.6 |
+| IOUT | 180.08, 3.0 |
+| PRE | 180.88, 3.0 |
+| ENA | 181.68, 3.0 |
+| ENA_B | 182.48, 3.0 |
+| VBC | 183.28, 3.0 |
+| VCLR | 184.08, 3.0 |
+| IPRE | 184.88, 3.0 |
 
-The cell is 250.05 um x 40.2 um (10052 um2, mirror_out.area_um2, layout).
+The cell is 250.58 um x 57.6 um.
 
 ## duivi_core
 
