@@ -4,7 +4,6 @@
 
 layout/ota_main.tcl draws the cell in seven rows of devices from the kit's Magic generators. Every transistor and resistor has its own tap ring, a ptap ring at VSS for nMOS devices and an ntap ring in its own N-well for pMOS devices. From the bottom the rows are:
 
-
 - the fold sinks M9 and M10 and the steering mirror MS1/MS2, then the bias nMOS (IB diode units, MB1, MB3, MB7)
 - the nMOS input pair, the nMOS sense pair and MB6
 - the nMOS cascodes M7 and M8, the output switch MON and MSD, then the nMOS devices of the slew booster
@@ -202,31 +201,81 @@ The cell is 250.58 um x 57.6 um.
 
 ## duivi_core
 
-layout/duivi_core.tcl sources the four block scripts and places their cells. ota_main, atten and ota_aux stand in one row on a common VSS rail, in that order with 10 um between them. mirror_out stands upside down on ota_aux, so the two share the VDD rail along the top of ota_aux, and its ports face up.
+layout/duivi_core.tcl sources the four block scripts and places their cells. ota_main, atten and ota_aux stand in one row on a common VSS rail, in that order with 6 um between them. ota_main and ota_aux are mirrored left to right, so that their ports face atten, whose join columns gather FB, A and NM. mirror_out stands upside down on ota_aux, also mirrored, so the two share the VDD rail along the top of ota_aux and the A column of mirror_out lies 12 um from the INP column of ota_aux. The wiring follows spice/duivi_core.sp.
 
-The ports of atten and ota_aux face down into a lower channel, those of ota_main and mirror_out up into an upper channel above the tallest block. The channels carry the shared nets (FB, A, NM, ENA, ENA_B) on Metal4 tracks at 1 um pitch, and Metal3 columns drop from the block ports to them. Four risers in the gap right of ota_main join the channels for FB, A, ENA and ENA_B. The wiring follows spice/duivi_core.sp without its estimated wire loads.
+The nets of the two loops are kept short and alone:
+
+- FB runs from ota_main's INP port, at the foot of its trunk, to atten's FB column on a Metal4 track 3.5 um below the row, about 120 um long.
+- A runs on the same track height from atten's A column to ota_aux's INP column, about 90 um. Above ota_aux's upper row, the INP column and mirror_out's A column are carried up on Metal3 and joined by a Metal4 jog 6 um below the shared rail.
+- NM runs 3 um below FB and A, and the enables a further 3 um down, so no other net runs beside FB, A or NM.
+
+ENA and ENA_B reach atten and ota_aux on the lower channel, and mirror_out on an upper channel above the tallest block. ota_main's ENA and ENA_B trunks continue on Metal3 through the cell from one channel to the other.
 
 - VSS: a Metal2 strap over the bottom rails of the row, joined to the rail of mirror_out (now at its top) by a Metal3 riser in the gap left of ota_aux.
 - VDD: a 4 um Metal4 strap above the upper channel, fed on Metal3 from the VDD rail of every block. The rail shared by ota_aux and mirror_out is reached right of mirror_out.
 
-A port used by one block only runs on its Metal3 column straight to the nearer edge. Every port of the cell is labelled there, flush with the edge.
+A port used by one block only runs on its Metal3 column straight to the nearer edge. Every port of the cell is labelled there, flush with the edge. FB and FBX are joined in duivi_afe, so their pins stand 92 um apart on the bottom edge.
 
 | Port | Layer | Edge | x (um) |
 |------|-------|------|--------|
-| VIN, GX, IBM | Metal3 | top | 7.0, 9.0, 11.0 |
-| G, IOUT, PRE | Metal3 | top | 491.69, 493.29, 494.09 |
-| VBC, VCLR, IPRE | Metal3 | top | 496.49, 497.29, 498.09 |
-| ENA, ENA_B | Metal3 | bottom | 194.74, 196.74 |
-| RNG, RNG_B | Metal3 | bottom | 283.04, 283.84 |
-| VSS | Metal3 | bottom | 314.24 |
-| IBA | Metal3 | bottom | 617.73 |
-| VDD | Metal4 | left | y = 158.78 |
+| VIN, GX, IBM | Metal3 | top | 170.44, 172.44, 199.04 |
+| IPRE, VCLR, VBC | Metal3 | top | 387.24, 388.04, 388.84 |
+| PRE, IOUT, G | Metal3 | top | 391.24, 392.04, 393.64 |
+| ENA_B, ENA | Metal3 | bottom | 195.04, 197.04 |
+| FB | Metal3 | bottom | 287.84 |
+| RNG, RNG_B | Metal3 | bottom | 291.84, 292.64 |
+| VSS | Metal3 | bottom | 319.04 |
+| IBA, FBX | Metal3 | bottom | 378.54, 379.34 |
+| VDD | Metal4 | left | y = 163.99 |
 
 Magic drops the pSD over an rhigh body when a generated cell is written to GDS a second time in one session. The top script therefore mutes the block scripts' own `gds write` while it sources them.
 
-The cell is 675.53 um x 172.08 um (116245 um2, duivi_core.area_um2, layout). `make layout-png` draws doc/layout_duivi_core.png from build/layout/duivi_core.gds.
+The cell is 675.13 um x 180.79 um (122057 um2, duivi_core.area_um2 of the sign-off run below). `make layout-png` draws doc/layout_duivi_core.png from build/layout/duivi_core.gds.
 
 ![duivi_core](layout_duivi_core.png)
+
+## Parasitics and loop margins
+
+The benches simulate Magic's extraction of the core, so every fF of wiring on a loop node is seen by the loop bench. We list the wiring capacitance of each net as the sum of all of Magic's capacitors on it in build/extracted/duivi_core.spice, written by `signoff extract signoff/duivi_core.toml duivi_core` (capacitance only). The first column is the first floorplan at commit 46bc497, the second this layout at commit 5cf57a7.
+
+| Net | 46bc497 (fF) | 5cf57a7 (fF) |
+|-----|--------------|--------------|
+| A | 208.9 | 44.1 |
+| FB | 249.4 | 123.2 |
+| FBX | 37.3 | 30.2 |
+| NM | 97.3 | 39.2 |
+| VIN | 160.0 | 100.4 |
+| G | 128.8 | 83.7 |
+| GX | 96.4 | 20.4 |
+| IBM | 156.7 | 159.9 |
+| O1 of ota_aux (xaux_o1) | 33.6 | 3.3 |
+| D1 of ota_aux (xaux_d1) | 37.2 | 15.5 |
+| NF1, NF2 of ota_main | 86.7, 89.4 | 22.3, 25.2 |
+| PF1, PF2 of ota_main | 85.3, 76.9 | 29.7, 30.3 |
+| all wiring of the core | 5153 | 4530 |
+
+The loop bench ran on the extracted core, one corner per run, with `signoff sim signoff/duivi.toml loop --corner CORNER`, and once at each of tt, ss_cold and ff_hot on the schematic with `--schematic`. The runs of this layout were at commit 5cf57a7.
+
+| Row (at least 50 deg) | tt, 46bc497 | tt | ss_cold | ff_hot | tt, schematic | ss_cold, schematic | ff_hot, schematic |
+|------------------------|-------------|----|---------|--------|---------------|--------------------|-------------------|
+| pm_wide | 33.03 | 52.34 | 46.65 | 49.81 | 57.17 | 55.97 | 52.74 |
+| pm_narrow | 53.77 | 63.55 | 62.02 | 62.78 | 66.05 | 66.35 | 64.15 |
+| pm_aux_wide | 39.42 | 60.84 | 65.41 | 56.12 | 68.70 | 71.15 | 63.96 |
+| pm_aux_narrow | 22.14 | 55.38 | 56.43 | 51.33 | 61.22 | 63.02 | 55.12 |
+
+Figures are in degrees. The first four columns are the extracted core, the last three the schematic, which does not depend on the layout.
+
+Most of the gain came from the floorplan (A and FB no longer run beside ENA and ENA_B across the core), from O1 of ota_aux, and from the folding nodes of ota_main. We found the sensitive nets by scaling the capacitors of one net at a time in the extracted netlist of a loop run and running that deck again:
+
+- O1 of ota_aux set pm_aux_narrow almost alone: at tt, 20 fF on it cost 30 deg and 10 fF about 22 deg.
+- pm_wide depends on A (its pole with RS), on NF1, NF2, PF1 and PF2 of ota_main, and on F1, F2, TAIL, D1, SL1 and SL2 of ota_aux. At ss_cold each of these groups gave 1.5 deg to 4 deg back when its wiring was taken out.
+- FB weighs less than its size suggests, because the input pair of ota_main loads it with far more gate capacitance. Less capacitance on G, GX, O1 or OI of ota_main lowers pm_wide, so these nets were not shortened for their own sake.
+
+### Open
+
+- pm_wide of the extracted core misses 50 deg at ss_cold (46.65 deg) and at ff_hot (49.81 deg). The schematic has 55.97 deg and 52.74 deg there. At tt every row passes.
+- FB and FBX carry 153 fF together. About 100 fF of it is ota_main's INP: three channel tracks across the pair rows, its trunk, and the gate contacts of MN1, MP1, MNS1 and MPS1 beside their tap rings. Less of it would need the pair rows of ota_main redrawn around a local INP and INN trunk.
+- The area is 122057 um2 against the core_area limit of 125000 um2, so a wider channel pitch in ota_main does not fit without a new floorplan.
 
 ## Sign-off of ota_aux, atten, mirror_out and duivi_core
 
@@ -240,3 +289,12 @@ Each cell was checked alone in a scratch signoff project outside the repository,
 | duivi_core | pass, no violation | pass, 160 devices and 16 ports match | 5167 fF | 675.53 x 172.08 | 116245 |
 
 The wiring figures are capacitance only. The areas are CELL.area_um2 of the same runs. The spec check of that project has no rows and was not counted.
+
+The present layout (commit 5cf57a7, `make netlists layout`) was signed off as a whole with `signoff run signoff/duivi_core.toml`, which ended in SIGNOFF PASS. The blocks were not checked alone again.
+
+| Check | Result |
+|-------|--------|
+| drc | pass, no violation |
+| lvs | pass, 161 devices and 18 ports match |
+| pex | 4530 fF of wiring (extracted, capacitance only) |
+| spec | core_area 122057 um2 (at most 125000), core_gm_ratio 1.9987 to 1.9995 over the three corners |
