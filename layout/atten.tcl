@@ -15,7 +15,7 @@ begin atten
 
 # RESISTOR ARRAY
 set pitch 3.4
-set array_y 19.2
+set array_y 24.0
 set left 2.0
 set strings {R1 {} R2 {} RS {}}
 for {set i 0} {$i < [llength $order]} {incr i} {
@@ -30,17 +30,20 @@ set right [expr {$left + [llength $order] * $pitch}]
 # CHANNELS
 # Channel M takes the switches from below, channel R the resistor feet from
 # above. The top channel links the heads of the strings.
-set channel_m [tracks 8.4 {FOOT RNG_B SW_MID ENA X NM RNG FB VDD}]
-set channel_r [tracks 13.8 {VSS A FOOT X FB LINK_RS LINK_R2 LINK_R1}]
+# Empty tracks (-) keep FB, A and NM away from their neighbours.
+set channel_m [tracks 8.4 {FOOT RNG_B SW_MID ENA X - NM - RNG VDD - FB}]
+set channel_r [tracks 15.6 {- VSS - A - FOOT X - FB - LINK_RS LINK_R2 LINK_R1}]
 set channel_t [tracks [expr {$array_top + 1.2}] {LINK_R1 LINK_R2 LINK_RS}]
 set height [expr {[lindex $channel_t end] + 3.2}]
 
 # SERIES STRINGS
 # Each string starts at the foot of its first unit and alternates between
 # head links above and foot links below. Links of one string share a track.
+# R1 and RS run from the right, so that FB and A start next to the columns.
 set ends {R1 {FB X} R2 {X FOOT} RS {A VSS}}
 foreach kind {R1 R2 RS} {
     set units [dict get $strings $kind]
+    if {$kind in {R1 RS}} { set units [lreverse $units] }
     lassign [dict get $ends $kind] first last
     hook R $first [outlet [lindex $units 0] R2]
     for {set k 1} {$k < [llength $units]} {incr k} {

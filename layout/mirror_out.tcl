@@ -26,9 +26,11 @@ begin mirror_out
 # Lower row (nMOS and the long pMOS) feeds channel N above it, the upper row
 # of pMOS feeds channel P below it. RZG stands at the left, the MIMs at the
 # right over the channels.
-set channel_n [tracks 10.4 {VBC VDD VCLR G ENA_B VRS PRE IPRE VR GZ PRE_B VBCD PDR VSS}]
-set channel_p [tracks 18.8 {N1 N2 G A VBC IOUT VR ENA_B VBCD VRS PRE_B GZ PRE PDR ENA VCLR}]
-set upper_top 37.2
+# Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
+# between G, A and the cascode nodes down.
+set channel_n [tracks 10.4 {VBC VDD VCLR G ENA_B VRS PRE IPRE VR GZ PRE_B VBCD PDR VSS} 1.2]
+set channel_p [tracks 27.2 {N1 N2 G VBC A IOUT VR ENA_B VBCD VRS PRE_B GZ PRE PDR ENA VCLR} 1.2]
+set upper_top 54.6
 set height [expr {$upper_top + 3.0}]
 set vdd_rail [expr {$height - 1}]
 
@@ -50,10 +52,12 @@ hook N GZ [outlet RZG4 R1]
 
 # UPPER ROW
 set devices {}
-foreach name {TD1 T1A T2A T2B T1B TD2} { lappend devices [list $name pmos {*}[size T]] }
-foreach name {TCD1 T1CA T2CA T2CB T1CB TCD2} { lappend devices [list $name pmos {*}[size TC]] }
+# The mirror stands at the right end, next to the columns, so that A and IOUT
+# are short.
 foreach name {MTR1 MTR2 MTR3 MTR4} { lappend devices [list $name pmos {*}[size MTR]] }
 foreach name {MBCS MBCD MPSP MPP MZP MIP MPD} { lappend devices [list $name pmos {*}[size $name]] }
+foreach name {TD1 T1A T2A T2B T1B TD2} { lappend devices [list $name pmos {*}[size T]] }
+foreach name {TCD1 T1CA T2CA T2CB T1CB TCD2} { lappend devices [list $name pmos {*}[size TC]] }
 set upper_end [row 24.0 $upper_top 2.0 $devices top]
 
 # LOWER ROW
@@ -120,9 +124,12 @@ foreach {net port} {
         hook P $net [list $column [dict get $channel_p $net]]
     }
     if {$port} {
-        hook $channel $net [list $column $port_y]
-        land $column $port_y
-        pin $net metal2 $column $port_y
+        # A leaves above channel P, towards the VDD rail, where ota_aux's
+        # input meets it at the top level.
+        set y [expr {$net eq "A" ? $vdd_rail - 5.0 : $port_y}]
+        hook $channel $net [list $column $y]
+        land $column $y
+        pin $net metal2 $column $y
     }
     if {$net eq "VSS"} {
         hook N VSS [list $column 1]

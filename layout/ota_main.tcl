@@ -85,18 +85,25 @@ variable devices {
 
 # FLOORPLAN
 # Rows from the bottom. NAME/2 is one of two parallel units of half width,
-# so that a pair can be placed in common centroid (A B B A).
+# so that a pair can be placed in common centroid (A B B A). Devices on the
+# signal path stand at the left end of their rows, next to the trunks, and
+# the bias devices further right.
 variable rows {
-    {MB0A MB0B MB0C MB0D MB1 MB3 MB7 MD4 MD5 M9 M10 MS1 MS2 MD6}
-    {MB6 MN1/2 MN2/2 MN2/2 MN1/2 MNS1/2 MNS2/2 MNS2/2 MNS1/2}
-    {M7 M8 MSS1 MSS2 MSS3 MD8 MDA MDA2 MDA3 MDD MDD2 MDD3 MEU MED MSU MSD MD9 MD10 MON}
-    {MTS MPS1/2 MPS2/2 MPS2/2 MPS1/2 MSWS MFS MFU MFD MCFU MCFD MPU MPU2 MPD MPD2 MPBU MBU MOP MD11}
-    {MT MSW MP1/2 MP2/2 MP2/2 MP1/2 M3 M4 M5 M6}
+    {M9 M10 MS1 MS2 MD6 MB0A MB0B MB0C MB0D MB1 MB3 MB7 MD4 MD5}
+    {MN1/2 MN2/2 MN2/2 MN1/2 MNS1/2 MNS2/2 MNS2/2 MNS1/2 MB6}
+    {M7 M8 MON MSD MSS1 MSS2 MSS3 MD8 MDA MDA2 MDA3 MDD MDD2 MDD3 MEU MED MSU MD9 MD10}
+    {MBU MOP MTS MPS1/2 MPS2/2 MPS2/2 MPS1/2 MSWS MFS MFU MFD MCFU MCFD MPU MPU2 MPD MPD2 MPBU MD11}
+    {MP1/2 MP2/2 MP2/2 MP1/2 MSW MT M3 M4 M5 M6}
     {MB2 MB5 MD1 MB4 MS4 MB8 MS8}
-    {RKA RKB CKI CKN CKP CKO}
+    {CKO RKA RKB CKI CKN CKP}
 }
 
 variable ports {INP INN OUT IB ENA ENA_B}
+
+# Nets whose channel tracks have an empty track on either side, and whose
+# trunks two, against coupling into the inputs and the folding and output
+# nodes
+variable spaced {INP INN OUT OI O1 NF1 NF2 PF1 PF2 PBU TN}
 
 # ROUTING GRID
 variable pitch 0.6        ;# tracks and stubs, Metal2 and Metal3 of 0.3 um
@@ -335,6 +342,7 @@ proc draw {} {
     variable pitch
     variable rail
     variable stubs
+    variable spaced
 
     # A saved ota_main.mag would be read back and drawn over, so the cell is
     # created in memory, and first deleted where the session holds it.
@@ -358,16 +366,29 @@ proc draw {} {
     }
     set trunk [dict create VSS 1.5 VDD 3.0]
     set x 5.0
-    foreach net $ports {
+    foreach net {IB ENA ENA_B} {
         dict set trunk $net $x
         set x [expr {$x + 2.0}]
     }
+    set inner {OUT INN INP NF2 NF1 PF2 PF1}
+    set after 0
     foreach net [lsort [dict keys $seen]] {
-        if {[dict exists $trunk $net] || [dict get $seen $net] < 2} {continue}
+        if {[dict exists $trunk $net] || [dict get $seen $net] < 2 || $net in $inner} {continue}
+        set spacing [expr {$net in $spaced}]
+        if {$spacing && !$after} {set x [expr {$x + 2 * $pitch}]}
         dict set trunk $net [snap $x]
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + $pitch * (1 + 2 * $spacing)}]
+        set after $spacing
     }
-    set x0 [snap [expr {$x + 1.0}]]
+
+    # The trunks of the ports on the signal path and of the folding nodes
+    # stand last, next to the rows, which keeps their tracks short.
+    set x [expr {$x + 1.4}]
+    foreach net $inner {
+        dict set trunk $net [snap $x]
+        set x [expr {$x + 2.0}]
+    }
+    set x0 [snap [expr {$x - 0.4}]]
 
     # ROWS AND CHANNELS
     set y [expr {$rail + 1.5}]
@@ -388,7 +409,13 @@ proc draw {} {
         }
 
         set level [snap [expr {$top + 0.9}]]
+        set after 0
         foreach net [row_nets $row] {
+            set spacing [expr {$net in $spaced}]
+            if {$spacing} {
+                set level [snap [expr {$level + $pitch}]]
+            }
+            set after $spacing
             set xs {}
             foreach s $stubs {
                 if {[lindex $s 0] eq $net} {lappend xs [lindex $s 1]}
@@ -407,9 +434,9 @@ proc draw {} {
                 via via2 [dict get $trunk $net] $level
                 lappend tracks [list $net $level]
             }
-            set level [snap [expr {$level + $pitch}]]
+            set level [snap [expr {$level + $pitch * (1 + $spacing)}]]
         }
-        set y [snap [expr {$level - $pitch + 1.9}]]
+        set y [snap [expr {$level - $pitch * (1 + $after) + 1.9}]]
     }
     set width [snap [expr {$width + 1.5}]]
 
@@ -422,8 +449,11 @@ proc draw {} {
     rect metal2 0 0 $width $rail
     label VSS FreeSans 0.5 0 0 0 c metal2
     port make
+    # INP is taken out at the bottom edge, where the attenuator's FB is met,
+    # which spares FB the trunk above its last track.
+    set low_port_y [expr {$rail + 1.0}]
     foreach net $ports {
-        pin $net metal2 [dict get $trunk $net] $port_y
+        pin $net metal2 [dict get $trunk $net] [expr {$net eq "INP" ? $low_port_y : $port_y}]
     }
 
     # TRUNKS
@@ -439,7 +469,10 @@ proc draw {} {
             VSS {set low 0.35; set half 0.5}
             VDD {set high [expr {$height - 0.35}]; set half 0.5}
         }
-        if {[lsearch -exact $ports $net] >= 0} {
+        if {$net eq "INP"} {
+            set low $low_port_y
+            via via2 $tx $low_port_y
+        } elseif {[lsearch -exact $ports $net] >= 0} {
             set high $port_y
             via via2 $tx $port_y
         }
