@@ -158,7 +158,7 @@ C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RZG w=1.4e-6 l=145e-6 model=rhigh body=
 C {lab_pin.sym} 1700 -30 0 1 {name=l80 lab=G}
 C {lab_pin.sym} 1700 30 0 1 {name=l81 lab=GZ}
 T {about 150 kOhm: the zero at 0.5 MHz returns the phase that ota_aux and node A take at the crossover} 1740 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=16.35u l=16.35u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=16.35u l=16.35u m=5 spiceprefix=X}
 C {lab_pin.sym} 1700 120 0 1 {name=l82 lab=GZ}
 C {lab_pin.sym} 1700 180 0 1 {name=l83 lab=VDD}
-T {1.6 pF to VDD sets the dominant pole at G: crossover 107 kHz to 480 kHz over input and range at tt} 1740 130 0 0 0.2 0.2 {}
+T {2 pF to VDD sets the dominant pole at G; the fifth unit buys back the phase margin that the drawn core's wiring takes at full scale} 1740 130 0 0 0.2 0.2 {}
