@@ -6,7 +6,7 @@ BLOCKS := ota_main ota_aux atten mirror_out bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(BLOCKS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings layout layout-png
+.PHONY: all netlists check test demo clean ota-main-schematic noise-breakdown crossings layout kit-rules layout-png
 
 all: netlists seq-netlist seq-cosim layout
 
@@ -37,6 +37,11 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/duivi_core.gds
 
+# The wide-metal spacing rules, which signoff's drc does not flag here
+# (doc/layout.md).
+kit-rules: build/layout/duivi_core.gds
+	$(PYTHON_EXE) flow/kit_rules.py $<
+
 layout-png: build/layout/duivi_core.gds
 	$(PYTHON_EXE) flow/layout_png.py $< doc/layout_duivi_core.png
 
@@ -54,6 +59,7 @@ check: all
 	for config in $(CONFIGS); do \
 	  if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
+	if $(MAKE) --no-print-directory kit-rules; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	if python3 -m pytest -q tests; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	echo "$$passed passed, $$failed failed"; \
 	test $$failed -eq 0
