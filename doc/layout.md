@@ -271,9 +271,32 @@ Most of the gain came from the floorplan (A and FB no longer run beside ENA and 
 - pm_wide depends on A (its pole with RS), on NF1, NF2, PF1 and PF2 of ota_main, and on F1, F2, TAIL, D1, SL1 and SL2 of ota_aux. At ss_cold each of these groups gave 1.5 deg to 4 deg back when its wiring was taken out.
 - FB weighs less than its size suggests, because the input pair of ota_main loads it with far more gate capacitance. Less capacitance on G, GX, O1 or OI of ota_main lowers pm_wide, so these nets were not shortened for their own sake.
 
+### Compensation for the drawn core
+
+With this layout pm_wide still missed 50 deg at ss_cold (46.65 deg) and at
+ff_hot (49.81 deg), at full scale in the wide range. We tried two changes of
+the compensation at G on the extracted loop decks of those runs (the
+netlist edited, the deck run again):
+
+| change | pm_wide at ss_cold | pm_wide at ff_hot | lowest crossover at ss_cold |
+|---|---|---|---|
+| none | 47.1 deg | 49.7 deg | 101 kHz |
+| RZG 1.4 times | 33.9 deg | 51.3 deg | 103 kHz |
+| RZG 2 times | 18.4 deg | not run | 109 kHz |
+| CG 1.2 times (units of 17.9u) | 51.6 deg | not run | 90 kHz |
+| CG at five units of 16.35u | 52.6 deg | 56.2 deg | 87 kHz |
+
+A larger RZG moves the zero at G down, but with high resistors (ss_cold) it
+lifts the full-scale crossover past the next poles. We kept CG at five
+units (2 pF), which fits beside the other four in mirror_out without growing
+the core. The loop bench on the extracted core then gave pm_wide 52.58 deg
+at ss_cold and 56.38 deg at ff_hot, and every other loop row above 51 deg
+(`signoff sim signoff/duivi.toml loop --corner C`, commit after 69793e2).
+The cost is a lower crossover at low input: settle_en on the extracted core
+was 7.57 us at tt and 12.57 us at ss_hot.
+
 ### Open
 
-- pm_wide of the extracted core misses 50 deg at ss_cold (46.65 deg) and at ff_hot (49.81 deg). The schematic has 55.97 deg and 52.74 deg there. At tt every row passes.
 - FB and FBX carry 153 fF together. About 100 fF of it is ota_main's INP: three channel tracks across the pair rows, its trunk, and the gate contacts of MN1, MP1, MNS1 and MPS1 beside their tap rings. Less of it would need the pair rows of ota_main redrawn around a local INP and INN trunk.
 - The area is 122057 um2 against the core_area limit of 125000 um2, so a wider channel pitch in ota_main does not fit without a new floorplan.
 
@@ -298,3 +321,30 @@ The present layout (commit 5cf57a7, `make netlists layout`) was signed off as a 
 | lvs | pass, 161 devices and 18 ports match |
 | pex | 4530 fF of wiring (extracted, capacitance only) |
 | spec | core_area 122057 um2 (at most 125000), core_gm_ratio 1.9987 to 1.9995 over the three corners |
+
+## Kit rules
+
+The specification asks for two of the kit's rules to be measured by a script
+of our own as well: LU.b (every N+ area outside a well within 20 um of a
+substrate tie) and the space beside wide metal lines. We tried both against
+signoff's drc, which runs the kit's KLayout deck, on small cells of our own:
+
+- A lone nMOS without a tap ring, 40 um from the nearest tie, failed drc
+  with LU.b. signoff checks LU.b, so the project writes no script for it.
+- Two Metal2 lines 2 um wide, 20 um long and 0.21 um apart passed drc,
+  although M2.e asks for 0.24 um beside a line wider than 0.39 um. Two Metal1
+  lines 1 um wide and 0.2 um apart passed as well (M1.e asks for 0.22 um).
+  The deck logs that it executes M1.e and M2.e and reports nothing.
+
+flow/kit_rules.py therefore checks the wide-line rules (M1.e, M1.f, M2.e to
+M5.e, M2.f to M5.f and TM2.bR) on the flattened GDS, and `make kit-rules`
+runs it on duivi_core as part of `make check`. tests/test_kit_rules.py holds
+its known answers (tests/cases/kit_rules.txt): a pair closer than the space,
+a pair at the space, a run below the rule's run, narrow pairs, a wide line
+beside a narrow one, and a missing or garbled file, which must fail. On the
+present core it finds no violation.
+
+The planted layout fault, tests/faults/layout_strap_wide_space.patch, draws
+a second VSS strap 0.21 um below the 2 um rails of the row. signoff's drc and
+lvs pass it, and `make kit-rules` reports M2.e, which the [[fault]] entry of
+signoff/duivi_core.toml requires.

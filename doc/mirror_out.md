@@ -22,7 +22,7 @@ and IOUT sit at different voltages.
 | MTCL | 1u/19u, gate on G | senses T1 at about 1/19 (tt) against the 100 nA of ICLP |
 | MCL | 2u/0.5u nMOS from VDD to G | the clamp, driven by VCLR |
 | CX | 4u x 4u MIM on VCLR (about 27 fF) | dominant pole of the clamp loop |
-| CG, RZG | four 16.35u x 16.35u MIMs in parallel (1.6 pF, m=4) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G; the kit's MIM is at most 30 um on a side |
+| CG, RZG | five 16.35u x 16.35u MIMs in parallel (2 pF, m=5) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G; the fifth unit came with the drawn core (doc/layout.md) |
 | MPD, MPDR | 0.3u/0.13u switch, gate ENA, in series with 0.3u/20u at gate VSS | pull GZ, and through RZG G, to VDD in power-down |
 
 ## Precharge of G
