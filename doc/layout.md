@@ -291,7 +291,7 @@ lifts the full-scale crossover past the next poles. We kept CG at five
 units (2 pF), which fits beside the other four in mirror_out without growing
 the core. The loop bench on the extracted core then gave pm_wide 52.58 deg
 at ss_cold and 56.38 deg at ff_hot, and every other loop row above 51 deg
-(`signoff sim signoff/duivi.toml loop --corner C`, commit after 69793e2).
+(`signoff sim signoff/duivi.toml loop --corner C` on the layout of commit b5aad4f).
 The cost is a lower crossover at low input: settle_en on the extracted core
 was 7.57 us at tt and 12.57 us at ss_hot.
 
