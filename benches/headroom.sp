@@ -2,6 +2,10 @@
 
 .include $ROOT/benches/surroundings.sp
 
+* mirror_out alone, from its schematic: inside the drawn core node A is not a
+* pin, so this block row is judged on the schematic.
+.include $ROOT/build/netlist/mirror_out.spice
+
 * At ss and 1.08 V with rhigh at its low corner and 70 C, RS is 340 kOhm and
 * narrow full scale is 0.55 V / 340 kOhm = 1.62 uA. The corner's own RS is not
 * used: node A is held at 0.55 V and G is swept through that current.

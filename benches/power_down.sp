@@ -35,7 +35,9 @@ vmeas iout_pin iout 0
 xload iout 0 vddb next_stage
 xready_load ready ready_hub vddb 0 digital_in
 
-.options method=gear maxord=2 reltol=1e-4 rshunt=1e12
+* The operating point in power-down, where most nodes hang on leakage, needs
+* more iterations than the default with the extracted core at ss_cold.
+.options method=gear maxord=2 reltol=1e-4 rshunt=1e12 itl1=1000 itl6=1000
 .control
 save i(vdd) v(xdut.xseq.vseq)
 tran 10n 15u 0 50n

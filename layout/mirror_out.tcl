@@ -8,7 +8,7 @@ set sizes {
     TC   {7 3}
     MTR  {5.5 3.5}
     MBC  {0.3 30}  MBCS {0.5 0.13} MBCD {0.5 0.13} MBCK {1 0.13}
-    MTCL {1 19}    MCL  {2 0.5}    MCLD {0.5 0.5}
+    MTCL {1 17}    MCL  {2 0.5}    MCLD {0.5 0.5}
     MPS  {4 0.5}   MPSP {2 0.5}
     MPN  {1 0.13}  MPP  {1 0.13}   MZN  {1 0.13}  MZP {1 0.13}
     MIP  {0.5 0.13} MIN {0.3 0.13}

@@ -66,7 +66,7 @@ C {lab_pin.sym} 1220 330 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l87 lab=VSS}
 T {off device: its leakage lets VBC drift down in a long power-down, the side from which the VBC diode wakes fast} 1260 280 0 0 0.2 0.2 {}
 T {CLAMP OF G} 200 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MTCL l=19u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MTCL l=17u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l27 lab=G}
 C {lab_pin.sym} 220 370 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 220 430 0 0 {name=l29 lab=VCLR}

@@ -19,7 +19,7 @@ and IOUT sit at different voltages.
 | MPSP | 2u/0.5u pMOS, gate PRE_B | in series with MPS, blocks the leakage of MPS and of the IPRE fingers in power-down |
 | MPN, MPP | 1u/0.13u | ties G to the replica while PRE is high |
 | MZN, MZP | 1u/0.13u | bypass RZG while PRE is high |
-| MTCL | 1u/19u, gate on G | senses T1 at about 1/19 (tt) against the 100 nA of ICLP |
+| MTCL | 1u/17u, gate on G | senses T1 at about 1/17 (tt) against the 100 nA of ICLP |
 | MCL | 2u/0.5u nMOS from VDD to G | the clamp, driven by VCLR |
 | CX | 4u x 4u MIM on VCLR (about 27 fF) | dominant pole of the clamp loop |
 | CG, RZG | five 16.35u x 16.35u MIMs in parallel (2 pF, m=5) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G; the fifth unit came with the drawn core (doc/layout.md) |
@@ -87,7 +87,7 @@ in weak inversion at the bottom of the range.
 ## Clamp of G
 
 When VIN leaves the range the loop drives G towards VSS. MTCL carries about
-T1/19 at tt, and once that exceeds ICLP VCLR rises and MCL sources current into G,
+T1/17 at tt, and once that exceeds ICLP VCLR rises and MCL sources current into G,
 which holds IOUT below 3 uA. In the range, VCLR sits near VSS and MCL is off
 with a negative gate-source voltage.
 
@@ -106,15 +106,26 @@ the schematic:
 | 2 | 1u/22u | 73 fF | 2.67 uA | 2.28 uA | not run | 3.33 uA |
 | 3 | 1u/22u | 5u x 5u | 2.54 uA | 2.18 uA | not run | 3.19 uA |
 | 4 | 1u/19u | 5u x 5u | 2.39 uA | 2.03 uA | not run | 2.98 uA |
-| 5, kept | 1u/19u | 4u x 4u | 2.34 uA | 1.97 uA | 2.08 uA | 2.89 uA |
+| 5 | 1u/19u | 4u x 4u | 2.34 uA | 1.97 uA | 2.08 uA | 2.89 uA |
+| 6, kept, extracted core | 1u/17u | 4u x 4u | not run | not run | not run | 2.85 uA |
 
-With attempt 5 the clamped DC level (narrow range) is 1.94 uA at tt, 1.68 uA
+With attempt 5 (schematic) the clamped DC level (narrow range) is 1.94 uA at tt, 1.68 uA
 at ss_cold, 1.73 uA at ss_hot and 2.26 uA at ff_hot, against a full-scale IOUT
 of 1.10 uA, 0.83 uA, 0.97 uA and 1.80 uA there, and the clamp settles
 after one overshoot. The dc bench at ff_hot gave inl_wide 0.039 % and at most
 0.116 % over its 30 samples, so the lower threshold does not reach into the
 range. The settle bench gave settle_en 7.71 us at tt and 6.63 us at ff_hot,
 as before. recover_us stayed at 4.8 us (tt) to 5.7 us (ss_hot).
+
+On the extracted core the peak at ff_hot rose to 3.07 uA with attempt 5
+(`signoff run signoff/duivi.toml -j 8`), because the wiring of VCLR adds
+46 fF to the 27 fF of CX and slows the clamp. In that run's deck, without CX
+the peak was 2.93 uA, with CX at 2.5u x 2.5u 2.99 uA, and with MTCL at
+1u/17u 2.85 uA; the last left the dc bench at ff_hot unchanged (inl_wide
+0.037 %). Attempt 6 keeps CX and takes MTCL to 1u/17u, which gave 2.85 uA
+at ff_hot in `signoff sim signoff/duivi.toml overload --corner ff_hot` on the
+extracted core. The clamped level at ff_hot is then about 2.0 uA against a
+full scale of 1.80 uA.
 
 ## Power-down
 

@@ -11,5 +11,5 @@ made to meet that limit and measured afterwards.
 | settle_en (10 us) | 10.7 us at ss_cold, 11.5 us at ss_hot (7.8 us at tt, 6.8 us at ff_hot) | 1: ota_main's bias sources shortened from L = 32u to 8u, which let the mission run track; 2: booster current cut from 0.6 uA to 20 nA against chatter; 3: bias lines and VBC held near their levels through power-down, precharge at 2.4 uA, proportional booster (from 14.4 us to 14.9 us down to the figures here). The remaining late event is the wake at VIN = 0.1 V, wide; attempts in doc/ota_main.md |
 | iout_at_power_down, own row (1.005) | 1.0053 at tt (mission bench, schematic), a bump of 0.5 % about 40 ns after EN falls | 1: power-down order mended in ota_main and mirror_out (from 2.07 to 3.28 before); 2: the dummy MBCD against the charge of MBCS on VBC (from 1.028 to 1.043); 3: MPDR from 2u to 40u, a dummy on PDR and the output switch's sizes, none better; 4: MPD's gate delayed by 200 ns by an ideal source gave 1.004 at tt, not built (doc/mirror_out.md) |
 | main-loop margin at the crossings (50 deg) | 13.8 deg, fast MOS with high passives at 1.32 V and 0 C | none yet (doc/crossings.md) |
-| overload_peak, own row (3 uA) | met in the overload bench: 2.89 uA at ff_hot, 2.34 uA at tt | 1: clamp of G changed from a follower to a sense-and-compare loop; 2 to 5: MTCL shortened from L = 28u to 19u and CX cut from 73 fF to 27 fF (doc/mirror_out.md) |
+| overload_peak, own row (3 uA) | met: 2.85 uA at ff_hot on the extracted core (overload bench) | 1: clamp of G changed from a follower to a sense-and-compare loop; 2 to 5: MTCL shortened from L = 28u to 19u and CX cut from 73 fF to 27 fF; 6: MTCL at 17u against the wiring of VCLR in the drawn core (doc/mirror_out.md) |
 | noise_narrow, stretch (400 nV/rtHz) | 965 nV/rtHz at ff_hot, 1051 nV/rtHz at tt | the measurement now leaves out the next stage's diode, and the ota_aux change for offset halved it (doc/noise.md) |
