@@ -36,6 +36,19 @@ def from_logs(spec_folder, figure, corner):
     return (float(found[-1]) if found else None), "Timestep too small" in text
 
 
+def core_netlist(spec_folder, figure):
+    """How the bench of a figure took duivi_core, from the cells that signoff gave its runs."""
+    bench = figure.split(".", 1)[0]
+    for corner in CORNERS:
+        path = os.path.join(spec_folder, bench, corner, "cells.spice")
+        if os.path.isfile(path):
+            text = open(path).read()
+            if "duivi_core, extracted by Magic" in text:
+                return "extracted core, schematic bias and sequencer"
+            return None
+    return None
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: results_table.py LIMITS.toml CONFIG.toml SPEC_FOLDER")
@@ -76,8 +89,9 @@ def main():
                 cells.append(f"{found[0]:.4g}")
         unit = row.get("unit", "")
         ran = "schematic" if os.path.isdir(os.path.join(spec_folder, row["figure"].split(".")[0])) else "none"
+        netlist = core_netlist(spec_folder, row["figure"]) or netlists.get(row["name"], ran)
         print(f"| {row['name']} | {row['figure']} | {limit_text(row)} {unit} | " + " | ".join(cells)
-              + f" | {netlists.get(row['name'], ran)} |")
+              + f" | {netlist} |")
 
 
 if __name__ == "__main__":
