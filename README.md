@@ -120,12 +120,25 @@ ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, the one list of what
 is not met or not built yet, which CI prints.
 
+duivi_core (both OTAs, the attenuator with its range switches and RS, the
+output mirror and the compensation) is drawn. signoff/duivi.toml lists it with
+its layout, so every bench simulates its Magic extraction, while the bias block
+and the sequencer stay schematic. signoff/duivi_core.toml (kind analog) holds
+the drawn core alone: the kit's DRC deck, LVS against the xschem netlists,
+extraction, its area and a dc bench, and the two faults that concern it. In
+signoff's own tables a run that mixes the extracted core with schematic cells
+is marked "on the schematic"; the table below says which runs took the
+extracted core.
+
 ## Building and testing
 
 | command | what it does |
 |---|---|
-| `make` | xschem netlists of the five leaf blocks, Yosys synthesis of the sequencer's core (duivi_seq_core) to sg13g2_stdcell, OpenROAD's write_cdl and the core's ngspice netlist, and the Icarus build of the sequencer for d_cosim |
-| `make check` | builds, runs `signoff run` on every configuration in signoff/ and the measurement tests, and ends with `N passed, N failed` |
+| `make` | xschem netlists of the five leaf blocks, the layout of duivi_core, Yosys synthesis of the sequencer's core (duivi_seq_core) to sg13g2_stdcell, OpenROAD's write_cdl and the core's ngspice netlist, and the Icarus build of the sequencer for d_cosim |
+| `make layout` | draws duivi_core in Magic from layout/*.tcl with the kit's device generators and writes build/layout/duivi_core.gds (part of `make`) |
+| `make kit-rules` | the own check of the wide-metal spacing rules on that GDS (doc/layout.md) |
+| `make layout-png` | redraws doc/layout_duivi_core.png from the GDS |
+| `make check` | builds, runs `signoff run` on every configuration in signoff/, the wide-metal check and the measurement tests, and ends with `N passed, N failed` |
 | `make demo` | installs matplotlib where it is missing, runs the mission bench at tt and writes doc/mission_tt.png (DEMO_PLOT sets another path) |
 | `make noise-breakdown` | each device's share of the input-referred noise at 1 kHz, narrow range, tt |
 | `make crossings` | the dc, loop and headroom benches at ten crossings of the ranges outside the CI corners |
@@ -143,6 +156,7 @@ served here, so none is replaced.
 |---|---|
 | xschem/ | leaf schematics: ota_main, ota_aux, atten, mirror_out, bias |
 | spice/ | hand-written levels: duivi_core, duivi_afe, duivi, and duivi_seq (the sequencer's switched supply and always-on cells) |
+| layout/ | Magic Tcl scripts of the drawn core: one per block, duivi_core.tcl placing and wiring them, and draw.tcl with the small drawing procedures they share |
 | cosim/ | the sequencer's d_cosim view (its always-on level in kit cells around the synthesised core) and duivi_cosim, the top that the long transients use |
 | rtl/, tb/seq/ | the sequencer and its Verilator and Icarus benches |
 | flow/ | synthesis, CDL and netlist scripts, and the generator of the ota_main schematic |
