@@ -40,3 +40,43 @@ The main loop must be mended for this case (its crossover held down where
 gm(T1) RS is largest, for example with ota_main's tail following T1's
 current, or more margin at the top crossover) and the case kept as a row;
 until then it stands in signoff/pending.
+
+## Run on the extracted core
+
+`make crossings` on commit bf2f2bf, with duivi_core taken from its Magic
+extraction (CG at five units, MTCL at 1u/17u) and the bias block from its
+schematic. The headroom bench simulates mirror_out's schematic alone.
+
+| crossing | gm_ratio | inl_wide % | inl_narrow % | pm_wide | pm_narrow | pm_aux_wide | pm_aux_narrow | copy_spread % |
+|---|---|---|---|---|---|---|---|---|
+| ss_0C_1v08 | 1.9995 | 0.003 | 0.002 | 52.4 | 68.6 | 65.5 | 56.5 | 0.047 |
+| ff_70C_1v08 | 1.9981 | 0.035 | 0.015 | 62.2 | 67.4 | 57.4 | 52.5 | 0.034 |
+| ss_bcs_1v08_0C | 1.9994 | 0.011 | 0.011 | 69.5 | 72.8 | 59.0 | **42.4** | 0.047 |
+| ss_bcs_1v08_70C | 1.9946 | 0.012 | 0.704 | 71.2 | 77.9 | 58.1 | **40.9** | 0.037 |
+| ss_bcs_1v32_0C | 1.9993 | 0.012 | 0.006 | 63.3 | 70.2 | 58.6 | **36.5** | 0.015 |
+| ss_bcs_1v32_70C | 1.9992 | 0.102 | 0.007 | 68.1 | 73.6 | 57.7 | **34.6** | 0.011 |
+| ff_wcs_1v08_0C | 1.9986 | 0.177 | 0.157 | **27.2** | 50.7 | 59.3 | 52.3 | 0.066 |
+| ff_wcs_1v08_70C | 1.9985 | 0.232 | 0.216 | 51.0 | 64.2 | 61.2 | 50.8 | 0.034 |
+| ff_wcs_1v32_0C | 2.0011 | 0.340 | 0.337 | **-4.8** | **39.4** | 60.4 | **48.0** | 0.023 |
+| ff_wcs_1v32_70C | 2.0020 | 0.346 | 0.369 | **24.7** | 61.8 | 62.5 | **46.3** | 0.011 |
+
+The drawn core makes both weak cases worse than the schematic did:
+
+- Fast MOS with high passives: the main loop is unstable in the wide range at
+  1.32 V and 0 C (-4.8 deg) and has 24.7 deg to 27.2 deg at two more
+  crossings. Its crossover there is the highest of any condition, and the
+  poles that the wiring adds to A, the folding nodes of ota_main and ota_aux
+  sit closer to it than on the schematic.
+- Slow MOS with low passives: ota_aux's follower loop (narrow range) falls to
+  34.6 deg to 42.4 deg. The CI corners pair slow MOS with high passives only.
+- The clamp of G, now at MTCL 1u/17u, reaches into the narrow range at ss
+  with low resistors and 70 C, where full scale is 1.62 uA: inl_narrow is
+  0.70 %, still inside 1 %. The clamp's threshold follows the MOS corner and
+  full scale follows the resistors, so this crossing and overload_peak at
+  ff_hot pull the threshold in opposite directions.
+
+These cases have no row of their own and stand in signoff/pending. Mending
+them needs a loop whose crossover does not follow the resistor and MOS
+corners together, for example a tail of ota_main that tracks gm(T1) RS (the
+reviewed change of doc/design_review.rst, with its floor), and a clamp
+threshold set by a resistor like RS.
