@@ -201,6 +201,18 @@ peak was 1.004. A delay of that length on MPD's gate needs about 0.5 us of RC,
 which at wake would also hold MPD on against the precharge of G, so it was not
 built; an asymmetric delay (slow on, fast off) is the next step.
 
+On the extracted core the ratio is 1.10 to 1.13 in the mission bench. The
+power-down deck above, run on the extracted core of commit bf2f2bf at tt
+with both control lines falling together in 1 ns, gave 1.208. With the
+netlist's coupling capacitors between ENA or ENA_B and every net but the
+rails removed it gave 1.011, with those between ENA or ENA_B and G or VBC
+alone removed 1.122, and with those to IBM or to ota_main's DD removed no
+change. The wiring of the enables in the drawn core is therefore the cause:
+ENA_B runs beside G in mirror_out's lower channel (7.2 fF) and beside VBC
+(6.8 fF), and the rest comes from many smaller couplings. Moving the enable
+tracks away from G, VBC and the mirror's inner nodes is the next step; it was
+not drawn in this round.
+
 ## Headroom at the crossing
 
 The headroom bench holds node A at 0.55 V and sweeps G through the narrow full
