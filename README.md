@@ -34,36 +34,42 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 ## Results
 
 The table is written by flow/results_table.py from `signoff run
-signoff/duivi.toml -j 8` on commit f36fd2f (5 minutes on 8 cores), whose
-verdict was SIGNOFF OPEN: everything that fails is in signoff/pending. Every
-figure comes from the schematic netlists: xschem leaf cells, hand-written
-levels and the sequencer's gate-level netlist; nothing is drawn or extracted
-yet ("configured" marks the power bench, a command that runs its own decks on
-the same netlists). The settle and mission runs take the sequencer's logic
-from its gate-level Verilog in ngspice's d_cosim with kit buffers at its
-outputs, because the kit's flip-flops stop long transients with "timestep
-too small"; the power bench adds the transistor-level sequencer's own supply
-(doc/simulation.md). Every row has a figure at every corner it is judged at.
+signoff/duivi.toml -j 8` on commit bf2f2bf (15 minutes on 8 cores), whose
+verdict was SIGNOFF OPEN: everything that fails is in signoff/pending. The
+benches took duivi_core from its Magic extraction (layout/duivi_core.tcl) and
+the bias block and the sequencer from their schematics: xschem for bias, the
+hand-written always-on level and the gate-level netlist of the sequencer's
+core. The headroom bench simulates mirror_out's schematic alone, because node
+A is not a pin of the drawn core, and the wake bench the sequencer alone
+("configured" marks a command that runs its own decks). The settle and
+mission runs take the sequencer's logic from its gate-level Verilog in
+ngspice's d_cosim with kit buffers at its outputs; the power bench uses the
+transistor-level sequencer with its switched supply (doc/simulation.md,
+doc/power_domain.md). Every row has a figure at every corner it is judged at.
+`signoff run signoff/duivi_core.toml` on the same commit ended in SIGNOFF
+PASS: zero DRC errors in the kit's deck, an LVS match of 161 devices,
+4530 fF of extracted wiring, an area of 122057 um2, and both planted faults
+caught (doc/layout.md).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 2 | 1.999 | 1.999 | schematic |
-| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.992 to 2.006 (30 samples) |  |  |  | schematic |
-| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.008796 | 0.003682 | 0.008621 | 0.03883 | schematic |
-| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.004756 | 0.001831 | 0.003228 | 0.02075 | schematic |
-| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.21 (sigma of 30) |  |  |  | schematic |
-| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 2.39 (sigma of 30) |  |  |  | schematic |
-| pm_wide | loop.pm_wide_deg | >= 50 deg | 55.63 | 54.24 | 65.7 | 51.99 | schematic |
-| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 64.09 | 64.16 | 69.79 | 63.14 | schematic |
-| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 69.84 | 72.85 | 72.24 | 64.1 | schematic |
-| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 61.86 | 63.6 | 63.96 | 55.74 | schematic |
-| settle_en | settle.settle_en_us | <= 10 us | 7.836 | 10.66 | 11.47 | 6.77 | schematic |
-| settle_range | settle.settle_range_us | <= 10 us | 3.466 | 3.704 | 3.951 | 3.17 | schematic |
-| ready_order | settle.ready_margin_us | >= 0 us | 3.666 | 0.8423 | 0.02889 | 4.732 | schematic |
-| power_active | power.power_uw | <= 10 uW | 4.871 |  |  |  | configured |
-| ipd | power.ipd_na | <= 100 nA | 16.42 | 1.77 | 14.06 | 390.2 | configured |
-| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.003323 |  |  |  | schematic |
-| function | mission.track_err_pct | <= 1 % of full scale | 0.003323 | 0.003172 | 0.00498 | 0.02208 | schematic |
+| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 2 | 1.999 | 1.999 | extracted core, schematic bias and sequencer |
+| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.991 to 2.006 (30 samples) |  |  |  | extracted core, schematic bias and sequencer |
+| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.008282 | 0.003396 | 0.00843 | 0.03704 | extracted core, schematic bias and sequencer |
+| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.004368 | 0.001825 | 0.003109 | 0.0205 | extracted core, schematic bias and sequencer |
+| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.13 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 2.57 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| pm_wide | loop.pm_wide_deg | >= 50 deg | 59.49 | 52.39 | 71.61 | 56.39 | extracted core, schematic bias and sequencer |
+| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 70.14 | 68.59 | 75.67 | 68.07 | extracted core, schematic bias and sequencer |
+| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 60.91 | 65.5 | 63.94 | 56.22 | extracted core, schematic bias and sequencer |
+| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 55.53 | 56.49 | 55.31 | 51.45 | extracted core, schematic bias and sequencer |
+| settle_en | settle.settle_en_us | <= 10 us | 7.558 | 12.83 | 12.56 | 6.817 | extracted core, schematic bias and sequencer |
+| settle_range | settle.settle_range_us | <= 10 us | 4.078 | 5.342 | 5.05 | 3.587 | extracted core, schematic bias and sequencer |
+| ready_order | settle.ready_margin_us | >= 0 us | 3.944 | -1.327 | -1.056 | 4.684 | extracted core, schematic bias and sequencer |
+| power_active | power.power_uw | <= 10 uW | 4.877 |  |  |  | extracted core, schematic bias and sequencer |
+| ipd | power.ipd_na | <= 100 nA | 5.103 | 0.6642 | 5.808 | 80.97 | extracted core, schematic bias and sequencer |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.008339 |  |  |  | extracted core, schematic bias and sequencer |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.008339 | 0.007313 | 0.01123 | 0.02123 | extracted core, schematic bias and sequencer |
 | model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
 | model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
 | seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
@@ -71,28 +77,37 @@ too small"; the power bench adds the transistor-level sequencer's own supply
 | flow_setup | flow.setup_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
-| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1051 | 1158 | 1171 | 964.5 | schematic |
-| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 608 | 929.1 | 473.6 | 606.3 | schematic |
-| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 564.7 | 917.2 | 344 | 470.8 | schematic |
-| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.951 | 2.421 | 2.589 | 3.613 | schematic |
-| overload_recover | overload.recover_us | <= 10 us | 4.828 | 5.926 | 5.794 | 5.133 | schematic |
-| overload_monotonic | overload.falling_steps | <= 0  | 0 | 0 | 0 | 0 | schematic |
-| mirror_headroom | headroom.copy_spread_pct | <= 0.1 % | 0.0266 | 0.04707 | 0.03663 | 0.01054 | schematic |
-| ready_fall | settle.ready_fall_ns | <= 100 ns | 1.235 | 1.267 | 1.263 | 1.216 | schematic |
-| rng_edges | settle.rng_extra_edges | <= 0  | 0 | 0 | 0 | 0 | schematic |
-| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1289 | 0.2173 | 0.1453 | 0.06086 | schematic |
-| ready_at_points | mission.ready_low_points | <= 0  | 0 | 0 | 0 | 0 | schematic |
-| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.042 | 1.035 | 1.028 | 1.043 | schematic |
-
-The whole circuit tracks VIN in both ranges in the mission run at tt, and
-READY rises only after IOUT has settled:
+| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1056 | 1163 | 1175 | 968 | extracted core, schematic bias and sequencer |
+| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 472.6 | 909.3 | 342.3 | 486.1 | extracted core, schematic bias and sequencer |
+| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 427.9 | 904.8 | 251.3 | 365.6 | extracted core, schematic bias and sequencer |
+| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.36 | 1.986 | 2.105 | 2.853 | extracted core, schematic bias and sequencer |
+| overload_recover | overload.recover_us | <= 10 us | 6.774 | 8.02 | 7.727 | 6.494 | extracted core, schematic bias and sequencer |
+| overload_monotonic | overload.falling_steps | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
+| mirror_headroom | headroom.copy_spread_pct | <= 0.1 % | 0.0266 | 0.04712 | 0.03663 | 0.01054 | schematic |
+| ready_fall | settle.ready_fall_ns | <= 100 ns | 1.235 | 1.267 | 1.263 | 1.216 | extracted core, schematic bias and sequencer |
+| rng_edges | settle.rng_extra_edges | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1454 | 0.06089 | extracted core, schematic bias and sequencer |
+| ready_at_points | mission.ready_low_points | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
+| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.12 | 1.134 | 1.107 | 1.099 | extracted core, schematic bias and sequencer |
+| wake_en_ok | wake.en_ok_us | <= 0.2 us | 0.05056 | 0.1036 | 0.09569 | 0.03298 | schematic |
+| wake_reset_order | wake.reset_margin_ns | >= 0 ns | 21.94 | 34.31 | 34.9 | 17.8 | schematic |
+| wake_flops | wake.flops_not_reset | <= 0  | 0 | 0 | 0 | 0 | schematic |
+| wake_rng | wake.rng_dips | <= 0  | 0 | 0 | 0 | 0 | schematic |
 
 ![mission run at tt](doc/mission_tt.png)
 
 The plot is made by `make demo` (mission bench, tt, schematic, sequencer
 logic in d_cosim) on commit 5416e1d, in the CI run of a clean clone. At
 VIN = 0.1 V the wake overshoots to about 0.5 uA before it settles, because
-the precharge places G at its mid-scale level.
+the precharge places G at its mid-scale level. That run predates the drawn
+core.
+
+![duivi_core layout](doc/layout_duivi_core.png)
+
+The layout of duivi_core at commit bf2f2bf, drawn by `make layout-png` from
+build/layout/duivi_core.gds: ota_main at the left, atten with its rhigh units
+in the middle, ota_aux at the bottom right with mirror_out upside down above
+it (doc/layout.md).
 
 ## Ports
 
