@@ -351,3 +351,35 @@ sequencer at transistor level):
   to 35 ns after VSEQ passed 0.59 V. Every flop was at its reset value
   before its first clock edge at every corner (own rows wake_en_ok,
   wake_reset_order and wake_flops).
+
+The core was then drawn (layout/, doc/layout.md), and `signoff run
+signoff/duivi.toml -j 8` on commit bf2f2bf ran every bench with duivi_core
+from its Magic extraction, the bias block and the sequencer from their
+schematics, and the headroom bench on mirror_out's schematic alone:
+
+- DR1, P1 to P4: ipd was met at every corner (0.66 nA to 81.0 nA, power
+  bench with the transistor-level sequencer), and the wake rows held.
+- DR2, DR3: settle_en was 7.56 us (tt), 12.83 us (ss_cold), 12.56 us
+  (ss_hot) and 6.82 us (ff_hot), and ready_order -1.33 us and -1.06 us at the
+  slow corners, so both are open. The loop rows were met at every corner
+  (worst 51.5 deg, ota_aux's follower loop at ff_hot) only after CG grew from
+  four units to five, which lowered the crossover at low input. The first
+  floorplan had left 33 deg in the main loop at tt, because node A and FB
+  ran 600 um beside the enables (doc/layout.md).
+- DR8: offset_wide and offset_narrow were 3.13 mV and 2.57 mV sigma of 30
+  samples on the extracted core.
+- DR9: overload_peak was 2.85 uA at ff_hot (MTCL at 1u/17u), met at every
+  corner.
+- R2: mirror_headroom was 0.011 % to 0.047 % on mirror_out's schematic.
+- The mission run tracked within 0.021 % of full scale at every corner, but
+  IOUT rose to 1.10 to 1.13 times its settled value when EN fell. The
+  coupling of the enables' wiring to G, VBC and the mirror's inner nodes is
+  the cause (doc/mirror_out.md); iout_at_power_down stays open.
+- `make crossings` on the extracted core left the main loop unstable with
+  fast MOS and high passives at 1.32 V and 0 C (-4.8 deg), and ota_aux's
+  follower loop at 34.6 deg with slow MOS and low passives
+  (doc/crossings.md). These stay open.
+- `signoff run signoff/duivi_core.toml`: zero DRC errors, an LVS match, the
+  schematic slip atten_r2_unit_short caught by LVS and the layout slip
+  layout_strap_wide_space caught by `make kit-rules`, because signoff's drc
+  does not flag the wide-metal spacing rules (doc/layout.md).
