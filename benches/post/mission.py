@@ -106,7 +106,10 @@ def draw(path, time, iout, ready, vin, select, threshold):
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True, lw=0.3)
-    figure.suptitle("duivi mission run at tt: schematic, sequencer logic in d_cosim")
+    cells = os.path.join(os.environ.get("SIGNOFF_DIR", ""), "cells.spice")
+    drawn = os.path.isfile(cells) and "duivi_core, extracted by Magic" in open(cells).read()
+    core = "extracted duivi_core" if drawn else "schematic"
+    figure.suptitle(f"duivi mission run at tt: {core}, sequencer logic in d_cosim")
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     figure.savefig(path, dpi=80)

@@ -96,11 +96,10 @@ caught (doc/layout.md).
 
 ![mission run at tt](doc/mission_tt.png)
 
-The plot is made by `make demo` (mission bench, tt, schematic, sequencer
-logic in d_cosim) on commit 5416e1d, in the CI run of a clean clone. At
-VIN = 0.1 V the wake overshoots to about 0.5 uA before it settles, because
-the precharge places G at its mid-scale level. That run predates the drawn
-core.
+The plot is made by `make demo` (mission bench, tt, extracted duivi_core,
+sequencer logic in d_cosim) after commit 4c75f86. The two spikes of IOUT at the
+wake, 1.4 ns after EN and at the release of PRE, come from PRE's wiring beside
+IOUT's in the drawn core (doc/layout.md); READY is low through both.
 
 ![duivi_core layout](doc/layout_duivi_core.png)
 
