@@ -97,7 +97,7 @@ caught (doc/layout.md).
 ![mission run at tt](doc/mission_tt.png)
 
 The plot is made by `make demo` (mission bench, tt, extracted duivi_core,
-sequencer logic in d_cosim) after commit 4c75f86. The two spikes of IOUT at the
+sequencer logic in d_cosim) on the circuit of commit 4c75f86. The two spikes of IOUT at the
 wake, 1.4 ns after EN and at the release of PRE, come from PRE's wiring beside
 IOUT's in the drawn core (doc/layout.md); READY is low through both.
 

@@ -297,7 +297,7 @@ was 7.57 us at tt and 12.57 us at ss_hot.
 
 ### Open
 
-- At wake, IOUT of the extracted core spikes to +5.4 uA 1.4 ns after EN rises and to -6.3 uA at the release of PRE, each for a few nanoseconds (`make demo`, mission bench at tt, commit after 4c75f86). The schematic shows neither. PRE's port column in mirror_out runs beside IOUT's up to the top edge (6.6 fF between the two nets), so each edge of PRE couples into the next stage. Both spikes fall while READY is low, and no row judges them. A VSS column between the two is the next step.
+- At wake, IOUT of the extracted core spikes to +5.4 uA 1.4 ns after EN rises and to -6.3 uA at the release of PRE, each for a few nanoseconds (`make demo`, mission bench at tt, layout of commit 4c75f86). The schematic shows neither. PRE's port column in mirror_out runs beside IOUT's up to the top edge (6.6 fF between the two nets), so each edge of PRE couples into the next stage. Both spikes fall while READY is low, and no row judges them. A VSS column between the two is the next step.
 - FB and FBX carry 153 fF together. About 100 fF of it is ota_main's INP: three channel tracks across the pair rows, its trunk, and the gate contacts of MN1, MP1, MNS1 and MPS1 beside their tap rings. Less of it would need the pair rows of ota_main redrawn around a local INP and INN trunk.
 - The area is 122057 um2 against the core_area limit of 125000 um2, so a wider channel pitch in ota_main does not fit without a new floorplan.
 
