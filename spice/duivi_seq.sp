@@ -4,7 +4,9 @@
 
 * HEADER AND SUPPLY CAPACITOR
 * Thick oxide keeps the header's off current in the picoamperes at ff_hot.
+* MHS has 6.3 kOhm at ss_cold, under 10 mV of drop at the active average.
 xmhs VSEQ ENA_B VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+* CSEQ (2 pF) carries the clock edges, which droop VSEQ by 40 mV to 57 mV.
 xcseq VSEQ VSS cap_cmim w=36.5u l=36.5u
 
 * CORE ON VSEQ

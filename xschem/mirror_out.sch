@@ -71,11 +71,11 @@ C {lab_pin.sym} 180 400 0 0 {name=l27 lab=G}
 C {lab_pin.sym} 220 370 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 220 430 0 0 {name=l29 lab=VCLR}
 C {lab_pin.sym} 220 400 0 0 {name=l30 lab=VDD}
-T {T1 sense, W/L 1/28 of T1: it sources T1/25 into VCLR against the 100 nA of ICLP, so VCLR rises only above 2.5 uA in T1} 260 380 0 0 0.2 0.2 {}
+T {T1 sense, W/L 1/17 of T1: it sources about T1/17 into VCLR against the 100 nA of ICLP, so VCLR rises above about 1.9 uA in T1 at tt and 2.0 uA at ff_hot, where full scale is 1.8 uA; L = 17u also offsets the wiring on VCLR in the drawn core} 260 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 550 0 0 {name=CX model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 520 0 0 {name=l34 lab=VCLR}
 C {lab_pin.sym} 200 580 0 0 {name=l35 lab=VSS}
-T {73 fF on VCLR makes it the dominant pole of the clamp loop, which closes through the follower MCL and C_G; 0.15 pF let IOUT overshoot to 3.2 uA before the clamp caught the stronger ota_main} 260 530 0 0 0.2 0.2 {}
+T {about 27 fF on VCLR, with the wiring, makes it the dominant pole of the clamp loop, which closes through the follower MCL and C_G; 73 fF let IOUT overshoot to 3.6 uA at ff_hot before the clamp caught ota_main} 260 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=MCL l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 550 0 0 {name=l39 lab=VCLR}
 C {lab_pin.sym} 720 520 0 0 {name=l40 lab=VDD}

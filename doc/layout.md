@@ -349,3 +349,26 @@ The planted layout fault, tests/faults/layout_strap_wide_space.patch, draws
 a second VSS strap 0.21 um below the 2 um rails of the row. signoff's drc and
 lvs pass it, and `make kit-rules` reports M2.e, which the [[fault]] entry of
 signoff/duivi_core.toml requires.
+
+## Failures met in the sign-off of the drawn core
+
+- **Power-down operating point at ss_cold.** With the extracted core, the
+  power-down deck (benches/power_down.sp) found no operating point at
+  ss_cold ("timestep too small", trouble at node IREF), so ipd had no figure
+  there. Most nodes hang on leakage in power-down. Fix: itl1 and itl6 at 1000
+  in that deck, which gave 0.66 nA, against 0.58 nA on the schematic. A
+  larger rshunt or `uic` also converged, but at 2.7 nA, a different state of
+  the floating nodes, so we kept the plain operating point.
+- **Headroom bench lost its block.** It instantiates mirror_out alone, which
+  is no longer a listed cell once duivi_core is, and ngspice stopped with
+  "unknown subckt". Fix: the bench includes mirror_out's schematic netlist,
+  so mirror_headroom is judged on the schematic, as the README table says.
+- **Schematic fault no longer caught.** atten_r2_unit_short patches atten's
+  schematic, while the benches simulate the layout, so gm_ratio no longer
+  moved. Fix: the fault belongs to signoff/duivi_core.toml now, where LVS
+  catches it.
+- **Clamp of G slower in the drawn core.** VCLR's wiring (46 fF) slowed the
+  clamp, and overload_peak rose to 3.07 uA at ff_hot. Fix: MTCL at 1u/17u
+  (doc/mirror_out.md).
+- **Loop margins of the first floorplan.** See "Parasitics and loop margins"
+  and "Compensation for the drawn core" above.
