@@ -17,18 +17,20 @@ rsrc vsrc vin 10k
 
 * EVENTS
 * HOLD = 10, the shortest count, so READY comes as early as it can. EN rises
-* at 3, 21 and 39 us in the wide range (VIN 0.1 V, VDD/2, VDD - 0.1 V), at 57,
-* 75 and 93 us with RANGE high through power-down (0.1, 0.325, 0.55 V), at
-* 111 us together with RANGE (0.45 V), then RANGE falls at 126 us and rises at
-* 141 us with EN high. VIN and RANGE change only while EN is low.
+* at 3, 21 and 39 us in the wide range (VIN 0.1 V, VDD/2, VDD - 0.1 V) and at
+* 57 us with RANGE high through power-down (0.1 V). With EN still high RANGE
+* falls at 72 us and rises at 87 us, at 0.1 V, where the loop is slowest.
+* EN rises again at 105 and 123 us in the narrow range (0.325 V, 0.55 V), at
+* 141 us together with RANGE (0.45 V), then RANGE falls at 156 us and rises
+* at 171 us with EN high. VIN changes only while EN is low.
 vsrc vsrc 0 pwl(0 0.1 19.5u 0.1 19.6u {vmid} 37.5u {vmid} 37.6u {vtop} 55.5u {vtop} 55.6u 0.1
-+ 73.5u 0.1 73.6u 0.325 91.5u 0.325 91.6u 0.55 109.5u 0.55 109.6u 0.45)
++ 103.5u 0.1 103.6u 0.325 121.5u 0.325 121.6u 0.55 139.5u 0.55 139.6u 0.45)
 ven_in en_in 0 pwl(0 0 3u 0 3.002u {vhigh} 18u {vhigh} 18.002u 0
 + 21u 0 21.002u {vhigh} 36u {vhigh} 36.002u 0 39u 0 39.002u {vhigh} 54u {vhigh} 54.002u 0
-+ 57u 0 57.002u {vhigh} 72u {vhigh} 72.002u 0 75u 0 75.002u {vhigh} 90u {vhigh} 90.002u 0
-+ 93u 0 93.002u {vhigh} 108u {vhigh} 108.002u 0 111u 0 111.002u {vhigh})
-vrange_in range_in 0 pwl(0 0 55u 0 55.002u {vhigh} 109u {vhigh} 109.002u 0
-+ 111u 0 111.002u {vhigh} 126u {vhigh} 126.002u 0 141u 0 141.002u {vhigh})
++ 57u 0 57.002u {vhigh} 102u {vhigh} 102.002u 0 105u 0 105.002u {vhigh} 120u {vhigh} 120.002u 0
++ 123u 0 123.002u {vhigh} 138u {vhigh} 138.002u 0 141u 0 141.002u {vhigh})
+vrange_in range_in 0 pwl(0 0 55u 0 55.002u {vhigh} 72u {vhigh} 72.002u 0 87u 0 87.002u {vhigh}
++ 139u {vhigh} 139.002u 0 141u 0 141.002u {vhigh} 156u {vhigh} 156.002u 0 171u 0 171.002u {vhigh})
 vclk_in clk_in 0 pulse(0 {vhigh} 0.5u 2n 2n 498n 1u)
 vhold_low hold_low 0 0
 vhold_high hold_high 0 {vhigh}
@@ -50,9 +52,10 @@ xready_load ready ready_hub vddb 0 digital_in
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(ready) v(en) v(range) v(xdut.rng)
-tran 10n 156u 0 50n
-wrdata settle.txt i(vmeas) v(ready) v(en) v(range) v(xdut.rng)
+
+save i(vmeas) v(ready) v(en) v(range) v(vsrc) v(xdut.rng)
+tran 10n 186u 0 50n
+wrdata settle.txt i(vmeas) v(ready) v(en) v(range) v(vsrc) v(xdut.rng)
 .endc
 
 .end

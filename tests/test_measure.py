@@ -73,6 +73,34 @@ def test_last_exit_counts_from_the_event():
     assert settle == pytest.approx(2.375e-6, rel=1e-9)
 
 
+# 1 % below its final value with a 7 us tail: inside 0.5 % after 7 ln 2 us
+CREEP_TIME = [k * 10e-9 for k in range(1501)]
+CREEP = [1.0 - 0.01 * math.exp(-t / 7e-6) for t in CREEP_TIME]
+
+
+def test_last_exit_of_slow_tail_against_final():
+    settle = measure.last_exit(CREEP_TIME, CREEP, 0.0, 15e-6, final=1.0)
+    assert settle == pytest.approx(7e-6 * math.log(2), abs=20e-9)
+
+
+def test_last_exit_of_slow_tail_reads_early_against_window_end():
+    # still 0.12 % low at 15 us, so the band around that sample is left at 3.4 us
+    settle = measure.last_exit(CREEP_TIME, CREEP, 0.0, 15e-6)
+    assert settle < 3.5e-6
+    assert settle == pytest.approx(7e-6 * math.log(0.01 / (0.005 * (1 - 0.01 * math.exp(-15 / 7)) + 0.01 * math.exp(-15 / 7))),
+                                   abs=20e-9)
+
+
+def test_last_exit_of_falling_tail_against_final():
+    falling = [2.0 - v for v in CREEP]
+    assert measure.last_exit(CREEP_TIME, falling, 0.0, 15e-6, final=1.0) == pytest.approx(7e-6 * math.log(2), abs=20e-9)
+
+
+def test_last_exit_unsettled_at_window_end():
+    with pytest.raises(measure.Unsettled):
+        measure.last_exit(CREEP_TIME, CREEP, 0.0, 15e-6, final=1.01)
+
+
 def test_last_exit_rejects_window_outside_waveform():
     with pytest.raises(MeasureError):
         measure.last_exit(RINGING_TIME, RINGING_RISE, 0.0, 20e-6)

@@ -234,20 +234,27 @@ def test_loop_margins_differ_by_level():
 # SETTLE
 
 SETTLE_VDD = 1.2
+SETTLE_VIN = 0.1
 SETTLE_RING = [(0.0, 20.0), (0.3, 9.0), (0.6, 10.0), (1.0, 10.0), (1.4, 10.3), (2.0, 10.0)]
 SETTLE_RING_EXIT = 1.9 * US  # last exit through 10.05 uA on the 1.4 to 2.0 us segment
 SETTLE_CASES = {  # EN time constants, second RANGE time constant, READY margins, READY falls
     "worst_first": ((0.6 * US, 0.3 * US), 0.2 * US, (0.2, 0.8, 0.9, 1.0), (60 * NS, 30 * NS)),
     "worst_last": ((0.3 * US, 0.6 * US), 0.6 * US, (1.0, 0.9, 0.8, 0.2), (30 * NS, 60 * NS)),
 }
+SETTLE_STARTS = [2 * US, 14 * US, 26 * US, 40 * US]
+SETTLE_STOPS = [12 * US, 26 * US, 40 * US, 60 * US]
+SETTLE_CREEP = (0.02, 4 * US)  # slow tail of the first wake: share of the final value, time constant
 
 
-def settle_current(t, taus, range_tau):
+def settle_current(t, taus, range_tau, creep=False):
     # EN rises at 2 and 14 us and falls at 12 us
     # RANGE follows EN by 50 ns at 14 us, then toggles at 26 and 40 us
     if t < 2 * US:
         return 0.0
     if t < 12 * US:
+        if creep:
+            share, tau = SETTLE_CREEP
+            return 10 * US * (1 - share * math.exp(-(t - 2 * US) / tau))
         return 10 * US * (1 - math.exp(-(t - 2 * US) / taus[0]))
     if t < 14 * US:
         return 0.0
@@ -258,33 +265,57 @@ def settle_current(t, taus, range_tau):
     return 20 * US - 10 * US * math.exp(-(t - 40 * US) / range_tau)
 
 
-def make_settle(folder, order="worst_first"):
+def make_settle(folder, order="worst_first", creep=False, narrow_final=20 * US):
     taus, range_tau, margins, falls = SETTLE_CASES[order]
     time = grid(60 * US, 10 * NS)
-    starts = [2 * US, 14 * US, 26 * US, 40 * US]
+    starts = SETTLE_STARTS
+    ends = [max(t for t in time if t <= stop - 20 * NS) for stop in SETTLE_STOPS]  # last samples 20 ns before
     settles = [exponential_settle(taus[0], 10, 10), exponential_settle(taus[1], 20, 20),
                SETTLE_RING_EXIT, exponential_settle(range_tau, 10, 20)]
+    if creep:
+        share, tau = SETTLE_CREEP
+        settles[0] = tau * math.log(share / 0.005)
     delays = [on_grid(settle + margin * US) for settle, margin in zip(settles, margins)]
     ready_edges = [starts[0] + delays[0], 12.05 * US, starts[1] + delays[1],
                    starts[2] + falls[0], starts[2] + delays[2], starts[3] + falls[1], starts[3] + delays[3]]
     write_table(folder, "settle.txt", [
         ("time", time),
-        ("i(vmeas)", [settle_current(t, taus, range_tau) for t in time]),
+        ("i(vmeas)", [settle_current(t, taus, range_tau, creep) for t in time]),
         ("v(ready)", logic(time, ready_edges, SETTLE_VDD)),
         ("v(en)", logic(time, [2 * US, 12 * US, 14 * US], SETTLE_VDD)),
         ("v(range)", logic(time, [14.05 * US, 26 * US, 40 * US], SETTLE_VDD)),
+        ("v(vsrc)", [SETTLE_VIN] * len(time)),
         ("v(xdut.rng)", logic(time, [14.15 * US, 26.1 * US, 40.1 * US, 50 * US, 50.5 * US], SETTLE_VDD))])
+    # operating points of both ranges at the bench's VIN, and one that the run never ends in
+    finals = [10 * US, narrow_final]
+    write_table(folder, "settle_final.txt", [
+        ("vin", [SETTLE_VIN, SETTLE_VIN, 0.6]), ("narrow", [0.0, 1.0, 0.0]), ("iout", finals + [60 * US])])
 
+    # events that end in the narrow range stay outside a band around a wrong
+    # final value and count as their whole window
+    unsettled = 0
+    for index in (1, 3):
+        final = finals[1]
+        if abs(settle_current(ends[index], taus, range_tau) - final) > 0.005 * final:
+            settles[index] = ends[index] - starts[index]
+            unsettled += 1
+
+    # an unsettled event's window ends on a sample, which the table's rounding can move by one
+    tolerance = 11e-3 if unsettled else 2e-3
     expected = {}
     kinds = ["en", "en", "range", "range"]
     for number, (kind, settle, delay) in enumerate(zip(kinds, settles, delays), start=1):
-        expected[f"event{number}_{kind}_settle_us"] = pytest.approx(settle / US, abs=2e-3)
+        final = finals[number % 2 == 0]
+        end = settle_current(ends[number - 1], taus, range_tau, creep)
+        expected[f"event{number}_{kind}_settle_us"] = pytest.approx(settle / US, abs=tolerance)
         expected[f"event{number}_{kind}_ready_us"] = pytest.approx(delay / US, abs=2e-3)
-    expected["settle_en_us"] = pytest.approx(max(settles[:2]) / US, abs=2e-3)
-    expected["settle_range_us"] = pytest.approx(max(settles[2:]) / US, abs=2e-3)
-    expected["ready_margin_us"] = pytest.approx(min(d - s for d, s in zip(delays, settles)) / US, abs=2e-3)
+        expected[f"event{number}_{kind}_end_error_pct"] = pytest.approx(100 * (end - final) / final, abs=1e-4)
+    expected["settle_en_us"] = pytest.approx(max(settles[:2]) / US, abs=tolerance)
+    expected["settle_range_us"] = pytest.approx(max(settles[2:]) / US, abs=tolerance)
+    expected["ready_margin_us"] = pytest.approx(min(d - s for d, s in zip(delays, settles)) / US, abs=tolerance)
     expected["ready_fall_ns"] = pytest.approx(60.0, abs=1.0)
     expected["rng_extra_edges"] = 2
+    expected["unsettled_events"] = unsettled
     return expected
 
 
@@ -292,6 +323,29 @@ def make_settle(folder, order="worst_first"):
 def test_settle(tmp_path, order):
     expected = make_settle(tmp_path, order)
     check(figures(run_post("settle", tmp_path, SETTLE_VDD)), expected)
+
+
+def test_settle_creep_timed_against_operating_point(tmp_path):
+    # 2 % below final with a 4 us tail: inside 0.5 % after 4 ln 4 = 5.545 us,
+    # where timing against the value 10 us later would give 4.4 us
+    expected = make_settle(tmp_path, creep=True)
+    assert expected["event1_en_settle_us"] == pytest.approx(5.545, abs=2e-3)
+    check(figures(run_post("settle", tmp_path, SETTLE_VDD)), expected)
+
+
+def test_settle_unsettled_events_count_their_window(tmp_path):
+    expected = make_settle(tmp_path, narrow_final=20.5 * US)
+    assert expected["unsettled_events"] == 2
+    assert expected["settle_range_us"] == pytest.approx(19.98, abs=0.011)  # one sample of the grid
+    check(figures(run_post("settle", tmp_path, SETTLE_VDD)), expected)
+
+
+def test_settle_fails_without_operating_point(tmp_path):
+    make_settle(tmp_path)
+    write_table(tmp_path, "settle_final.txt", [("vin", [SETTLE_VIN]), ("narrow", [0.0]), ("iout", [10 * US])])
+    result = run_post("settle", tmp_path, SETTLE_VDD)
+    assert result.returncode != 0
+    assert "no operating point" in result.stderr and "narrow" in result.stderr, result.stderr
 
 
 # MISSION
@@ -479,7 +533,7 @@ POSTS = {
     "ac": (make_ac, 1.2, ["ac_wide.txt", "ac_narrow.txt"]),
     "loop": (make_loop, 1.2, [f"loop_{range_name}_{level}_{run}.txt" for range_name in ("wide", "narrow")
                               for level in LOOP_LEVELS for run in ("v", "i")]),
-    "settle": (make_settle, SETTLE_VDD, ["settle.txt"]),
+    "settle": (make_settle, SETTLE_VDD, ["settle.txt", "settle_final.txt"]),
     "mission": (make_mission, MISSION_VDD, ["mission.txt"]),
     "overload": (make_overload, OVERLOAD_VDD,
                  ["overload_tran.txt", "overload_wide.txt", "overload_narrow.txt"]),

@@ -7,6 +7,10 @@ class MeasureError(Exception):
     pass
 
 
+class Unsettled(MeasureError):
+    pass
+
+
 # TABLES FROM NGSPICE WRDATA
 # Written with wr_singlescale and wr_vecnames: one scale column, then one
 # column per real vector or two (real, imaginary) per complex vector.
@@ -84,11 +88,12 @@ def zero_crossing(slope, intercept):
 
 # SETTLING
 
-def last_exit(time, value, start, stop, band=0.005):
-    """Time from start to the last exit from the band around the value at stop.
+def last_exit(time, value, start, stop, band=0.005, final=None):
+    """Time from start to the last exit from the band around the final value.
 
-    The final value is the sample at stop, so a response that is still moving
-    at stop reads as a late exit, never as an early one.
+    Without final, the final value is the sample at stop. A response that is
+    still creeping towards its final value at stop then reads early, so pass
+    the settled value where it is known.
     """
     if len(time) != len(value) or len(time) < 2:
         raise MeasureError("settling needs a waveform")
@@ -97,7 +102,10 @@ def last_exit(time, value, start, stop, band=0.005):
     window = [(t, v) for t, v in zip(time, value) if start <= t <= stop]
     if len(window) < 2:
         raise MeasureError("settling window holds fewer than two samples")
-    final = window[-1][1]
+    if final is None:
+        final = window[-1][1]
+    elif not math.isfinite(final):
+        raise MeasureError("final value is not finite")
     limit = band * abs(final)
     if limit == 0:
         raise MeasureError("final value is zero, so the band is empty")
@@ -106,7 +114,7 @@ def last_exit(time, value, start, stop, band=0.005):
         return 0.0
     last = outside[-1]
     if last == len(window) - 1:
-        raise MeasureError("waveform ends outside its band")
+        raise Unsettled("waveform ends outside its band")
     (t0, v0), (t1, v1) = window[last], window[last + 1]
     edge = final + math.copysign(limit, v0 - final)
     exit_time = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1

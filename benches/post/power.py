@@ -1,13 +1,11 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 
+import decks
 import events
 import measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 DECKS = {
     "whole_pd": ("benches/power_down.sp", ("whole_pd_na", "vseq_down_mv")),
@@ -15,11 +13,6 @@ DECKS = {
     "sequencer_pd": ("benches/power_sequencer_pd.sp", ("seq_pd_na",)),
     "sequencer_active": ("benches/power_sequencer_active.sp", ("seq_active_ua", "seq_release_us")),
 }
-STOPPED = "Timestep too small"
-
-
-class Stopped(measure.MeasureError):
-    pass
 
 
 def figures(log, names):
@@ -55,48 +48,13 @@ def active(device, sequencer, supply):
     return {"power_wide_uw": wide, "power_narrow_uw": narrow, "power_uw": max(wide, narrow)}
 
 
-def inline(path):
-    """A project file with its project includes written in, and $ROOT resolved."""
-    lines = []
-    for line in open(path).read().splitlines():
-        if line.lower().startswith(".include $root/"):
-            lines.append(inline(os.path.join(ROOT, line.split("/", 1)[1].strip())))
-        else:
-            lines.append(line.replace("$ROOT", ROOT))
-    return "\n".join(lines)
-
-
 def run(name, folder):
     template, names = DECKS[name]
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if key not in os.environ:
-            raise measure.MeasureError(f"{key} is not set")
-    body = inline(os.path.join(ROOT, template)) + "\n"
-    title, rest = body.split("\n", 1)
-    deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-            f".include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if STOPPED in log:
-        raise Stopped(f"ngspice stopped on {name}.sp with \"{STOPPED}\", see {name}.log")
-    if result.returncode != 0 or "simulation(s) aborted" in log:
-        raise measure.MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
-    return figures(log, names)
+    return figures(decks.run(template, name, folder), names)
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    spiceinit = os.path.join(folder, "..", "..", "..", "spice", ".spiceinit")
-    if not os.path.isfile(spiceinit):
-        raise measure.MeasureError(f"no {spiceinit}")
-    shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+    folder = decks.folder()
 
     whole = run("whole_pd", folder)
     device = run("device", folder)
@@ -110,7 +68,7 @@ def main():
     # wherever that row is judged.
     try:
         running = run("sequencer_active", folder)
-    except Stopped as stop:
+    except decks.Stopped as stop:
         with open(os.path.join(folder, "sequencer_active.note"), "w") as handle:
             handle.write(f"{stop}; power_uw is not measured at this corner\n")
         measure.emit("seq_active_stops", 1)

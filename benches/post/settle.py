@@ -1,27 +1,72 @@
 import os
 import sys
 
+import decks
 import events
 import measure
 
 
+def finals(path):
+    """Settled IOUT of each (VIN, narrow) state from the deck's operating points."""
+    table = measure.read_table(path)
+    found = {}
+    for vin, narrow, iout in zip(measure.column(table, "vin"), measure.column(table, "narrow"),
+                                 measure.column(table, "iout")):
+        if narrow not in (0.0, 1.0):
+            raise measure.MeasureError(f"range flag {narrow} in {path}")
+        found[(round(vin, 4), narrow == 1.0)] = iout
+    return found
+
+
+def final_for(table, vin, narrow):
+    key = (round(vin, 4), narrow)
+    if key not in table:
+        raise measure.MeasureError(f"no operating point for VIN {vin:.4f} V, {'narrow' if narrow else 'wide'}")
+    return table[key]
+
+
 def main():
-    table = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "settle.txt"))
+    # --run simulates first: the operating points in their own deck, because
+    # a second analysis in the transient's deck restarts d_cosim without its
+    # logic. Without it the tables already in SIGNOFF_DIR are measured.
+    if sys.argv[1:] == ["--run"]:
+        folder = decks.folder()
+        decks.run("benches/settle_final.sp", "settle_final", folder)
+        decks.run("benches/settle.sp", "settle", folder)
+    elif sys.argv[1:]:
+        raise measure.MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}")
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise measure.MeasureError("SIGNOFF_DIR is not set")
+    table = measure.read_table(os.path.join(folder, "settle.txt"))
+    settled_values = finals(os.path.join(folder, "settle_final.txt"))
     time = measure.column(table, "time")
     iout = measure.column(table, "i(vmeas)")
     ready = measure.column(table, "v(ready)")
+    select = measure.column(table, "v(range)")
+    vin = measure.column(table, "v(vsrc)")
     threshold = events.supply() / 2
 
-    found = events.events(time, measure.column(table, "v(en)"), measure.column(table, "v(range)"), threshold)
+    found = events.events(time, measure.column(table, "v(en)"), select, threshold)
     if not any(kind == "en" for kind, _, _ in found) or not any(kind == "range" for kind, _, _ in found):
         raise measure.MeasureError("the run holds no EN or no RANGE event")
 
     settle = {"en": [], "range": []}
     margins = []
     falls = []
+    unsettled = 0
     for number, (kind, start, stop) in enumerate(found, start=1):
         end = events.sample_before(time, stop)
-        settled = measure.last_exit(time, iout, start, end)
+        index = time.index(end)
+        final = final_for(settled_values, vin[index], select[index] > threshold)
+        # An event still outside its band at the end of its window counts as
+        # the whole window, which is longer than the limit.
+        try:
+            settled = measure.last_exit(time, iout, start, end, final=final)
+        except measure.Unsettled:
+            settled = end - start
+            unsettled += 1
         ready_rise = measure.first_rise(time, ready, threshold, start)
         if ready_rise > stop:
             raise measure.MeasureError(f"READY did not rise in event {number}")
@@ -29,13 +74,14 @@ def main():
         margins.append(ready_rise - (start + settled))
         measure.emit(f"event{number}_{kind}_settle_us", settled * 1e6)
         measure.emit(f"event{number}_{kind}_ready_us", (ready_rise - start) * 1e6)
+        measure.emit(f"event{number}_{kind}_end_error_pct", 100 * (iout[index] - final) / final)
         if kind == "range":
             ready_fall = [t for t, rising in events.edges(time, ready, threshold) if not rising and t >= start]
             if not ready_fall:
                 raise measure.MeasureError(f"READY did not fall in event {number}")
             falls.append(ready_fall[0] - start)
 
-    range_edges = len(events.edges(time, measure.column(table, "v(range)"), threshold))
+    range_edges = len(events.edges(time, select, threshold))
     rng_edges = len(events.edges(time, measure.column(table, "v(xdut.rng)"), threshold))
 
     measure.emit("settle_en_us", measure.worst(settle["en"], max) * 1e6)
@@ -43,6 +89,7 @@ def main():
     measure.emit("ready_margin_us", measure.worst(margins, min) * 1e6)
     measure.emit("ready_fall_ns", measure.worst(falls, max) * 1e9)
     measure.emit("rng_extra_edges", abs(rng_edges - range_edges))
+    measure.emit("unsettled_events", unsettled)
 
 
 if __name__ == "__main__":
