@@ -21,12 +21,18 @@ def limit_text(row):
     return text
 
 
-def from_logs(spec_folder, figure, corner):
+def run_folder(row, corner):
+    """Folder name of a row's run at a corner, with its at conditions as signoff names them."""
+    conditions = sorted(row.get("at", {}).items())
+    return "_".join([corner] + [f"{key}_{value}" for key, value in conditions])
+
+
+def from_logs(spec_folder, figure, folder_name):
     """A figure printed by a run whose row was voided, and whether that run stopped."""
     bench, name = figure.split(".", 1)
-    folder = os.path.join(spec_folder, bench, corner)
+    folder = os.path.join(spec_folder, bench, folder_name)
     text = ""
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.isfile(path):
             text += open(path).read()
@@ -62,7 +68,7 @@ def main():
     netlists = {}
     with open(os.path.join(spec_folder, "values.csv")) as handle:
         for entry in csv.DictReader(handle):
-            where = entry["where"].split(",")[0].split(" sample ")[0]
+            where = entry["where"].split(",")[0].split()[0]
             values.setdefault((entry["row"], where), []).append(float(entry["value"]))
             netlists[entry["row"]] = entry["netlist"]
 
@@ -74,7 +80,7 @@ def main():
             found = values.get((row["name"], corner))
             judged = corner in row.get("corners", ["tt"] if row.get("samples") else CORNERS)
             if not found and judged:
-                value, stopped = from_logs(spec_folder, row["figure"], corner)
+                value, stopped = from_logs(spec_folder, row["figure"], run_folder(row, corner))
                 if value is not None:
                     cells.append(f"{value:.4g}" + (" (run stopped later)" if stopped else " (row voided)"))
                 else:
@@ -90,7 +96,8 @@ def main():
         unit = row.get("unit", "")
         ran = "schematic" if os.path.isdir(os.path.join(spec_folder, row["figure"].split(".")[0])) else "none"
         netlist = core_netlist(spec_folder, row["figure"]) or netlists.get(row["name"], ran)
-        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} {unit} | " + " | ".join(cells)
+        conditions = "".join(f", {key}={value}" for key, value in sorted(row.get("at", {}).items()))
+        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} {unit}{conditions} | " + " | ".join(cells)
               + f" | {netlist} |")
 
 

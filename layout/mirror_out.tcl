@@ -14,9 +14,9 @@ set sizes {
     MIP  {0.5 0.13} MIN {0.3 0.13}
     MPD  {0.3 0.13} MPDR {0.3 20}
 }
-set rzg {w 1.4 l 29}                    ;# five units in series for 145u
+set rzg {w 0.8 l 41}                    ;# five units in series for 205u
 set cx 4
-set cg 16.35                            ;# five in parallel
+set cg 18.3                             ;# one unit, across T1 from GZ to A
 
 proc size {name} { dict get $::sizes $name }
 
@@ -143,20 +143,14 @@ foreach {net port} {
 }
 
 # MIM
-# CG in two columns of two and a fifth unit in a third column: the top
-# plates share the column left of each MIM, the bottom plates the column to
-# its right, which rises to VDD.
+# CG's top plate leaves on the column to its left for GZ, its bottom plate on
+# the column to its right for A.
 set x [expr {$column + 3.0}]
-set pitch [expr {$cg + 1.2 + 5.0}]
-set upper_y [expr {3.0 + $cg + 2.0}]
-foreach {column_index y} [list 0 3.0 0 $upper_y 1 3.0 1 $upper_y 2 3.0] {
-    set name CG${column_index}_[expr {round($y)}]
-    device $name cap_cmim [expr {$x + $column_index * $pitch}] $y w $cg l $cg
-    lassign [mim_exits $name] top_x top_y bottom_x bottom_y
-    hook P GZ [list $top_x $top_y]
-    drop [list $bottom_x $bottom_y] $vdd_rail
-}
-set x [expr {$x + 3 * $pitch + 1.0}]
+device CG cap_cmim $x 3.0 w $cg l $cg
+lassign [mim_exits CG] top_x top_y bottom_x bottom_y
+hook P GZ [list $top_x $top_y]
+hook P A [list $bottom_x $bottom_y]
+set x [expr {$bottom_x + 5.0}]
 device CX cap_cmim $x 12.0 w $cx l $cx
 lassign [mim_exits CX] top_x top_y bottom_x bottom_y
 hook P VCLR [list $top_x $top_y]

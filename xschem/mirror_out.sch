@@ -154,11 +154,11 @@ C {lab_pin.sym} 720 1230 0 0 {name=l98 lab=GZ}
 C {lab_pin.sym} 720 1200 0 0 {name=l99 lab=VDD}
 T {about 1 MOhm with its gate held at VSS: G starts to rise smoothly through CG and RZG, so T2 turns off without a rise of IOUT, which is below 1 % within 1.5 us} 760 1180 0 0 0.2 0.2 {}
 T {COMPENSATION OF G} 1700 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RZG w=1.4e-6 l=145e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RZG w=0.8e-6 l=205e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 1 {name=l80 lab=G}
 C {lab_pin.sym} 1700 30 0 1 {name=l81 lab=GZ}
-T {about 150 kOhm: the zero at 0.5 MHz returns the phase that ota_aux and node A take at the crossover} 1740 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=16.35u l=16.35u m=5 spiceprefix=X}
+T {about 390 kOhm, above 1/gm(T1) at 100 nA, so the Miller zero stays in the left half plane down to the bottom of the range} 1740 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 120 0 1 {name=l82 lab=GZ}
-C {lab_pin.sym} 1700 180 0 1 {name=l83 lab=VDD}
-T {2 pF to VDD sets the dominant pole at G; the fifth unit buys back the phase margin that the drawn core's wiring takes at full scale} 1740 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 180 0 1 {name=l83 lab=A}
+T {0.5 pF across T1 from G to A: the Miller loop sets the crossover near gm(ota_main) beta / (2 pi CG), so it no longer follows gm(T1) RS over the range} 1740 130 0 0 0.2 0.2 {}
