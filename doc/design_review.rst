@@ -88,6 +88,12 @@ Findings
      - Every settling figure is the last exit from the band.
      - tests/test_measure.py (ringing step with a known last exit) and
        tests/test_posts.py (ringing RANGE event)
+   * - DR11
+     - A wake that creeps towards its final value is timed against the
+       window's last sample: 7.56 us read for 13.36 us at tt.
+     - lets a failing row pass
+     - Final value from the settled operating point.
+     - tests/test_posts.py (slow tail)
    * - R1
      - Wide, READY high; RANGE rises just after a CLK edge. READY stays high
        for up to 2 us while IOUT still has the old scale.
@@ -271,6 +277,91 @@ A scheme with a floor whose knee follows RS at every corner was not designed
 in this round, so settle_en stays open at ss_cold and ss_hot
 (doc/open_limits.md).
 
+Review of the compensation across T1
+------------------------------------
+
+doc/mirror_out.md moves CG from G-to-VDD to across T1 (0.5 pF from GZ to A,
+RZG about 390 kOhm), so that the main loop's crossover no longer follows
+gm(T1) RS. The change was reviewed against the specification and the changed
+plan alone, with the review's own decks: kit devices for T1, T2, their
+cascodes, RS, CG, RZG, the precharge, the clamp and the pull-up, and
+behavioural stand-ins for ota_main and ota_aux. The last column names the
+project's run that covers each finding, on the extracted core of 416a440.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - In the review's stand-in the clamp of G starts at 1.39 uA to 1.45 uA
+       of T1 current, below the full scale of 1.8 uA with bcs passives, and
+       the top of both ranges is clipped with low resistors when hot. Found
+       before the change as well. The stand-in's clamp nMOS was smaller than
+       the circuit's (1u/0.5u against 2u/0.5u), and it ran T1 at the
+       replica's 2.4 uA during PRE, where the replica has 6.3 times T1's W/L.
+     - blocks inl at bcs if true
+     - None in this change. The circuit clips only with slow MOS and bcs
+       passives at 1.08 V and 70 C (inl_narrow 0.70 %), a crossing listed
+       in signoff/pending; a clamp threshold set by a resistor like RS is the
+       next step there.
+     - dc bench at every corner (inl_wide 0.037 % at ff_hot, where full scale
+       is 1.8 uA); make crossings
+   * - M2
+     - EN falls: the pull-up's channel charge dips GZ, which no longer has
+       2 pF to VDD, and drags G and A; in the stand-in IOUT rose 5.8 % for
+       about 50 ns (1.8 % with CG to VDD).
+     - costs iout_at_power_down
+     - None. On the extracted core the power-down peak fell with the
+       change, from 1.10 to 1.13 to 1.080 to 1.098 times the settled IOUT,
+       where the enables' wiring dominates; the row stays open.
+     - mission bench, own row iout_at_power_down, every corner
+   * - M3
+     - Wake at VIN = 0.1 V: the precharge leaves IOUT well above its final
+       value and CG holds that charge, so IOUT undershoots after the
+       release; 9.33 us in the stand-in at ss with wcs passives, 1.32 V and
+       0 C, likely more on the extracted core.
+     - costs settle_en
+     - A lower precharge (about 0.6 uA) was proposed and is not built. On
+       the extracted core the wake at 0.1 V misses 10 us at tt, ss_cold and
+       ss_hot, and its last 4 us are the drift of the booster's pull-up
+       mirror (doc/ota_main.md).
+     - settle bench at every corner (settle_en, ready_order)
+   * - M4
+     - 1/gm(T1) at 100 nA is 425 kOhm at tt, not 330 kOhm, so the zero of CG
+       stays in the right half plane at some low-input corners (1.9 deg at
+       113 kHz in the stand-in).
+     - cosmetic
+     - Text corrected in xschem/mirror_out.sch and doc/mirror_out.md.
+     - loop bench at VIN = 0.1 V, every corner
+   * - M5
+     - The plan quoted 17 deg and -5 deg as the present margin without
+       saying that the second is a crossing outside the corner list.
+     - cosmetic
+     - Both conditions named in doc/mirror_out.md.
+     - none
+   * - M6
+     - Narrow range at 1 kHz: T1 and T2 alone give 731 nV/rtHz in the
+       stand-in, against the stretch target of 400 nV/rtHz. Found before
+       the change as well.
+     - stretch row
+     - None in this change.
+     - noise bench, stretch row noise_narrow (1056 nV/rtHz at tt)
+
+The review found sound, in its stand-in: a small-signal margin of 69.8 deg
+or more at 37 combinations of corner, supply and temperature with fc from
+111 kHz to 368 kHz (its stand-in lacks the extracted core's high-frequency
+poles, so it gave 56.5 deg where the extraction gave -5 deg before the
+change); RANGE steps within 7.16 us; overload peaks of 2.32 uA and recovery
+within 8.20 us; RZG of 388 kOhm and CG of 0.505 pF; node A kicked to
+-0.34 V at wake and +0.115 V at power-down with no junction forward-biased.
+It did not check the internals of the two amplifiers, the extracted core,
+mismatch, supply current or the sequencer.
+
 What ran
 --------
 
@@ -383,3 +474,31 @@ schematics, and the headroom bench on mirror_out's schematic alone:
   schematic slip atten_r2_unit_short caught by LVS and the layout slip
   layout_strap_wide_space caught by `make kit-rules`, because signoff's drc
   does not flag the wide-metal spacing rules (doc/layout.md).
+
+The settle bench was then changed to time each event against the operating
+point of its final state and given RANGE changes at VIN = 0.1 V (DR11), the
+loop rows were held at 1.32 V and 0 C as well, and CG moved across T1 (M1 to
+M6). `signoff run signoff/duivi.toml -j 5` on the circuit of commit 416a440,
+with duivi_core from its Magic extraction:
+
+- DR2, DR3, M3: settle_en was 12.42 us (tt), 14.69 us (ss_cold), 13.79 us
+  (ss_hot) and 7.71 us (ff_hot), and ready_order -0.92 us, -3.19 us and
+  -2.29 us at the first three, so both stay open. settle_range was 5.60 us
+  to 8.39 us, met at every corner; before the change it was 11.85 us at
+  ss_hot. The main loop kept 55.8 deg or more at every corner and 61.0 deg or
+  more at 1.32 V and 0 C (17.0 deg before), with its crossover between
+  92 kHz and 368 kHz.
+- DR8: offset_wide and offset_narrow were 3.59 mV and 3.36 mV sigma of 30
+  samples. The compensation has no part in the DC offset, but the four MIM
+  units that left the netlist change the order of the mismatch draws. With
+  `--seed 2` the same bench gave 4.17 mV and 3.71 mV, and the circuit before
+  the change 4.43 mV and 3.91 mV, so the 30-sample sigma of offset_wide
+  scatters across the 4 mV limit.
+- DR9: overload_peak was 2.80 uA at ff_hot, met at every corner.
+- M2: IOUT rose to 1.080 to 1.098 times its settled value when EN fell;
+  iout_at_power_down stays open.
+- `make crossings`: the main loop kept 54.2 deg or more at every crossing,
+  and ota_aux's follower loop fell to 30.7 deg with slow MOS and low
+  passives (doc/crossings.md).
+- `signoff run signoff/duivi_core.toml --only drc,lvs`: no DRC violation and
+  an LVS match of 161 devices.

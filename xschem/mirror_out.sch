@@ -157,7 +157,7 @@ T {COMPENSATION OF G} 1700 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RZG w=0.8e-6 l=205e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 1 {name=l80 lab=G}
 C {lab_pin.sym} 1700 30 0 1 {name=l81 lab=GZ}
-T {about 390 kOhm, above 1/gm(T1) at 100 nA, so the Miller zero stays in the left half plane down to the bottom of the range} 1740 -20 0 0 0.2 0.2 {}
+T {about 390 kOhm, close to 1/gm(T1) at 100 nA: the zero of CG lies far out at the bottom of the range and in the left half plane near 1 MHz at the top} 1740 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=CG model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 120 0 1 {name=l82 lab=GZ}
 C {lab_pin.sym} 1700 180 0 1 {name=l83 lab=A}

@@ -20,7 +20,7 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
               VFB -->| +        |  |         | node A                    stage's nMOS diode
                |     +----------+  |         +---- RS ---- VSS
                |          PRE -> precharge of G to a replica of T1, clamp of G,
-               |                 2 pF behind 150 kOhm at G
+               |                 0.5 pF behind 390 kOhm from G to node A
                |     +----------+            |
                +-----| ota_aux +|<-----------+
                |     |         -|<---- mux: X in wide, VFB in narrow
@@ -34,42 +34,44 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 ## Results
 
 The table is written by flow/results_table.py from `signoff run
-signoff/duivi.toml -j 8` on commit bf2f2bf (15 minutes on 8 cores), whose
-verdict was SIGNOFF OPEN: everything that fails is in signoff/pending. The
-benches took duivi_core from its Magic extraction (layout/duivi_core.tcl) and
+signoff/duivi.toml -j 5` on the circuit of commit 416a440 (16 minutes on 5
+cores). Everything that failed there is in signoff/pending. The benches took duivi_core from its Magic extraction (layout/duivi_core.tcl) and
 the bias block and the sequencer from their schematics: xschem for bias, the
 hand-written always-on level and the gate-level netlist of the sequencer's
 core. The headroom bench simulates mirror_out's schematic alone, because node
 A is not a pin of the drawn core, and the wake bench the sequencer alone
-("configured" marks a command that runs its own decks). The settle and
-mission runs take the sequencer's logic from its gate-level Verilog in
+("configured" marks a command that runs its own decks). The settle bench
+times each event against the operating point of the analog core in the
+event's final state, from a deck of its own. The rows with temp=0 and vdd=1.32
+run the loop bench at each corner's process and passives at 1.32 V and 0 C,
+where the main loop's crossover is highest. The settle and mission runs take the sequencer's logic from its gate-level Verilog in
 ngspice's d_cosim with kit buffers at its outputs; the power bench uses the
 transistor-level sequencer with its switched supply (doc/simulation.md,
 doc/power_domain.md). Every row has a figure at every corner it is judged at.
-`signoff run signoff/duivi_core.toml` on the same commit ended in SIGNOFF
-PASS: zero DRC errors in the kit's deck, an LVS match of 161 devices,
-4530 fF of extracted wiring, an area of 122057 um2, and both planted faults
-caught (doc/layout.md).
+`signoff run signoff/duivi_core.toml` on the same circuit ended in SIGNOFF PASS: zero
+DRC errors in the kit's deck, an LVS match of 161 devices, 4503 fF of
+extracted wiring, an area of 122057 um2, and both planted faults caught
+(doc/layout.md).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
 | gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 2 | 1.999 | 1.999 | extracted core, schematic bias and sequencer |
-| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.991 to 2.006 (30 samples) |  |  |  | extracted core, schematic bias and sequencer |
-| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.008282 | 0.003396 | 0.00843 | 0.03704 | extracted core, schematic bias and sequencer |
-| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.004368 | 0.001825 | 0.003109 | 0.0205 | extracted core, schematic bias and sequencer |
-| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.13 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
-| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 2.57 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
-| pm_wide | loop.pm_wide_deg | >= 50 deg | 59.49 | 52.39 | 71.61 | 56.39 | extracted core, schematic bias and sequencer |
-| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 70.14 | 68.59 | 75.67 | 68.07 | extracted core, schematic bias and sequencer |
-| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 60.91 | 65.5 | 63.94 | 56.22 | extracted core, schematic bias and sequencer |
-| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 55.53 | 56.49 | 55.31 | 51.45 | extracted core, schematic bias and sequencer |
-| settle_en | settle.settle_en_us | <= 10 us | 7.558 | 12.83 | 12.56 | 6.817 | extracted core, schematic bias and sequencer |
-| settle_range | settle.settle_range_us | <= 10 us | 4.078 | 5.342 | 5.05 | 3.587 | extracted core, schematic bias and sequencer |
-| ready_order | settle.ready_margin_us | >= 0 us | 3.944 | -1.327 | -1.056 | 4.684 | extracted core, schematic bias and sequencer |
+| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.993 to 2.006 (30 samples) |  |  |  | extracted core, schematic bias and sequencer |
+| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.008292 | 0.003428 | 0.008455 | 0.03703 | extracted core, schematic bias and sequencer |
+| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.004365 | 0.0018 | 0.003084 | 0.02051 | extracted core, schematic bias and sequencer |
+| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.59 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 3.36 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| pm_wide | loop.pm_wide_deg | >= 50 deg | 65.56 | 66.41 | 67.04 | 55.82 | extracted core, schematic bias and sequencer |
+| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 70.45 | 72.51 | 73.24 | 65.8 | extracted core, schematic bias and sequencer |
+| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 62.96 | 68.05 | 65.88 | 57.5 | extracted core, schematic bias and sequencer |
+| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 55.04 | 54.94 | 54.58 | 52.49 | extracted core, schematic bias and sequencer |
+| settle_en | settle.settle_en_us | <= 10 us | 12.42 | 14.69 | 13.79 | 7.709 | extracted core, schematic bias and sequencer |
+| settle_range | settle.settle_range_us | <= 10 us | 5.772 | 5.6 | 8.389 | 6.56 | extracted core, schematic bias and sequencer |
+| ready_order | settle.ready_margin_us | >= 0 us | -0.9165 | -3.191 | -2.286 | 3.792 | extracted core, schematic bias and sequencer |
 | power_active | power.power_uw | <= 10 uW | 4.877 |  |  |  | extracted core, schematic bias and sequencer |
-| ipd | power.ipd_na | <= 100 nA | 5.103 | 0.6642 | 5.808 | 80.97 | extracted core, schematic bias and sequencer |
-| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.008339 |  |  |  | extracted core, schematic bias and sequencer |
-| function | mission.track_err_pct | <= 1 % of full scale | 0.008339 | 0.007313 | 0.01123 | 0.02123 | extracted core, schematic bias and sequencer |
+| ipd | power.ipd_na | <= 100 nA | 5.098 | 0.6599 | 5.804 | 80.96 | extracted core, schematic bias and sequencer |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.009111 |  |  |  | extracted core, schematic bias and sequencer |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.009111 | 0.00621 | 0.009463 | 0.02119 | extracted core, schematic bias and sequencer |
 | model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
 | model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
 | seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
@@ -78,32 +80,40 @@ caught (doc/layout.md).
 | flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
 | noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1056 | 1163 | 1175 | 968 | extracted core, schematic bias and sequencer |
-| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 472.6 | 909.3 | 342.3 | 486.1 | extracted core, schematic bias and sequencer |
-| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 427.9 | 904.8 | 251.3 | 365.6 | extracted core, schematic bias and sequencer |
-| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.36 | 1.986 | 2.105 | 2.853 | extracted core, schematic bias and sequencer |
-| overload_recover | overload.recover_us | <= 10 us | 6.774 | 8.02 | 7.727 | 6.494 | extracted core, schematic bias and sequencer |
+| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 726.6 | 933.4 | 563.5 | 611.5 | extracted core, schematic bias and sequencer |
+| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 708.5 | 941.2 | 502.4 | 509.8 | extracted core, schematic bias and sequencer |
+| pm_wide_1v32_0c | loop.pm_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 62.91 | 62.94 | 62.94 | 61.01 | extracted core, schematic bias and sequencer |
+| pm_narrow_1v32_0c | loop.pm_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 68.63 | 70.15 | 70.15 | 67.48 | extracted core, schematic bias and sequencer |
+| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.343 | 2.006 | 2.12 | 2.797 | extracted core, schematic bias and sequencer |
+| overload_recover | overload.recover_us | <= 10 us | 7.075 | 8.817 | 8.136 | 6.731 | extracted core, schematic bias and sequencer |
 | overload_monotonic | overload.falling_steps | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
 | mirror_headroom | headroom.copy_spread_pct | <= 0.1 % | 0.0266 | 0.04712 | 0.03663 | 0.01054 | schematic |
 | ready_fall | settle.ready_fall_ns | <= 100 ns | 1.235 | 1.267 | 1.263 | 1.216 | extracted core, schematic bias and sequencer |
 | rng_edges | settle.rng_extra_edges | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
-| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1454 | 0.06089 | extracted core, schematic bias and sequencer |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1452 | 0.06069 | extracted core, schematic bias and sequencer |
 | ready_at_points | mission.ready_low_points | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
-| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.12 | 1.134 | 1.107 | 1.099 | extracted core, schematic bias and sequencer |
+| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.092 | 1.098 | 1.08 | 1.08 | extracted core, schematic bias and sequencer |
 | wake_en_ok | wake.en_ok_us | <= 0.2 us | 0.05056 | 0.1036 | 0.09569 | 0.03298 | schematic |
 | wake_reset_order | wake.reset_margin_ns | >= 0 ns | 21.94 | 34.31 | 34.9 | 17.8 | schematic |
 | wake_flops | wake.flops_not_reset | <= 0  | 0 | 0 | 0 | 0 | schematic |
 | wake_rng | wake.rng_dips | <= 0  | 0 | 0 | 0 | 0 | schematic |
 
+settle_en and ready_order miss their limits at tt, ss_cold and ss_hot and
+are met at ff_hot. The late event is the wake at VIN = 0.1 V in the wide
+range, whose last microseconds are a drift from ota_main's slew booster
+(doc/ota_main.md). settle_range is met at every corner, in both directions
+at VIN = 0.1 V and 0.45 V.
+
 ![mission run at tt](doc/mission_tt.png)
 
 The plot is made by `make demo` (mission bench, tt, extracted duivi_core,
-sequencer logic in d_cosim) on the circuit of commit 4c75f86. The two spikes of IOUT at the
+sequencer logic in d_cosim) on the circuit of commit 416a440. The two spikes of IOUT at the
 wake, 1.4 ns after EN and at the release of PRE, come from PRE's wiring beside
 IOUT's in the drawn core (doc/layout.md); READY is low through both.
 
 ![duivi_core layout](doc/layout_duivi_core.png)
 
-The layout of duivi_core at commit bf2f2bf, drawn by `make layout-png` from
+The layout of duivi_core at commit 416a440, drawn by `make layout-png` from
 build/layout/duivi_core.gds: ota_main at the left, atten with its rhigh units
 in the middle, ota_aux at the bottom right with mirror_out upside down above
 it (doc/layout.md).

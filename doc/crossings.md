@@ -75,8 +75,34 @@ The drawn core makes both weak cases worse than the schematic did:
   full scale follows the resistors, so this crossing and overload_peak at
   ff_hot pull the threshold in opposite directions.
 
+## Run with CG across T1
+
+`make crossings` on commit 416a440, where CG (0.5 pF) sits across T1 from G
+to A (doc/mirror_out.md), again with duivi_core from its Magic extraction
+and the bias block from its schematic:
+
+| crossing | gm_ratio | inl_wide % | inl_narrow % | pm_wide | pm_narrow | pm_aux_wide | pm_aux_narrow | copy_spread % |
+|---|---|---|---|---|---|---|---|---|
+| ss_0C_1v08 | 1.9995 | 0.003 | 0.002 | 66.4 | 72.5 | 68.0 | 54.9 | 0.047 |
+| ff_70C_1v08 | 1.9981 | 0.035 | 0.015 | 58.5 | 65.6 | 58.6 | 53.6 | 0.034 |
+| ss_bcs_1v08_0C | 1.9994 | 0.011 | 0.011 | 64.3 | 72.0 | 60.8 | **39.6** | 0.047 |
+| ss_bcs_1v08_70C | 1.9946 | 0.012 | 0.704 | 64.9 | 72.9 | 59.4 | **38.8** | 0.037 |
+| ss_bcs_1v32_0C | 1.9993 | 0.012 | 0.006 | 65.1 | 70.3 | 60.8 | **31.6** | 0.015 |
+| ss_bcs_1v32_70C | 1.9992 | 0.102 | 0.007 | 65.0 | 71.3 | 59.2 | **30.7** | 0.011 |
+| ff_wcs_1v08_0C | 1.9986 | 0.177 | 0.157 | 61.4 | 68.1 | 60.7 | 54.0 | 0.066 |
+| ff_wcs_1v08_70C | 1.9985 | 0.232 | 0.216 | 58.8 | 67.0 | 62.3 | 51.8 | 0.034 |
+| ff_wcs_1v32_0C | 2.0011 | 0.340 | 0.337 | 55.8 | 63.6 | 61.5 | **49.5** | 0.023 |
+| ff_wcs_1v32_70C | 2.0020 | 0.346 | 0.369 | 54.2 | 63.6 | 63.5 | **47.6** | 0.011 |
+
+The main loop keeps 54.2 deg or more at every crossing, because its
+crossover no longer follows gm(T1) RS. The transfer and headroom columns are
+the same as in the run above, as a change of compensation should leave them.
+ota_aux's follower loop lost 2 deg to 5 deg
+with slow MOS and low passives (30.7 deg to 39.6 deg), because node A now
+sees CG and RZG towards G, and it stays just below 50 deg with fast MOS and
+high passives at 1.32 V. The clamp still reaches into the narrow range with
+slow MOS and low passives at 1.08 V and 70 C (inl_narrow 0.70 %).
+
 These cases have no row of their own and stand in signoff/pending. Mending
-them needs a loop whose crossover does not follow the resistor and MOS
-corners together, for example a tail of ota_main that tracks gm(T1) RS (the
-reviewed change of doc/design_review.rst, with its floor), and a clamp
-threshold set by a resistor like RS.
+them needs ota_aux's follower loop made robust to the resistor corner and to
+the load at A, and a clamp threshold set by a resistor like RS.

@@ -152,7 +152,7 @@ The cell is 105.5 um x 152.58 um.
 
 ## mirror_out
 
-RZG stands at the left as five 1.4u/29u units on the VSS rail. The lower row holds the nMOS devices and the long pMOS devices MBC, MTCL and MPDR, and feeds channel N above it. The upper row of pMOS hangs from the VDD rail and feeds channel P below it. MTR and the small pMOS devices stand at its left, and the mirror groups (T1/T2, then T1C/T2C) at its right end, next to the columns, so that A and IOUT are short. CG and CX stand right of the join columns, over the channels. Both channels have a 1.2 um pitch, and A runs between VBC and IOUT, away from G. The four units of CG form two columns of two, where the top plates of a column share the Metal3 column left of it and the bottom plates the column right of it, which rises to VDD.
+RZG stands at the left as five 0.8u/41u units on the VSS rail. The lower row holds the nMOS devices and the long pMOS devices MBC, MTCL and MPDR, and feeds channel N above it. The upper row of pMOS hangs from the VDD rail and feeds channel P below it. MTR and the small pMOS devices stand at its left, and the mirror groups (T1/T2, then T1C/T2C) at its right end, next to the columns, so that A and IOUT are short. CG and CX stand right of the join columns, over the channels. Both channels have a 1.2 um pitch, and A runs between VBC and IOUT, away from G. CG is one 18.3u MIM across T1: its top plate leaves on the Metal3 column left of it for GZ and its bottom plate on the column right of it for A, both down to channel P.
 
 ### Matching
 
@@ -166,6 +166,8 @@ T1, T2, T1C and T2C are each split into two halves of half width, placed A B B A
 MTR (22u/3.5u) is drawn as four 5.5u/3.5u quarters to keep the upper row low.
 
 ### CG split
+
+This split concerns the earlier CG of 2 pF from GZ to VDD, before commit 416a440 moved CG across T1 as one 0.5 pF unit (doc/mirror_out.md).
 
 The kit's MIM is at most 30 um on a side, so CG in xschem/mirror_out.sch is now four 16.35u x 16.35u units in parallel (m=4) instead of one 32.7u square. The area is the same (1069 um2) and the perimeter doubles. We ran the loop and settle benches at tt on the schematic before (an export of 68335de) and after the change:
 
@@ -197,7 +199,7 @@ A leaves its column above channel P, 5 um below the VDD edge, where the top leve
 | VCLR | 184.08, 3.0 |
 | IPRE | 184.88, 3.0 |
 
-The cell is 250.58 um x 57.6 um.
+The cell is 230.18 um x 57.6 um.
 
 ## duivi_core
 
@@ -273,6 +275,8 @@ Most of the gain came from the floorplan (A and FB no longer run beside ENA and 
 
 ### Compensation for the drawn core
 
+This section records the compensation at G up to commit 416a440, which moved CG across T1 (doc/mirror_out.md), so its figures are those of the earlier circuit.
+
 With this layout pm_wide still missed 50 deg at ss_cold (46.65 deg) and at
 ff_hot (49.81 deg), at full scale in the wide range. We tried two changes of
 the compensation at G on the extracted loop decks of those runs (the
@@ -314,13 +318,13 @@ Each cell was checked alone in a scratch signoff project outside the repository,
 
 The wiring figures are capacitance only. The areas are CELL.area_um2 of the same runs. The spec check of that project has no rows and was not counted.
 
-The present layout (commit 5cf57a7, `make netlists layout`) was signed off as a whole with `signoff run signoff/duivi_core.toml`, which ended in SIGNOFF PASS. The blocks were not checked alone again.
+The present layout (the circuit of commit 416a440, `make netlists layout`) was signed off as a whole with `signoff run signoff/duivi_core.toml`, which ended in SIGNOFF PASS. The blocks were not checked alone again.
 
 | Check | Result |
 |-------|--------|
 | drc | pass, no violation |
 | lvs | pass, 161 devices and 18 ports match |
-| pex | 4530 fF of wiring (extracted, capacitance only) |
+| pex | 4503 fF of wiring (extracted, capacitance only) |
 | spec | core_area 122057 um2 (at most 125000), core_gm_ratio 1.9987 to 1.9995 over the three corners |
 
 ## Kit rules

@@ -22,20 +22,22 @@ and IOUT sit at different voltages.
 | MTCL | 1u/17u, gate on G | senses T1 at about 1/17 (tt) against the 100 nA of ICLP |
 | MCL | 2u/0.5u nMOS from VDD to G | the clamp, driven by VCLR |
 | CX | 4u x 4u MIM on VCLR (about 27 fF) | dominant pole of the clamp loop |
-| CG, RZG | five 16.35u x 16.35u MIMs in parallel (2 pF, m=5) to VDD through 145u rhigh (about 150 kOhm) | dominant pole of the main loop at G; the fifth unit came with the drawn core (doc/layout.md) |
+| CG, RZG | one 18.3u x 18.3u MIM (0.5 pF) from GZ to A, and 0.8u/205u rhigh (about 390 kOhm) from G to GZ | Miller compensation across T1, so the crossover does not follow gm(T1) RS; see below |
 | MPD, MPDR | 0.3u/0.13u switch, gate ENA, in series with 0.3u/20u at gate VSS | pull GZ, and through RZG G, to VDD in power-down |
 
 ## Precharge of G
 
 While PRE is high, MPN/MPP tie G to the replica MTR and MZN/MZP short RZG, so
 G and the plate of CG charge together. IPRE is 2.4 uA, four times the
-mid-scale current, so the 3 pF of G, CG and the replica move 0.45 V in about
-0.5 us at tt. MTR has 6.3 times the W/L of T1, so G settles where T1 carries
+mid-scale current, so G, CG and the replica (3 pF while CG ran to VDD) moved
+0.45 V in about 0.5 us at tt. MTR has 6.3 times the W/L of T1, so G settles where T1 carries
 about 0.55 uA at tt, a little below mid-scale (0.6 uA). The low-input wakes are
 the slow ones, because the loop is slowest there, so the precharge level sits
 on their side. The figures below are from `benches/blocks/afe_wake.sp` (the
 whole analog core with the sequencer's lines as sources, schematic), VIN at
-VDD/2 in the wide range, with ENA at 2 us and PRE released at 3.5 us.
+VDD/2 in the wide range, with ENA at 2 us and PRE released at 3.5 us. They
+were taken while CG ran from G to VDD, before commit 416a440, and were not
+taken again since.
 
 | corner | IOUT 0.5 us after ENA | 0.75 us | 1.0 us | 1.5 us (release) | final |
 |---|---|---|---|---|---|
@@ -54,35 +56,48 @@ charges it fast, so the cascodes conduct within 0.1 us.
 
 ## Compensation of the main loop
 
-G is the dominant pole of the main loop. With only the gates of T1 and T2 on
-it (about 1 pF), the crossover reached 330 kHz to 760 kHz at tt with the
-slew-boosted ota_main, and the phase margin was 1 deg to 2 deg (loop bench,
-tt, schematic). ota_aux's closed loop (2 MHz to 3 MHz), node A and the mirror
-pole inside ota_main take 25 deg to 35 deg at 300 kHz. We tried plain
-capacitors from G to VDD and capacitors behind a series resistor, all at tt
-with an ideal resistor first, with the earlier ota_main:
+CG (0.5 pF) sits across T1, from G through RZG (about 390 kOhm) to node A.
+G is the dominant node, and the loop's unity-gain frequency is about
 
-| CG | RZG | fc wide, low to full | PM wide | PM narrow |
+    fc = gm(ota_main) beta / (2 pi CG) x gm(T1) RS / (1 + gm(T1) RS + C_G / CG)
+
+where C_G is the rest of G's capacitance (the gates of T1, T2 and MTCL, about
+1 pF) and beta is 2 in the wide range and 1 in the narrow range, where
+ota_main's tail doubles. gm(T1) RS runs from about 1.3 at VIN = 0.1 V, where
+T1 carries 100 nA in weak inversion, to about 6 at full scale in the wide
+range at 0 C. It enters the crossover only through the last factor, which
+changes about 2.3 times over that span. A capacitor from G to VDD passes
+gm(T1) RS on whole, which spread the crossover of the earlier circuit from
+61 kHz to 847 kHz (see failures).
+
+The next poles are node A with RS, ota_aux's closed loop (1.4 MHz at a gain
+of two) and the folding nodes of ota_main. With CG across T1 the pole that
+CG splits off falls with gm(T1), to a few hundred kHz at 100 nA, so the
+lowest input sets how small CG may be, and the top of the range no longer
+does. RZG is close to 1/gm(T1) at the bottom of the range (about 425 kOhm at
+100 nA with n near 1.6 at tt, design review M4), so the zero of CG sits far out there, in the
+left or the right half plane by corner, and moves into the left half plane
+near 1 MHz at the top, where 1/gm(T1) is about 70 kOhm. A larger RZG
+decouples CG above 1/(2 pi RZG CG) and lets the top crossover rise again.
+
+Loop bench on the extracted core (`signoff run signoff/duivi.toml -j 5` on
+the circuit of commit 416a440), crossover at VIN = 0.1 V and at full scale,
+and the worst margin over low, mid and full-scale input:
+
+| corner | wide fc | wide PM | narrow fc | narrow PM |
 |---|---|---|---|---|
-| 1 pF | none | 145 kHz to 503 kHz | 29.0 deg | 31.8 deg |
-| 2 pF | none | 92 kHz to 378 kHz | 42.5 deg | 46.8 deg |
-| 3 pF | none | 67 kHz to 301 kHz | 51.7 deg | 55.9 deg |
-| 4 pF | none | 53 kHz to 250 kHz | 58.4 deg | 61.9 deg |
-| 3 pF | 60 kOhm | 68 kHz to 315 kHz | 64.3 deg | 67.1 deg |
-| 2 pF | 100 kOhm | 93 kHz to 407 kHz | 56.2 deg | 59.4 deg |
-| 2 pF | 150 kOhm | 94 kHz to 447 kHz | 58.7 deg | 62.2 deg |
-| 1.5 pF | 150 kOhm | 114 kHz to 480 kHz | 49.8 deg | 52.6 deg |
+| tt | 125 kHz to 279 kHz | 65.6 deg | 147 kHz to 236 kHz | 70.4 deg |
+| ss_cold | 120 kHz to 239 kHz | 66.4 deg | 141 kHz to 195 kHz | 72.5 deg |
+| ss_hot | 92 kHz to 194 kHz | 67.0 deg | 110 kHz to 167 kHz | 73.2 deg |
+| ff_hot | 137 kHz to 313 kHz | 55.8 deg | 151 kHz to 249 kHz | 65.8 deg |
+| tt, 1.32 V, 0 C | 152 kHz to 368 kHz | 62.9 deg | 176 kHz to 284 kHz | 68.6 deg |
+| ss (wcs), 1.32 V, 0 C | 146 kHz to 364 kHz | 62.9 deg | 169 kHz to 278 kHz | 70.2 deg |
+| ff (bcs), 1.32 V, 0 C | 153 kHz to 356 kHz | 61.0 deg | 179 kHz to 283 kHz | 67.5 deg |
 
-The input pair of ota_main now has its bulk at VDD (doc/ota_main.md), which
-raised the wide-range margin at full scale from 60 deg to 65.5 deg at tt
-with 2 pF. We spent that margin on a
-smaller CG, 1.6 pF, which raises the lowest crossover from 92 kHz to 107 kHz
-at tt and shortens every wake. The loop bench figures for the present
-circuit are in doc/ota_main.md.
-
-The spread of the crossover with input (about 4.5 times from VIN = 0.1 V to
-full scale in the wide range) comes from gm(T1) RS, which follows the current
-in weak inversion at the bottom of the range.
+The crossover now spans 92 kHz to 368 kHz over every corner and input, four
+times, against fourteen times before. The least margin is at mid and full
+scale in the wide range at ff_hot, where ota_aux's own loop has its least
+margin too (57.5 deg).
 
 ## Clamp of G
 
@@ -145,6 +160,7 @@ channel charge out of its drain, into IOUT. The order is therefore:
   MPD is a minimum device, so the charge of its channel goes to VDD and PDR
   rather than to GZ.
 
+
 In a long power-down the leakage of MBCK takes VBC towards VSS, and VBC then
 wakes from below, where MBC charges it with its full current.
 
@@ -201,7 +217,9 @@ peak was 1.004. A delay of that length on MPD's gate needs about 0.5 us of RC,
 which at wake would also hold MPD on against the precharge of G, so it was not
 built; an asymmetric delay (slow on, fast off) is the next step.
 
-On the extracted core the ratio is 1.10 to 1.13 in the mission bench. The
+On the extracted core the ratio is 1.080 to 1.098 in the mission bench
+(signoff run of 416a440), and it was 1.10 to 1.13 while CG ran from G to VDD
+(signoff run of bf2f2bf). The
 power-down deck above, run on the extracted core of commit bf2f2bf at tt
 with both control lines falling together in 1 ns, gave 1.208. With the
 netlist's coupling capacitors between ENA or ENA_B and every net but the
@@ -228,6 +246,37 @@ touches T1, T2, their cascodes or VBC's level.
 
 ## Design failures
 
+- **Crossover spread with CG to VDD.** CG was 2 pF (five 16.35u MIMs) from GZ
+  to VDD behind 150 kOhm, so the crossover followed gm(T1) RS whole. On the
+  extracted core it ran from 61 kHz (wide, VIN = 0.1 V, ss_hot) to 847 kHz
+  (wide, full scale, ss with wcs passives at 1.32 V and 0 C), where the
+  margin was 17 deg, and to 889 kHz with -5 deg with fast MOS and wcs
+  passives there. At the bottom the loop's time constant was 2.2 us, and a
+  RANGE change at VIN = 0.1 V took 11.85 us at ss_hot (loop and settle
+  benches, `signoff sim` on commit 616de33). More CG lowers the bottom and a
+  larger RZG lifts the top (see doc/layout.md), so no value of the two met
+  both. Fix: CG across T1. We swept CG and RZG on the extracted loop and
+  settle decks of that commit with the netlist edited, five conditions each
+  (ss_hot; tt, ss with wcs, ff with wcs passives at 1.32 V and 0 C; ff_hot):
+
+  | CG | RZG | lowest fc (ss_hot) | worst PM | PM at ff_hot |
+  |---|---|---|---|---|
+  | 0.4 pF | 310 kOhm | 101 kHz | 47 deg | 50 deg |
+  | 0.4 pF | 390 kOhm | 101 kHz | 43 deg | 52 deg |
+  | 0.5 pF | 310 kOhm | 90 kHz | 55 deg | 55 deg |
+  | 0.5 pF | 390 kOhm | 90 kHz | 56 deg | 57 deg |
+  | 0.6 pF | 310 kOhm | 82 kHz | 57 deg | 58 deg |
+  | 0.6 pF | 390 kOhm | 81 kHz | 60 deg | 60 deg |
+  | 0.8 pF | 750 kOhm | not run | 26 deg (ss, 1.32 V, 0 C) | not run |
+
+  The worst margin is that of fast MOS with wcs passives at 1.32 V and 0 C,
+  a crossing outside the corner list. With 0.4 pF and 390 kOhm the RANGE
+  change at 0.1 V took 6.43 us at ss_hot, with 0.5 pF 8.74 us. We kept
+  0.5 pF and 390 kOhm for the margin at that crossing. A larger bias of
+  ota_aux (1.5 and 2 times) cost ota_aux's follower loop up to 24 deg. With
+  ota_main's tail at 1.5 times (run together with ota_aux at twice its bias)
+  every crossover rose, and the wide margin with ss and wcs passives at
+  1.32 V and 0 C fell to 43 deg. Neither was kept.
 - **Labels on one point.** The first schematic placed the ICAS label on the
   same pin point as VBC, which xschem netlists as one net. The cascode bias was
   shorted to the bias line. Fix: the pins were renamed and every label placed

@@ -49,3 +49,20 @@ T2/T1 takes more than its budget. Its ratio moves with the current because T1 an
 | gm_ratio, 30 samples | 1.992 to 2.007 | 1.9937 to 2.0044 |
 
 The sums of squares of the block shares (2.6 mV and 1.7 mV) agree with the converter within the spread of 30 samples. The previous figures are the CI run of commit 826299c in the README.
+
+On the extracted core the same bench reads higher, and the draw moves with
+the netlist. The dc bench at tt with 30 samples gave:
+
+| run | offset_wide | offset_narrow |
+|---|---|---|
+| commit bf2f2bf, seed 1 (the default) | 3.13 mV | 2.57 mV |
+| commit 616de33, `--seed 2` | 4.43 mV | 3.91 mV |
+| commit 416a440, seed 1 | 3.59 mV | 3.36 mV |
+| commit 416a440, `--seed 2` | 4.17 mV | 3.71 mV |
+
+416a440 changed only the compensation of the main loop, which has no part in
+the DC offset, but its netlist has four MIM devices fewer, so every sample
+draws other values. The 30-sample sigma of offset_wide therefore scatters
+across the 4 mV limit. The four figures of offset_wide average 3.8 mV,
+above the sum of squares of the block shares. The block shares were not run
+on the extracted netlists.

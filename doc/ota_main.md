@@ -162,35 +162,54 @@ afe_steps.sp keeps ENA high and steps VIN between mid-scale and both ends of the
 
 ### In the whole circuit
 
-Loop bench (`signoff sim signoff/duivi.toml loop --corner C`, schematic), phase margin and crossover at low, mid and full-scale input:
+The main loop's crossover and margin are set by the compensation across T1 in
+mirror_out; doc/mirror_out.md gives the loop bench on the extracted core.
 
-| Corner | wide low | wide mid | wide full | narrow low | narrow mid | narrow full | ota_aux, gain of two | ota_aux, follower |
-|--------|----------|----------|-----------|------------|------------|-------------|----------------------|-------------------|
-| tt | 81.8 deg, 107 kHz | 66.5 deg, 321 kHz | 58.9 deg, 479 kHz | 82.3 deg, 150 kHz | 73.6 deg, 312 kHz | 67.0 deg, 412 kHz | 82.6 deg | 64.0 deg |
-| ss_cold | 84.2 deg, 106 kHz | 64.1 deg, 320 kHz | 57.1 deg, 487 kHz | 85.4 deg, 156 kHz | 74.6 deg, 355 kHz | 66.7 deg, 430 kHz | 85.4 deg | 67.7 deg |
-| ss_hot | 83.9 deg, 75 kHz | 68.6 deg, 223 kHz | 66.4 deg, 325 kHz | 85.0 deg, 109 kHz | 78.2 deg, 234 kHz | 71.6 deg, 296 kHz | 83.5 deg | 68.8 deg |
-| ff_hot | 78.9 deg, 119 kHz | 62.1 deg, 342 kHz | 56.3 deg, 455 kHz | 79.6 deg, 147 kHz | 70.6 deg, 288 kHz | 65.9 deg, 356 kHz | 77.1 deg | 58.0 deg |
+Settle bench (`signoff run signoff/duivi.toml -j 5` on the circuit of commit
+416a440, extracted core), each event timed from its pin edge to the last exit
+from 0.5 % of the operating point of its final state:
 
-Settle bench (`signoff sim signoff/duivi.toml settle --corner C`, schematic):
+| Corner | settle_en | events above 10 us | settle_range | ready_order |
+|--------|-----------|--------------------|--------------|-------------|
+| tt | 12.42 us | wake, wide, 0.1 V | 5.77 us | -0.92 us |
+| ss_cold | 14.69 us | wakes, wide at 0.1 V and VDD - 0.1 V (11.11 us), narrow at 0.1 V (10.17 us) | 5.60 us | -3.19 us |
+| ss_hot | 13.79 us | wakes, wide and narrow at 0.1 V (10.74 us) | 8.39 us | -2.29 us |
+| ff_hot | 7.71 us | none | 6.56 us | +3.79 us |
 
-| Corner | settle_en | worst event | settle_range | ready_order |
-|--------|-----------|-------------|--------------|-------------|
-| tt | 7.54 us | wide, 0.1 V | 3.41 us | +3.96 us |
-| ss_cold | 9.82 us | wide, 0.1 V | 3.70 us | +1.68 us |
-| ss_hot | 10.97 us | wide, 0.1 V | 4.00 us | +0.53 us |
-| ff_hot | 6.74 us | wide, 0.1 V | 3.27 us | +4.76 us |
-
-The narrow range at 0.1 V is the second slowest event (5.2 us at tt, 7.9 us at ss_hot). Every other event settles within 4.5 us.
+The slowest RANGE change is narrow to wide at VIN = 0.1 V at ss_hot.
 
 ## Low-input settling
 
-Wake at VIN = 0.1 V is the slowest event in every corner, and it misses 10 us at ss_hot. Once the booster has brought IOUT within about 40 % of its final value, the rest is small-signal settling at the lowest crossover, 75 kHz at ss_hot in the wide range (time constant 2.1 us), where 0.5 % takes about 4.5 time constants. The crossover follows gm(T1) RS, which falls with the current in weak inversion, and the margin at full scale (56 deg at ff_hot) leaves no room to raise the crossover by gm or by a smaller CG.
+The wake at VIN = 0.1 V in the wide range is the slowest event at every
+corner. The precharge leaves IOUT at about four times its final value
+there, and after PRE is released the booster slews G up. At ss_cold IOUT
+crosses its final value 6.9 us after EN, undershoots by 50 % and comes within
+0.5 % about 10.4 us after EN. It then drifts down again to 0.57 % below its
+final value and comes back into the band only at 14.7 us.
 
-The fix is outside the present block boundaries: a tail for the core taken from a fixed current minus a small copy of T1's current, so that ota_main's gm falls as gm(T1) rises. With I0 at twice the present 48 nA (96 nA) and the tail at I0 (1 - I_T1 / 2.2 uA), the crossover in the wide range at tt would move from 107 kHz to about 204 kHz at VIN = 0.1 V, from 321 kHz to about 467 kHz at VDD/2, and stay at 479 kHz at full scale, so the full-scale margin stays as it is. The low-input time constant would fall from 1.5 us to 0.8 us, and the linear part of the wake from about 7 us to 3.6 us, which brings the wake at VIN = 0.1 V to about 6 us at tt and, scaled by the lower crossover there, about 8 us at ss_hot. The copy is T1/23, for example a device like MTCL on G, mirrored by an nMOS pair into the tail node, and the fold sinks must carry more than 96 nA. The extra supply current is about 50 nA for the tail and 40 nA for the sinks at IB = 100 nA, and twice that at 200 nA, which takes ota_main to about 1.2 uA in the narrow range at tt. It needs a new connection between mirror_out and ota_main. The review of this change (doc/design_review.rst, T1 to T8) found that such a copy does not scale by W/L against T1, that the tail then reaches zero inside the range at ff_hot, and that the loop locks at the clamp of G once it does, so it was not built. Note also that the attenuation multiplies the loop gain in the wide range (VFB is twice VA), not divides it.
+The drift is the booster's pull-up mirror recovering. While the booster pulls
+G up, MSU pulls PBU, the gate of MPBU and MBU, about 0.2 V down. Once the
+error is inside the dead zone MSU stops, and only MPBU's own diode current,
+which falls exponentially as PBU approaches its level, charges PBU back. At
+tt PBU was still 64 mV low 9 us after EN and 13 mV low 27 us after EN, and
+MBU's extra current into OI meanwhile shifts ota_main's offset by up to
+0.8 mV, which IOUT follows with a time constant near 6 us. We saw it in a
+deck of the settle bench at tt (extracted core of commit 616de33, EN held
+high for 57 us) that saved ota_main's nodes, against the operating point.
+An ideal 3 nA source from VDD into PBU, added to the extracted netlist of
+the ss_cold run of 416a440 as a diagnosis, took the wake at 0.1 V from
+14.69 us to 11.45 us and ready_order from -3.19 us to +0.05 us; the wake at
+VDD - 0.1 V stayed at 11.10 us. It is not built. A standing current on PBU
+also widens the booster's dead zone by the same current, and the wake would
+still miss 10 us at ss_cold.
+
+Before CG moved across T1, the crossover at VIN = 0.1 V was the limit (61 kHz
+at ss_hot). It is now 92 kHz there (doc/mirror_out.md), and the RANGE change
+at 0.1 V settles within 8.4 us at every corner.
 
 ## Open points
 
-- settle_en misses 10 us at ss_hot (10.97 us) on the wake at VIN = 0.1 V in the wide range. See low-input settling.
+- settle_en misses 10 us at tt, ss_cold and ss_hot, worst on the wake at VIN = 0.1 V in the wide range. See low-input settling.
 - G moves at 0.05 V/us to 0.19 V/us in the steps, not the 0.3 V/us of the plan. The booster current is bounded by the loop's gain margin at full scale, and a stronger booster rang or went into a limit cycle there (failures). The precharge takes most of the distance, so the wake at full scale settles within 4.5 us.
 - A0 is 56.6 dB at tt and 52.3 dB at ss_hot (62.2 dB and 58.5 dB before), and 41 dB at OUT = VDD - 0.2 V. M7/M8 and M9/M10 now have L = 8u for a fast wake. The dc bench still gives gm_ratio 1.998 and INL below 0.04 % at every corner.
 - The fold sinks M9/M10 have 80 um2 each instead of 168 um2. From the areas we expect their share of sigma(Vos) to rise from about 1.2 mV to 1.6 mV, and sigma(Vos) of ota_main from about 2 mV to 2.3 mV. This estimate has not been checked with a mismatch run of the block. The dc bench with 30 mismatch samples at tt gives 10.4 mV (wide) and 5.6 mV (narrow) for the whole circuit, which ota_aux dominates.
@@ -268,5 +287,6 @@ class-A slew of about 0.02 V/us at G. The attempts since, each measured with
 | 5 | input pair bulks at VDD, MSW back at 8u/8u | 9.59 us | 11.96 us | 12.94 us | not run |
 | 6 | CG 1.6 pF, CX 73 fF | 7.71 us | 10.15 us | 11.19 us | not run |
 | 7 | replica at 22u/3.5u, MPSP, MD11, MS4/MS8 at L = 0.5u | 7.54 us | 9.82 us | 10.97 us | 6.74 us |
+| 9 | CG across T1 (doc/mirror_out.md), extracted core, timed against the operating point | 12.42 us | 14.69 us | 13.79 us | 7.71 us |
 
-Attempt 4 was not kept because of its phase margin. In every attempt the worst event was the wake at VIN = 0.1 V in the wide range, except the limit cycle of attempt 3. ready_order is positive at every corner from attempt 6 on (READY rises 11.5 us after EN with HOLD = 10).
+Attempts 3 to 7 were timed against IOUT at the end of each event's window, which reads early while IOUT still drifts, and attempt 9 against the operating point of the final state, so the two are not comparable. Attempt 8, the tail of ota_main following T1, was reviewed and not built (doc/design_review.rst, T1 to T8). Attempt 4 was not kept because of its phase margin. In every attempt the worst event was the wake at VIN = 0.1 V in the wide range, except the limit cycle of attempt 3. With HOLD = 10 READY rises 11.5 us after EN, so ready_order follows settle_en.

@@ -64,6 +64,25 @@ of their own, and their gate delays and glitches are not simulated. The
 ready_fall figure is the delay of the bridge and one buffer, not of the
 sequencer's XNOR and AND3 cells.
 
+## Settling figures
+
+The settle bench is a command (benches/post/settle.py --run) that runs two
+decks at each corner with the corner's models and the listed blocks:
+
+| deck | circuit | what it gives |
+|---|---|---|
+| benches/settle_final.sp | duivi_afe with its control lines held (ENA high, PRE low), one operating point per final state | IOUT that each event settles to, for VIN 0.1 V, VDD/2 (0.325 V narrow), VDD - 0.1 V (0.55 V narrow) and 0.45 V in both ranges |
+| benches/settle.sp | duivi_cosim, the sequencer's logic in d_cosim | the transient of eleven events: seven wakes and four RANGE changes with EN high |
+
+Each event is timed from its EN or RANGE pin edge to the last exit of IOUT
+from 0.5 % of the operating point of its final state. A response that still
+creeps at the end of its 15 us window is therefore not mistaken for a settled
+one. An event that is still outside its band when its window ends counts as
+the whole window and is counted in unsettled_events. The operating points run
+in a deck of their own because a second analysis in the transient's deck
+restarts d_cosim, which then runs without its logic (READY never rose in such
+a run at tt).
+
 ## Supply figures
 
 The power bench is a command (benches/post/power.py) that runs four decks
