@@ -152,7 +152,7 @@ C {lab_pin.sym} 680 1200 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 720 1170 0 0 {name=l97 lab=PDR}
 C {lab_pin.sym} 720 1230 0 0 {name=l98 lab=GZ}
 C {lab_pin.sym} 720 1200 0 0 {name=l99 lab=VDD}
-T {about 1 MOhm with its gate held at VSS: G starts to rise smoothly through CG and RZG, so T2 turns off without a rise of IOUT, which is below 1 % within 1.5 us} 760 1180 0 0 0.2 0.2 {}
+T {about 1 MOhm with its gate held at VSS: G starts to rise smoothly through CG and RZG, so T2 turns off without a rise of IOUT} 760 1180 0 0 0.2 0.2 {}
 T {COMPENSATION OF G} 1700 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RZG w=0.8e-6 l=205e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 1 {name=l80 lab=G}

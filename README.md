@@ -5,7 +5,8 @@ It is the input stage of a current-controlled-oscillator readout in a
 duty-cycled wearable sensor hub. It draws about 4 uA, wakes in microseconds and
 offers two transconductance ranges, 1 uS (wide, VIN 0.1 V to VDD - 0.1 V) and
 2 uS (narrow, VIN 0.1 V to 0.55 V), set by feedback voltage attenuation with
-rhigh resistors. A SystemVerilog sequencer raises READY once IOUT has settled.
+rhigh resistors. A SystemVerilog sequencer raises READY a hold count of clock
+cycles after EN or a RANGE change.
 
 The main OTA compares VIN with the feedback voltage VFB and drives the common
 gate G of two matched pMOS devices. T1 sources current into node A, where the
@@ -130,7 +131,7 @@ it (doc/layout.md).
 | HOLD[3:0] | input | static | hold count in CLK cycles, at least 10, and 0 means 16 |
 | CLK | input | 1 MHz CMOS | sequencer clock, may run in power-down |
 | IOUT | output | 0 to 1.8 uA in range, below 3 uA in overload | sourced into the next stage's diode-connected nMOS |
-| READY | output | CMOS | high only while IOUT is within 0.5 % of its final value |
+| READY | output | CMOS | rises HOLD clock cycles after EN or a RANGE change and falls at once when RANGE changes; with HOLD = 10 it can rise before IOUT is within 0.5 % of its final value (ready_order, unmet) |
 
 duivi has no power-on reset of its own. The hub's power-on reset must hold EN
 low while VDD ramps.

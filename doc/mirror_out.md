@@ -155,11 +155,18 @@ channel charge out of its drain, into IOUT. The order is therefore:
   and its gate on ENA, takes back the channel charge that MBCS puts on VBC
   as it opens.
 - MPD closes and pulls GZ up through MPDR, about 1 MOhm. G follows through
-  RZG, so it starts to rise smoothly. IOUT is below 1 % of its settled value
-  1.5 us after EN falls at tt, and G is within 50 mV of VDD after about 4 us.
-  MPD is a minimum device, so the charge of its channel goes to VDD and PDR
-  rather than to GZ.
+  RZG, so it starts to rise smoothly. MPD is a minimum device, so the charge
+  of its channel goes to VDD and PDR rather than to GZ.
 
+In the mission run on the extracted core (`signoff run signoff/duivi.toml
+-j 5` on the circuit of commit 416a440, wide range, VIN = VDD/2), IOUT is
+below 1 % of its settled value 1.42 us after EN falls at tt, 1.52 us at
+ss_cold, 2.11 us at ss_hot and 1.62 us at ff_hot. No run of the project times
+this fall at other inputs. A lower input should take longer, because 1 % of
+a smaller current lies closer to the leakage that IOUT falls towards. The
+earlier figure of 1.5 us at tt came from `benches/blocks/afe_wake.sp` on the
+schematic of commit 4d2bc9f, with ideal control lines and CG from G to VDD;
+it no longer describes the circuit.
 
 In a long power-down the leakage of MBCK takes VBC towards VSS, and VBC then
 wakes from below, where MBC charges it with its full current.
