@@ -266,7 +266,7 @@ them; the last column names the test that a revised scheme must bring.
      - The proposal divided the crossover by the attenuation; in the wide
        range VFB is twice VA, so the feedback multiplies it.
      - cosmetic
-     - text corrected in doc/ota_main.md
+     - none: the proposal was not built (doc/ota_main.md, attempt 8)
      - none
 
 The review found sound: the small-signal gain of the new local loop (about
@@ -326,11 +326,12 @@ project's run that covers each finding, on the extracted core of 416a440.
        release; 9.33 us in the stand-in at ss with wcs passives, 1.32 V and
        0 C, likely more on the extracted core.
      - costs settle_en
-     - A lower precharge (about 0.6 uA) was proposed and is not built. On
-       the extracted core the wake at 0.1 V misses 10 us at tt, ss_cold and
-       ss_hot, and its last 4 us are the drift of the booster's pull-up
-       mirror (doc/ota_main.md).
-     - settle bench at every corner (settle_en, ready_order)
+     - A lower precharge (about 0.6 uA) was proposed and is not built. The
+       undershoot remains; the keeper MPBK ends the drift of the booster's
+       pull-up mirror that followed it, and the kick CKI starts the loop
+       earlier (M7).
+     - settle bench at every corner and at 1.08 V, 70 C and 1.32 V, 0 C
+       (settle_en, ready_order and their own rows)
    * - M4
      - 1/gm(T1) at 100 nA is 425 kOhm at tt, not 330 kOhm, so the zero of CG
        stays in the right half plane at some low-input corners (1.9 deg at
@@ -351,6 +352,12 @@ project's run that covers each finding, on the extracted core of 416a440.
      - stretch row
      - None in this change.
      - noise bench, stretch row noise_narrow (1056 nV/rtHz at tt)
+   * - M7
+     - CG on node A raised ota_aux's crossover (49.1 deg, ss, 1.32 V,
+       0 C); wakes slowed.
+     - blocks pm_aux, settle_en
+     - CC 8u; kicks CKI, CKP; keeper MPBK.
+     - own rows at 1.32 V, 0 C and 1.08 V, 70 C
 
 The review found sound, in its stand-in: a small-signal margin of 69.8 deg
 or more at 37 combinations of corner, supply and temperature with fc from

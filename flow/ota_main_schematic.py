@@ -95,6 +95,7 @@ section('SLEW BOOSTERS', [
     ('MSU', 'n', 'PBU', 'CU', 'VSS', 'VSS'),
     ('MPBU', 'p', 'PBU', 'PBU', 'VDD', 'VDD'),
     ('MBU', 'p', 'OI', 'PBU', 'VDD', 'VDD'),
+    ('MPBK', 'p', 'PBU', 'VBP', 'VDD', 'VDD'),
     ('MSD', 'n', 'OI', 'CD', 'VSS', 'VSS'),
 ])
 section('OUTPUT SWITCH', [

@@ -10,7 +10,8 @@ set sizes {
     MPL  {1 2}      MPO  {1 0.5}    MPD  {0.5 0.13}
 }
 
-# rhigh strings: units, w, unit l. The unit counts keep every unit near 55 um.
+# rhigh strings: units, w, unit l. The unit counts keep every unit near 55 um;
+# RKX, the kick resistor, is one short unit.
 set strings {
     RB  {7 0.5 58}
     RR  {26 0.5 52}
@@ -19,9 +20,11 @@ set strings {
     RL1 {10 0.5 49}
     RL2 {10 0.5 49}
     RO  {2 0.5 42}
+    RKX {1 0.5 10}
 }
 set cb 10
-set cc 7.5
+set cc 8
+set cki 14.2
 
 proc size {name} { dict get $::sizes $name }
 
@@ -30,20 +33,21 @@ begin ota_aux
 # FLOORPLAN
 # The rhigh strings stand at the left. nMOS feed channel N above them, pMOS
 # channel P below them. The MIMs sit right of the joins, over the channels,
-# CC first because F2 and OUT are the more sensitive nets.
+# CC first because F2 and OUT are the more sensitive nets. The kick CKI
+# stands above CC, where the cell is empty, so that the core keeps its width.
 # Tracks are 1.2 um apart, twice the usual pitch, to keep the coupling
 # between the folding, mirror and output nodes down.
 # The cascode drain D1 rises straight across channel N to its track at the
 # bottom of channel P, because a join at the columns would add some 80 um to
 # it. Its track is the lowest so that no drop from the pMOS row meets it.
-set channel_n [tracks 9.4 {IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL1 SL2 VDD} 1.2]
+set channel_n [tracks 9.4 {ENA IB SNB PB SNR VBC CAS_MID F1 SF1 F2 SF2 OUT SNO ENA_B SL1 SL2 VDD KX} 1.2]
 set channel_p [tracks 31.0 {D1 PB VBC TAIL F1 INN F2 INP SL1 SL2 OUT ENA VSS VDD} 1.2]
 set upper_y 48.0
 
 # RESISTORS
 # Each string starts at its foot. VSS ends go straight down to the rail.
 set x 2.0
-set ends {RB {VSS SNB} RR {VSS SNR} RF1 {VSS SF1} RF2 {VSS SF2} RL1 {VDD SL1} RL2 {VDD SL2} RO {VSS SNO}}
+set ends {RB {VSS SNB} RR {VSS SNR} RF1 {VSS SF1} RF2 {VSS SF2} RL1 {VDD SL1} RL2 {VDD SL2} RO {VSS SNO} RKX {ENA KX}}
 set top 0
 foreach {name spec} $strings {
     lassign $spec count w l
@@ -166,6 +170,7 @@ foreach {net port} {
 
 # MIM
 set x [expr {$column + 3.0}]
+set mim_x $x
 foreach {name size top_net bottom_net} [list CC $cc F2 OUT CB1 $cb SL1 VDD CB2 $cb SL2 VDD] {
     device $name cap_cmim $x 24.0 w $size l $size
     lassign [mim_exits $name] top_x top_y bottom_x bottom_y
@@ -178,6 +183,15 @@ foreach {name size top_net bottom_net} [list CC $cc F2 OUT CB1 $cb SL1 VDD CB2 $
     set x [expr {$bottom_x + 3.5}]
 }
 set width [expr {$x}]
+
+# CKI from KX to IB, 4 um above CC and 2 um right of it, so that its exits
+# drop beside CC's. Both drop to channel N: KX to its track, which runs to
+# RKX at the end of the resistor strings and is held to ENA by it, and IB
+# past CB1 to the IB track. The long track is thus KX, not the gate line IB.
+device CKI cap_cmim [expr {$mim_x + 2.0}] [expr {24.0 + $cc + 4.0}] w $cki l $cki
+lassign [mim_exits CKI] top_x top_y bottom_x bottom_y
+hook N KX [list $top_x $top_y]
+hook N IB [list $bottom_x $bottom_y]
 
 channel N $channel_n
 channel P $channel_p

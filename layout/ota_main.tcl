@@ -20,7 +20,7 @@ variable devices {
     RKA   rhigh 1.4   28    {ENA KA VSS}
     RKB   rhigh 1.4   28    {ENA_B KB VSS}
     CKI   cmim  10    10    {KA IB}
-    CKP   cmim  8     8     {KB VBP}
+    CKP   cmim  11    11    {KB VBP}
     CKN   cmim  11    11    {KA VBNC}
     CKO   cmim  6     6     {KB O1}
     MT    pmos  0.75  8     {TP VBP VDD VDD}
@@ -67,6 +67,7 @@ variable devices {
     MED   nmos  0.25  8     {CD CD VSS VSS}
     MSU   nmos  0.5   8     {PBU CU VSS VSS}
     MPBU  pmos  4     1     {PBU PBU VDD VDD}
+    MPBK  pmos  0.25  30    {PBU VBP VDD VDD}
     MBU   pmos  4     1     {OI PBU VDD VDD}
     MSD   nmos  0.5   8     {OI CD VSS VSS}
     MON   nmos  1     0.13  {OUT ENA OI VSS}
@@ -94,7 +95,7 @@ variable rows {
     {M7 M8 MON MSD MSS1 MSS2 MSS3 MD8 MDA MDA2 MDA3 MDD MDD2 MDD3 MEU MED MSU MD9 MD10}
     {MBU MOP MTS MPS1/2 MPS2/2 MPS2/2 MPS1/2 MSWS MFS MFU MFD MCFU MCFD MPU MPU2 MPD MPD2 MPBU MD11}
     {MP1/2 MP2/2 MP2/2 MP1/2 MSW MT M3 M4 M5 M6}
-    {MB2 MB5 MD1 MB4 MS4 MB8 MS8}
+    {MB2 MB5 MD1 MB4 MS4 MB8 MS8 MPBK}
     {CKO RKA RKB CKI CKN CKP}
 }
 

@@ -150,10 +150,10 @@ C {sg13g2_pr/rhigh.sym} 1700 600 0 0 {name=RO w=0.5e-6 l=84e-6 model=rhigh body=
 C {lab_pin.sym} 1700 570 0 1 {name=l85 lab=SNO}
 C {lab_pin.sym} 1700 630 0 1 {name=l86 lab=VSS}
 T {270 kOhm, same drop as RB} 1720 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 300 0 0 {name=CC model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 300 0 0 {name=CC model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 270 0 1 {name=l87 lab=F2}
 C {lab_pin.sym} 1900 330 0 1 {name=l88 lab=OUT}
-T {about 85 fF into the cascode source, sets GBW and PM as follower} 1920 340 0 0 0.15 0.15 {}
+T {about 95 fF into the cascode source, sets GBW and the follower PM; CG of the main loop holds node A quieter, which raises this loop's gain} 1920 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 2180 0 0 0 {name=l90 lab=ENA}
@@ -190,3 +190,11 @@ C {lab_pin.sym} 2580 400 0 0 {name=l110 lab=ENA_B}
 C {lab_pin.sym} 2620 430 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2620 400 0 1 {name=l112 lab=VSS}
 T {OUT to VSS in power-down} 2660 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 300 0 0 {name=CKI model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 270 0 1 {name=l113 lab=KX}
+C {lab_pin.sym} 2800 330 0 1 {name=l114 lab=IB}
+T {0.3 pF from ENA, through RKX, lifts the IB line to about its level at wake, where 100 nA alone took about 3 us at ss} 2820 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2800 600 0 0 {name=RKX w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 570 0 1 {name=l115 lab=ENA}
+C {lab_pin.sym} 2800 630 0 1 {name=l116 lab=KX}
+T {about 30 kOhm on the ENA side: ENA's edge stays fast and the kick lags it by about 10 ns, so in power-down it acts after the main OTA's output switch has opened; KX, not IB, carries the long wire} 2820 640 0 0 0.15 0.15 {}

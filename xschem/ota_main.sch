@@ -99,10 +99,10 @@ C {sg13g2_pr/cap_cmim.sym} 900 850 0 0 {name=CKI model=cap_cmim w=10u l=10u m=1 
 C {lab_pin.sym} 900 820 0 1 {name=l53 lab=KA}
 C {lab_pin.sym} 900 880 0 1 {name=l54 lab=IB}
 T {0.15 pF from ENA lifts the IB line to its level at wake, a little above, from where the IB diode settles fast} 940 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 850 0 0 {name=CKP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 850 0 0 {name=CKP model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 820 0 1 {name=l55 lab=KB}
 C {lab_pin.sym} 1350 880 0 1 {name=l56 lab=VBP}
-T {0.1 pF from ENA_B takes VBP down to its level at wake, a little below, from where the VBP diode settles fast} 1390 780 0 0 0.2 0.2 {}
+T {0.18 pF from ENA_B takes VBP to about its level at wake, on the fast side of the VBP diode, so the tails and the booster carry their current when the loop starts to slew} 1390 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 850 0 0 {name=CKN model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 820 0 1 {name=l57 lab=KA}
 C {lab_pin.sym} 1800 880 0 1 {name=l58 lab=VBNC}
@@ -386,83 +386,89 @@ C {lab_pin.sym} 920 4170 0 1 {name=l238 lab=VDD}
 C {lab_pin.sym} 920 4230 0 1 {name=l239 lab=OI}
 C {lab_pin.sym} 920 4200 0 1 {name=l240 lab=VDD}
 T {1:1 pull-up at the output} 940 4130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4200 0 0 {name=MSD l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1330 4200 0 0 {name=l241 lab=CD}
-C {lab_pin.sym} 1370 4170 0 1 {name=l242 lab=OI}
-C {lab_pin.sym} 1370 4230 0 1 {name=l243 lab=VSS}
-C {lab_pin.sym} 1370 4200 0 1 {name=l244 lab=VSS}
-T {twice the down excess out of the output, as MSU} 1390 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 4200 0 0 {name=MPBK l=30u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 4200 0 0 {name=l241 lab=VBP}
+C {lab_pin.sym} 1370 4170 0 1 {name=l242 lab=VDD}
+C {lab_pin.sym} 1370 4230 0 1 {name=l243 lab=PBU}
+C {lab_pin.sym} 1370 4200 0 1 {name=l244 lab=VDD}
+T {keeper, a few nA from VDD into PBU at VBP: ends the pull-up boost within a fraction of a microsecond once the error is inside the dead zone, which MPBU alone takes microseconds to do} 1390 4130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4200 0 0 {name=MSD l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 4200 0 0 {name=l245 lab=CD}
+C {lab_pin.sym} 1820 4170 0 1 {name=l246 lab=OI}
+C {lab_pin.sym} 1820 4230 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 1820 4200 0 1 {name=l248 lab=VSS}
+T {twice the down excess out of the output, as MSU} 1840 4130 0 0 0.2 0.2 {}
 T {OUTPUT SWITCH} 0 4630 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4750 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 4750 0 0 {name=l245 lab=ENA}
-C {lab_pin.sym} 20 4720 0 1 {name=l246 lab=OUT}
-C {lab_pin.sym} 20 4780 0 1 {name=l247 lab=OI}
-C {lab_pin.sym} 20 4750 0 1 {name=l248 lab=VSS}
+C {lab_pin.sym} -20 4750 0 0 {name=l249 lab=ENA}
+C {lab_pin.sym} 20 4720 0 1 {name=l250 lab=OUT}
+C {lab_pin.sym} 20 4780 0 1 {name=l251 lab=OI}
+C {lab_pin.sym} 20 4750 0 1 {name=l252 lab=VSS}
 T {output switch, opens at the edge of ENA in power-down, before the dying core can move G} 40 4680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 4750 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 4750 0 0 {name=l249 lab=ENA_B}
-C {lab_pin.sym} 470 4720 0 1 {name=l250 lab=OI}
-C {lab_pin.sym} 470 4780 0 1 {name=l251 lab=OUT}
-C {lab_pin.sym} 470 4750 0 1 {name=l252 lab=VDD}
+C {lab_pin.sym} 430 4750 0 0 {name=l253 lab=ENA_B}
+C {lab_pin.sym} 470 4720 0 1 {name=l254 lab=OI}
+C {lab_pin.sym} 470 4780 0 1 {name=l255 lab=OUT}
+C {lab_pin.sym} 470 4750 0 1 {name=l256 lab=VDD}
 T {output switch, pMOS half} 490 4680 0 0 0.2 0.2 {}
 T {POWER-DOWN} 0 5180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5300 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 5300 0 0 {name=l253 lab=ENA}
-C {lab_pin.sym} 20 5270 0 1 {name=l254 lab=VDD}
-C {lab_pin.sym} 20 5330 0 1 {name=l255 lab=VBP}
-C {lab_pin.sym} 20 5300 0 1 {name=l256 lab=VDD}
+C {lab_pin.sym} -20 5300 0 0 {name=l257 lab=ENA}
+C {lab_pin.sym} 20 5270 0 1 {name=l258 lab=VDD}
+C {lab_pin.sym} 20 5330 0 1 {name=l259 lab=VBP}
+C {lab_pin.sym} 20 5300 0 1 {name=l260 lab=VDD}
 T {minimum switch} 40 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 5300 0 0 {name=MD4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 430 5300 0 0 {name=l257 lab=ENA_B}
-C {lab_pin.sym} 470 5270 0 1 {name=l258 lab=IB}
-C {lab_pin.sym} 470 5330 0 1 {name=l259 lab=VSS}
-C {lab_pin.sym} 470 5300 0 1 {name=l260 lab=VSS}
+C {lab_pin.sym} 430 5300 0 0 {name=l261 lab=ENA_B}
+C {lab_pin.sym} 470 5270 0 1 {name=l262 lab=IB}
+C {lab_pin.sym} 470 5330 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 470 5300 0 1 {name=l264 lab=VSS}
 T {minimum switch} 490 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 5300 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 5300 0 0 {name=l261 lab=ENA_B}
-C {lab_pin.sym} 920 5270 0 1 {name=l262 lab=NS}
-C {lab_pin.sym} 920 5330 0 1 {name=l263 lab=VSS}
-C {lab_pin.sym} 920 5300 0 1 {name=l264 lab=VSS}
+C {lab_pin.sym} 880 5300 0 0 {name=l265 lab=ENA_B}
+C {lab_pin.sym} 920 5270 0 1 {name=l266 lab=NS}
+C {lab_pin.sym} 920 5330 0 1 {name=l267 lab=VSS}
+C {lab_pin.sym} 920 5300 0 1 {name=l268 lab=VSS}
 T {minimum switch} 940 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 5300 0 0 {name=MD8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1330 5300 0 0 {name=l265 lab=ENA_B}
-C {lab_pin.sym} 1370 5270 0 1 {name=l266 lab=NSS}
-C {lab_pin.sym} 1370 5330 0 1 {name=l267 lab=VSS}
-C {lab_pin.sym} 1370 5300 0 1 {name=l268 lab=VSS}
+C {lab_pin.sym} 1330 5300 0 0 {name=l269 lab=ENA_B}
+C {lab_pin.sym} 1370 5270 0 1 {name=l270 lab=NSS}
+C {lab_pin.sym} 1370 5330 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 1370 5300 0 1 {name=l272 lab=VSS}
 T {minimum switch} 1390 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 5300 0 0 {name=MD9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 5300 0 0 {name=l269 lab=ENA_B}
-C {lab_pin.sym} 1820 5270 0 1 {name=l270 lab=CU}
-C {lab_pin.sym} 1820 5330 0 1 {name=l271 lab=VSS}
-C {lab_pin.sym} 1820 5300 0 1 {name=l272 lab=VSS}
+C {lab_pin.sym} 1780 5300 0 0 {name=l273 lab=ENA_B}
+C {lab_pin.sym} 1820 5270 0 1 {name=l274 lab=CU}
+C {lab_pin.sym} 1820 5330 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 1820 5300 0 1 {name=l276 lab=VSS}
 T {minimum switch} 1840 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 5300 0 0 {name=MD10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2230 5300 0 0 {name=l273 lab=ENA_B}
-C {lab_pin.sym} 2270 5270 0 1 {name=l274 lab=CD}
-C {lab_pin.sym} 2270 5330 0 1 {name=l275 lab=VSS}
-C {lab_pin.sym} 2270 5300 0 1 {name=l276 lab=VSS}
+C {lab_pin.sym} 2230 5300 0 0 {name=l277 lab=ENA_B}
+C {lab_pin.sym} 2270 5270 0 1 {name=l278 lab=CD}
+C {lab_pin.sym} 2270 5330 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 2270 5300 0 1 {name=l280 lab=VSS}
 T {minimum switch} 2290 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 5300 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 5300 0 0 {name=l277 lab=ENA_B}
-C {lab_pin.sym} 2720 5270 0 1 {name=l278 lab=VBNC}
-C {lab_pin.sym} 2720 5330 0 1 {name=l279 lab=VSS}
-C {lab_pin.sym} 2720 5300 0 1 {name=l280 lab=VSS}
+C {lab_pin.sym} 2680 5300 0 0 {name=l281 lab=ENA_B}
+C {lab_pin.sym} 2720 5270 0 1 {name=l282 lab=VBNC}
+C {lab_pin.sym} 2720 5330 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 2720 5300 0 1 {name=l284 lab=VSS}
 T {minimum switch} 2740 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3150 5300 0 0 {name=MS4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3130 5300 0 0 {name=l281 lab=ENA_B}
-C {lab_pin.sym} 3170 5270 0 1 {name=l282 lab=SB4}
-C {lab_pin.sym} 3170 5330 0 1 {name=l283 lab=VBPC}
-C {lab_pin.sym} 3170 5300 0 1 {name=l284 lab=VDD}
+C {lab_pin.sym} 3130 5300 0 0 {name=l285 lab=ENA_B}
+C {lab_pin.sym} 3170 5270 0 1 {name=l286 lab=SB4}
+C {lab_pin.sym} 3170 5330 0 1 {name=l287 lab=VBPC}
+C {lab_pin.sym} 3170 5300 0 1 {name=l288 lab=VDD}
 T {VBPC diode switch at the drain, open in power-down so VBPC holds its level; L=0.5u leaks less than MB3, so VBPC drifts down in a long power-down} 3190 5230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5600 0 0 {name=MS8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 5600 0 0 {name=l285 lab=ENA_B}
-C {lab_pin.sym} 20 5570 0 1 {name=l286 lab=SB8}
-C {lab_pin.sym} 20 5630 0 1 {name=l287 lab=VREF}
-C {lab_pin.sym} 20 5600 0 1 {name=l288 lab=VDD}
+C {lab_pin.sym} -20 5600 0 0 {name=l289 lab=ENA_B}
+C {lab_pin.sym} 20 5570 0 1 {name=l290 lab=SB8}
+C {lab_pin.sym} 20 5630 0 1 {name=l291 lab=VREF}
+C {lab_pin.sym} 20 5600 0 1 {name=l292 lab=VDD}
 T {VREF diode switch at the drain, as MS4, with MB7 taking VREF down} 40 5530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 5600 0 0 {name=MD11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 5600 0 0 {name=l289 lab=ENA}
-C {lab_pin.sym} 470 5570 0 1 {name=l290 lab=VDD}
-C {lab_pin.sym} 470 5630 0 1 {name=l291 lab=PFS}
-C {lab_pin.sym} 470 5600 0 1 {name=l292 lab=VDD}
+C {lab_pin.sym} 430 5600 0 0 {name=l293 lab=ENA}
+C {lab_pin.sym} 470 5570 0 1 {name=l294 lab=VDD}
+C {lab_pin.sym} 470 5630 0 1 {name=l295 lab=PFS}
+C {lab_pin.sym} 470 5600 0 1 {name=l296 lab=VDD}
 T {PFS to VDD in power-down: with VBPC low the fold cascodes conduct, and the fold sources must be off} 490 5530 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ layout/ota_main.tcl draws the cell in seven rows of devices from the kit's Magic
 - the nMOS cascodes M7 and M8, the output switch MON and MSD, then the nMOS devices of the slew booster
 - MBU and MOP, then the pMOS devices of the slew booster and MD11
 - the pMOS core: the pMOS input pair, MSW, MT, the load mirror M3/M4 and the cascodes M5/M6
-- bias pMOS (MB2, MB4, MB5, MB8 and the switches MS4, MS8)
+- bias pMOS (MB2, MB4, MB5, MB8, the switches MS4, MS8 and the booster's keeper MPBK)
 - CKO, RKA, RKB and the kick capacitors CKI, CKN and CKP along the top edge
 
 Devices on the signal path stand at the left end of their rows, next to the trunks, and the bias devices further right. Above each row a channel holds one horizontal Metal2 track per net at a 0.6 um pitch, and every terminal rises to its track on a Metal3 stub. The inputs, OUT, and the folding and output nodes (INP, INN, OUT, OI, O1, NF1, NF2, PF1, PF2, PBU and TN) have an empty track on either side. Nets that meet in more than one channel, and the ports, join through vertical Metal3 trunks at the left edge. The trunks of OUT, INN, INP, NF2, NF1, PF2 and PF1 stand last, in that order next to the rows, at a 2 um pitch, and the other spaced nets have two empty trunk places on either side. The rings of a row are joined by a Metal1 bar along the bottom of the row, which is tapped to the channel. MPS1, MPS2 and MSWS have their bulk at TPS, so they form a group of their own with a separate bar and 1.2 um clear on each side of it.
@@ -34,15 +34,15 @@ VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bott
 | Port | Centre (um) |
 |------|-------------|
 | INP | 35.6, 3.0 |
-| INN | 33.6, 154.24 |
-| OUT | 31.6, 154.24 |
-| IB | 5.0, 154.24 |
-| ENA | 7.0, 154.24 |
-| ENA_B | 9.0, 154.24 |
+| INN | 33.6, 156.04 |
+| OUT | 31.6, 156.04 |
+| IB | 5.0, 156.04 |
+| ENA | 7.0, 156.04 |
+| ENA_B | 9.0, 156.04 |
 
-The cell is 204.04 um x 156.99 um.
+The cell is 204.04 um x 158.79 um.
 
-Routing inside the cell uses Metal1 to Metal3. The capacitor plates are brought down to Metal3 beside each capacitor, the top plate through a TopMetal1 tab and TopVia1 on its left and the bottom plate through a Metal5 tab on its right. Each of these via stacks has a Metal4 pad of 0.29 um by 0.89 um, so Metal4 at the top level must keep clear of the eight pads between x = 48 um and 171.5 um, y = 135.5 um and 141 um.
+Routing inside the cell uses Metal1 to Metal3. The capacitor plates are brought down to Metal3 beside each capacitor, the top plate through a TopMetal1 tab and TopVia1 on its left and the bottom plate through a Metal5 tab on its right. Each of these via stacks has a Metal4 pad of 0.29 um by 0.89 um, so Metal4 at the top level must keep clear of the eight pads between x = 48 um and 174.5 um, y = 137.5 um and 142.7 um.
 
 ### Kit notes
 
@@ -93,7 +93,7 @@ VDD and VSS are Metal2 rails, 2 um wide, over the full width at the top and bott
 
 ## ota_aux
 
-From left to right the cell holds the rhigh strings, the two transistor rows with their channels, the join and port columns, and the MIMs CC, CB1 and CB2 over the channels. The nMOS row stands on the VSS rail and feeds channel N above it. The pMOS row stands above channel P and feeds it from above, and the pMOS wells and VDD terminals join a VDD track there, which rises to the rail on its column. The strings stand on the VSS rail and drop into channel N, from their feet or from their heads.
+From left to right the cell holds the rhigh strings, the two transistor rows with their channels, the join and port columns, and the MIMs CC, CB1 and CB2 over the channels, with the kick capacitor CKI above CC. The nMOS row stands on the VSS rail and feeds channel N above it. The pMOS row stands above channel P and feeds it from above, and the pMOS wells and VDD terminals join a VDD track there, which rises to the rail on its column. The strings stand on the VSS rail and drop into channel N, from their feet or from their heads.
 
 The loop margins of the core depend on a few nodes of this cell more than on any other wiring, so the rows are arranged around them:
 
@@ -101,6 +101,7 @@ The loop margins of the core depend on a few nodes of this cell more than on any
 - D1 rises from MNC1 straight across channel N to the lowest track of channel P, instead of joining at the columns.
 - The input pair (MPT, the dummies and MP1/MP2) stands at the right end of the upper row, next to the columns, so that INP (node A) and INN are short.
 - Both channels have a 1.2 um pitch.
+- The kick CKI stands 2 um right of CC and 4 um above it, in the empty upper part of the cell, so the core keeps its width. Its plates drop to channel N: one to the IB track, the other to KX, whose track runs to RKX at the end of the strings. RKX ties KX to ENA, so the long wire is KX, held by 30 kOhm and 0.3 pF, and the gate line IB gets no new wire beyond its drop.
 
 | String | Units | w (um) | Unit l (um) | Ends |
 |--------|-------|--------|-------------|------|
@@ -109,8 +110,9 @@ The loop margins of the core depend on a few nodes of this cell more than on any
 | RF1, RF2 | 7 | 1 | 57.57 | VSS, SF1 or SF2 |
 | RL1, RL2 | 10 | 0.5 | 49 | VDD, SL1 or SL2 |
 | RO | 2 | 0.5 | 42 | VSS, SNO |
+| RKX | 1 | 0.5 | 10 | ENA, KX |
 
-The unit counts keep every unit near 55 um, so the strings fit the height of the cell. RF1 and RF2 come to 402.99 um against 403 um.
+The unit counts keep every unit near 55 um, so the strings fit the height of the cell; RKX is one short unit. RF1 and RF2 come to 402.99 um against 403 um.
 
 ### Matching
 
@@ -120,14 +122,14 @@ MP1 and MP2 (12u/1.5u, ng=2) are drawn as four 6u/1.5u fingers in the order MP1A
 
 | Port | Centre (um) |
 |------|-------------|
-| INP | 294.19, 3.0 |
-| INN | 294.99, 3.0 |
-| OUT | 295.79, 3.0 |
-| IB | 296.59, 3.0 |
-| ENA | 297.39, 3.0 |
-| ENA_B | 298.19, 3.0 |
+| INP | 298.81, 3.0 |
+| INN | 299.61, 3.0 |
+| OUT | 300.41, 3.0 |
+| IB | 301.21, 3.0 |
+| ENA | 302.01, 3.0 |
+| ENA_B | 302.81, 3.0 |
 
-The cell is 353.59 um x 67.48 um.
+The cell is 358.71 um x 67.48 um.
 
 ## atten
 
@@ -221,18 +223,18 @@ A port used by one block only runs on its Metal3 column straight to the nearer e
 | Port | Layer | Edge | x (um) |
 |------|-------|------|--------|
 | VIN, GX, IBM | Metal3 | top | 170.44, 172.44, 199.04 |
-| IPRE, VCLR, VBC | Metal3 | top | 387.24, 388.04, 388.84 |
-| PRE, IOUT, G | Metal3 | top | 391.24, 392.04, 393.64 |
+| IPRE, VCLR, VBC | Metal3 | top | 366.84, 367.64, 368.44 |
+| PRE, IOUT, G | Metal3 | top | 370.84, 371.64, 373.24 |
 | ENA_B, ENA | Metal3 | bottom | 195.04, 197.04 |
 | FB | Metal3 | bottom | 287.84 |
 | RNG, RNG_B | Metal3 | bottom | 291.84, 292.64 |
 | VSS | Metal3 | bottom | 319.04 |
-| IBA, FBX | Metal3 | bottom | 378.54, 379.34 |
-| VDD | Metal4 | left | y = 163.99 |
+| IBA, FBX | Metal3 | bottom | 379.04, 379.84 |
+| VDD | Metal4 | left | y = 165.79 |
 
 Magic drops the pSD over an rhigh body when a generated cell is written to GDS a second time in one session. The top script therefore mutes the block scripts' own `gds write` while it sources them.
 
-The cell is 675.13 um x 180.79 um (122057 um2, duivi_core.area_um2 of the sign-off run below). `make layout-png` draws doc/layout_duivi_core.png from build/layout/duivi_core.gds.
+The cell is 680.25 um x 182.59 um (124207 um2, duivi_core.area_um2 of the sign-off run below). `make layout-png` draws doc/layout_duivi_core.png from build/layout/duivi_core.gds.
 
 ![duivi_core](layout_duivi_core.png)
 
@@ -303,7 +305,7 @@ was 7.57 us at tt and 12.57 us at ss_hot.
 
 - At wake, IOUT of the extracted core spikes to +5.4 uA 1.4 ns after EN rises and to -6.3 uA at the release of PRE, each for a few nanoseconds (`make demo`, mission bench at tt, layout of commit 4c75f86). The schematic shows neither. PRE's port column in mirror_out runs beside IOUT's up to the top edge (6.6 fF between the two nets), so each edge of PRE couples into the next stage. Both spikes fall while READY is low, and no row judges them. A VSS column between the two is the next step.
 - FB and FBX carry 153 fF together. About 100 fF of it is ota_main's INP: three channel tracks across the pair rows, its trunk, and the gate contacts of MN1, MP1, MNS1 and MPS1 beside their tap rings. Less of it would need the pair rows of ota_main redrawn around a local INP and INN trunk.
-- The area is 122057 um2 against the core_area limit of 125000 um2, so a wider channel pitch in ota_main does not fit without a new floorplan.
+- The area is 124207 um2 against the core_area limit of 125000 um2, so a wider channel pitch in ota_main does not fit without a new floorplan.
 
 ## Sign-off of ota_aux, atten, mirror_out and duivi_core
 
@@ -318,14 +320,14 @@ Each cell was checked alone in a scratch signoff project outside the repository,
 
 The wiring figures are capacitance only. The areas are CELL.area_um2 of the same runs. The spec check of that project has no rows and was not counted.
 
-The present layout (the circuit of commit 416a440, `make netlists layout`) was signed off as a whole with `signoff run signoff/duivi_core.toml`, which ended in SIGNOFF PASS. The blocks were not checked alone again.
+The present layout (`make netlists layout` on the circuit with ota_aux's kick CKI and RKX, CC at 8u, and ota_main's MPBK and CKP at 11u) was signed off as a whole with `signoff run signoff/duivi_core.toml`, which ended in SIGNOFF PASS. The blocks were not checked alone again.
 
 | Check | Result |
 |-------|--------|
 | drc | pass, no violation |
-| lvs | pass, 161 devices and 18 ports match |
-| pex | 4503 fF of wiring (extracted, capacitance only) |
-| spec | core_area 122057 um2 (at most 125000), core_gm_ratio 1.9987 to 1.9995 over the three corners |
+| lvs | pass, 164 devices and 18 ports match |
+| pex | 4595 fF of wiring (extracted, capacitance only) |
+| spec | core_area 124207 um2 (at most 125000), core_gm_ratio 1.9987 to 1.9995 over the three corners |
 
 ## Kit rules
 
@@ -376,3 +378,15 @@ signoff/duivi_core.toml requires.
   (doc/mirror_out.md).
 - **Loop margins of the first floorplan.** See "Parasitics and loop margins"
   and "Compensation for the drawn core" above.
+- **Kick wire on ota_aux's IB line.** The first drawing of ota_aux's kick put
+  RKX on the IB side, so that the wire from CKI to RKX, along the top track
+  of channel N, hung on the gate line IB through 30 kOhm. Its couplings of
+  about 1 fF each to D1 and to FBX took the follower margin with slow MOS
+  and wcs passives at 1.32 V and 0 C (narrow, VIN = 0.1 V) to 23.9 deg with
+  a crossover of 7.7 MHz (`signoff run signoff/duivi.toml -j 6`, extracted
+  core). In that run's loop deck, with the wire's coupling capacitors taken
+  out of the netlist the margin was 56.4 deg, with RKX shorted 56.0 deg, and
+  with CKI cut to 0.5u x 0.5u still 22.3 deg. Fix: RKX on the ENA side, so
+  the long wire is KX, held by RKX and CKI, and CKI's other plate drops
+  straight to the IB track; `signoff sim` of the loop bench there gave
+  56.3 deg.

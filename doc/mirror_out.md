@@ -80,24 +80,26 @@ left or the right half plane by corner, and moves into the left half plane
 near 1 MHz at the top, where 1/gm(T1) is about 70 kOhm. A larger RZG
 decouples CG above 1/(2 pi RZG CG) and lets the top crossover rise again.
 
-Loop bench on the extracted core (`signoff run signoff/duivi.toml -j 5` on
-the circuit of commit 416a440), crossover at VIN = 0.1 V and at full scale,
-and the worst margin over low, mid and full-scale input:
+Loop bench on the extracted core (`signoff run signoff/duivi.toml -j 6` on
+the present circuit), crossover at VIN = 0.1 V and at full scale, and the
+worst margin over low, mid and full-scale input:
 
 | corner | wide fc | wide PM | narrow fc | narrow PM |
 |---|---|---|---|---|
-| tt | 125 kHz to 279 kHz | 65.6 deg | 147 kHz to 236 kHz | 70.4 deg |
-| ss_cold | 120 kHz to 239 kHz | 66.4 deg | 141 kHz to 195 kHz | 72.5 deg |
-| ss_hot | 92 kHz to 194 kHz | 67.0 deg | 110 kHz to 167 kHz | 73.2 deg |
-| ff_hot | 137 kHz to 313 kHz | 55.8 deg | 151 kHz to 249 kHz | 65.8 deg |
-| tt, 1.32 V, 0 C | 152 kHz to 368 kHz | 62.9 deg | 176 kHz to 284 kHz | 68.6 deg |
-| ss (wcs), 1.32 V, 0 C | 146 kHz to 364 kHz | 62.9 deg | 169 kHz to 278 kHz | 70.2 deg |
-| ff (bcs), 1.32 V, 0 C | 153 kHz to 356 kHz | 61.0 deg | 179 kHz to 283 kHz | 67.5 deg |
+| tt | 125 kHz to 279 kHz | 64.9 deg | 147 kHz to 236 kHz | 70.1 deg |
+| ss_cold | 120 kHz to 239 kHz | 65.9 deg | 141 kHz to 195 kHz | 72.2 deg |
+| ss_hot | 93 kHz to 194 kHz | 66.3 deg | 111 kHz to 167 kHz | 73.0 deg |
+| ff_hot | 134 kHz to 310 kHz | 57.1 deg | 150 kHz to 246 kHz | 66.8 deg |
+| tt, 1.32 V, 0 C | 152 kHz to 369 kHz | 62.3 deg | 176 kHz to 284 kHz | 68.3 deg |
+| ss (wcs), 1.32 V, 0 C | 146 kHz to 364 kHz | 62.4 deg | 169 kHz to 278 kHz | 69.8 deg |
+| ff (bcs), 1.32 V, 0 C | 153 kHz to 356 kHz | 59.8 deg | 179 kHz to 283 kHz | 67.0 deg |
 
-The crossover now spans 92 kHz to 368 kHz over every corner and input, four
-times, against fourteen times before. The least margin is at mid and full
-scale in the wide range at ff_hot, where ota_aux's own loop has its least
-margin too (57.5 deg).
+The crossover spans 93 kHz to 369 kHz over every corner and input, four
+times, against fourteen times with CG to VDD. The least margin is at mid and
+full scale in the wide range at ff_hot, where ota_aux's own loop has its
+least margin too (57.9 deg as follower). CG and RZG also load node A, the
+input of ota_aux, which raises ota_aux's loop gain; ota_aux's CC pays for it
+(doc/ota_aux.md).
 
 ## Clamp of G
 
@@ -159,9 +161,9 @@ channel charge out of its drain, into IOUT. The order is therefore:
   of its channel goes to VDD and PDR rather than to GZ.
 
 In the mission run on the extracted core (`signoff run signoff/duivi.toml
--j 5` on the circuit of commit 416a440, wide range, VIN = VDD/2), IOUT is
-below 1 % of its settled value 1.42 us after EN falls at tt, 1.52 us at
-ss_cold, 2.11 us at ss_hot and 1.62 us at ff_hot. No run of the project times
+-j 6` on the present circuit, wide range, VIN = VDD/2), IOUT is below 1 % of
+its settled value 1.42 us after EN falls at tt, 1.52 us at ss_cold, 2.10 us
+at ss_hot and 1.62 us at ff_hot, read from the run's mission.txt. No run of the project times
 this fall at other inputs. A lower input should take longer, because 1 % of
 a smaller current lies closer to the leakage that IOUT falls towards. The
 earlier figure of 1.5 us at tt came from `benches/blocks/afe_wake.sp` on the
@@ -224,9 +226,11 @@ peak was 1.004. A delay of that length on MPD's gate needs about 0.5 us of RC,
 which at wake would also hold MPD on against the precharge of G, so it was not
 built; an asymmetric delay (slow on, fast off) is the next step.
 
-On the extracted core the ratio is 1.080 to 1.098 in the mission bench
-(signoff run of 416a440), and it was 1.10 to 1.13 while CG ran from G to VDD
-(signoff run of bf2f2bf). The
+On the extracted core the ratio is 1.083 to 1.102 in the mission bench
+(`signoff run signoff/duivi.toml -j 6` on the present circuit). It was 1.080
+to 1.098 before ota_aux's kick, CKP at 0.18 pF and the keeper MPBK (signoff
+run of 416a440), and 1.10 to 1.13 while CG ran from G to VDD (signoff run of
+bf2f2bf). The
 power-down deck above, run on the extracted core of commit bf2f2bf at tt
 with both control lines falling together in 1 ns, gave 1.208. With the
 netlist's coupling capacitors between ENA or ENA_B and every net but the

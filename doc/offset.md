@@ -27,14 +27,18 @@ build/blocks must hold a .spiceinit that loads the kit's OSDI models (psp103, r3
 
 | Block | Figure (sigma of 30) | Share of VIN offset, wide | Share of VIN offset, narrow | Budget |
 |-------|----------------------|---------------------------|-----------------------------|--------|
-| ota_main | 1.22 mV input offset | 1.22 mV | 1.23 mV | 2.0 mV |
+| ota_main, the block of that time | 1.22 mV input offset | 1.22 mV | 1.23 mV | 2.0 mV |
+| ota_main, present block | 3.06 mV input offset (wide), 2.96 mV (narrow) | 3.06 mV | 2.96 mV | 2.0 mV |
 | ota_aux, previous sizes | 5.10 mV as follower, 5.12 mV as gain of two | 10.23 mV | 5.10 mV | 1.0 mV at its input |
 | ota_aux, present sizes | 0.97 mV as follower, 0.97 mV as gain of two | 1.94 mV | 0.97 mV | 1.0 mV at its input |
 | T2/T1 of mirror_out | 0.43 % ratio, 1.2 nA offset current | 1.22 mV | 0.70 mV | 0.5 mV |
 | attenuator | 0.098 % on 1 + R1/R2 (2.004 MOhm in total) | none | none | |
-| Sum of squares, present sizes | | 2.6 mV | 1.7 mV | 2.9 mV |
+| Sum of squares, ota_main of that time | | 2.6 mV | 1.7 mV | 2.9 mV |
+| Sum of squares, present blocks | | 3.8 mV | 3.2 mV | 2.9 mV |
 
 The gain-of-two error of ota_aux has a sigma of 0.099 %, which is the ratio error of the attenuator. The wide gain error of the converter follows it, and gm_ratio in the mismatch run stays between 1.9937 and 2.0044.
+
+The present ota_main row comes from ota_main_offset.sp on seeds 1 to 30 on the schematic of the circuit with the keeper MPBK (3.05 mV without it, same draws, so the keeper moves only the mean, by -0.14 mV). Its share is dominated by the fold sinks M9 and M10. With the instance parameter mm_ok=0 on every device but one group, the same 30 seeds gave 2.88 mV for M9 and M10 alone, 0.69 mV for the load mirror and the cascodes, 0.59 mV for the pairs with the steering and 0.02 mV for the booster. The sinks carry 80 nA against 24 nA in each pair device, all in weak inversion, so a sink's Vt error reaches the input about 3.3 times over. They went from 168 um2 at L = 24u to 40 um2 at L = 8u on the IB line for a fast wake (doc/ota_main.md), and no mismatch run checked that step; the estimate of 1.6 mV written then was wrong.
 
 T2/T1 takes more than its budget. Its ratio moves with the current because T1 and T2 run in weak inversion at the bottom of the range and in strong inversion at the top, so the Vt and beta mismatch weigh differently along the line. The best fit turns that into an intercept of 1.2 nA. Longer or larger T1 and T2 would cut it, which is a change to mirror_out.
 

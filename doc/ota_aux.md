@@ -13,6 +13,8 @@ ota_aux is the auxiliary amplifier of the attenuator. It is a pMOS-input folded-
 
 In power-down IB carries nothing, PB, D1 and O1 are pulled to VDD, and IB, VBC and OUT are pulled to VSS, so every gate sits at a rail.
 
+At wake CKI (0.3 pF) kicks the IB line from VSS to about its level, through RKX (about 30 kOhm) from ENA. Above its level the IB diode MNB takes the excess away quickly, while from VSS the 100 nA of IB alone had to charge about 0.45 pF of gate, which took about 3 us at ss at 1.32 V and 0 C. Until then FB stays near VSS and the main loop cannot act, so the kick shortens every wake of the converter (doc/ota_main.md). RKX keeps the load of CKI off ENA's edge and delays the kick by about 10 ns, so that in power-down, where the same edge takes IB below VSS for a moment, it comes after ota_main's output switch has opened.
+
 ## Design
 
 The IB diode (MNB) drives the folding sinks, the output sink and MNR. MNR pulls a reference current out of the pMOS diode MPB, and PB biases the tail and the cascode bias branch. The cascode bias is a two-transistor stack (MNK1 on MNK2) that places F1 and F2 near 0.25 V.
@@ -24,7 +26,7 @@ The stage is sized for a sigma(Vos) of about 1 mV. The input pair runs in weak i
 
 The pair's bulk is tied to VDD. The body effect raises its VSG by 0.1 V to 0.15 V, which leaves room for the sink drop at the bottom of the input range. The top of the range (INP = 0.49 V at 1.08 V) still leaves 0.2 V across the tail.
 
-Compensation is indirect. CC (about 85 fF) runs from OUT to F2, the low-impedance source of the output cascode MNC2, so the compensation current reaches O1 through the cascode. The cascode's gm against CC in series with the load sets a pole pair near 10 MHz, and the follower crossover must stay well below it. The larger pair adds phase lag near the crossover (see the failures below), which the output sink's current of 450 nA and the larger CC pay for.
+Compensation is indirect. CC (about 95 fF) runs from OUT to F2, the low-impedance source of the output cascode MNC2, so the compensation current reaches O1 through the cascode. The cascode's gm against CC in series with the load sets a pole pair near 10 MHz, and the follower crossover must stay well below it. The larger pair adds phase lag near the crossover (see the failures below), which the output sink's current of 450 nA and the larger CC pay for. Node A, the non-inverting input, is not a quiet node: the tail of the pair couples the input's movement into it through the gate capacitance of MP2, and how far A follows lowers the loop gain. The main loop's CG and RZG load node A (doc/mirror_out.md), hold it quieter and so raise the follower crossover by about 9 %, which CC at 8u takes back.
 
 | Device | W/L | Current (tt) | Reason |
 |--------|-----|--------------|--------|
@@ -45,31 +47,33 @@ Compensation is indirect. CC (about 85 fF) runs from OUT to F2, the low-impedanc
 | CB1, CB2 | 10u x 10u cap_cmim | | bypass RL1/RL2 above 0.7 MHz |
 | MPO | 1u/0.5u | 454 nA + divider | pull-up, VSG above 0.3 V keeps MPL2 in saturation |
 | MNO, RO | 2.8u/4u, rhigh 0.5u/84u | 454 nA | output sink, gm2 for the follower PM |
-| CC | 7.5u x 7.5u cap_cmim | | sets GBW and the follower PM |
+| CC | 8u x 8u cap_cmim | | sets GBW and the follower PM |
+| CKI | 14.2u x 14.2u cap_cmim (0.3 pF) | | kicks IB to its level at wake |
+| RKX | rhigh 0.5u/10u, about 30 kOhm | | keeps CKI off ENA's edge, delays the kick by about 10 ns |
 
 At ff_hot in the wide range R1 + R2 is 1.36 MOhm (atten_ratio.sp at ff_hot), so MPO sources 0.9 uA into the divider plus the output sink at VFB = VDD - 0.1 V. The wide transfer of ota_aux_dc reaches that point at every corner (INL below 0.03 %).
 
 ## Figures
 
-All figures are from the schematic netlist (build/netlist/ota_aux.spice written by `make netlists`) with the real attenuator netlist as load. The benches are in benches/blocks, and the corner decks are the benches with the model block, VDD and temperature replaced. Corners: tt is mos_tt, 1.2 V, 27 C. ss_hot is mos_ss, res_wcs, cap_wcs, 1.08 V, 70 C. ss_cold is the same at 0 C. ff_hot is mos_ff, res_bcs, cap_bcs, 1.32 V, 70 C. The before column is the schematic of commit 82e2015 run on the same benches. sigma(Vos) comes from ota_aux_offset.sp on seeds 1 to 30 at tt with mos_tt_mismatch and res_typ_mismatch (doc/offset.md).
+All figures are from the schematic netlist (build/netlist/ota_aux.spice written by `make netlists`) with the real attenuator netlist as load. The benches are in benches/blocks, and the corner decks are the benches with the model block, VDD and temperature replaced. Corners: tt is mos_tt, 1.2 V, 27 C. ss_hot is mos_ss, res_wcs, cap_wcs, 1.08 V, 70 C. ss_cold is the same at 0 C. ff_hot is mos_ff, res_bcs, cap_bcs, 1.32 V, 70 C. The before column is the schematic of commit 82e2015 run on the same benches. The now column is the present schematic (CC at 8u, CKI and RKX): ota_aux_loop, ota_aux_wake and ota_aux_step were run on it, and the rows of ota_aux_offset and ota_aux_dc come from the schematic before CC and CKI changed, which neither bench sees (no DC path, and mismatch of the pair and the mirrors only). sigma(Vos) comes from ota_aux_offset.sp on seeds 1 to 30 at tt with mos_tt_mismatch and res_typ_mismatch (doc/offset.md).
 
-| Figure | Bench | Target | Before tt / ss_hot / ff_hot | After tt / ss_hot / ff_hot |
+| Figure | Bench | Target | Before tt / ss_hot / ff_hot | Now tt / ss_hot / ff_hot |
 |--------|-------|--------|-----------------------------|----------------------------|
 | sigma(Vos), follower | ota_aux_offset | about 1 mV | 5.10 mV (tt) | 0.97 mV (tt) |
 | sigma(Vos), gain of two | ota_aux_offset | | 5.12 mV (tt) | 0.97 mV (tt) |
-| Wake to 1 % of 0.6 V (wide) | ota_aux_wake | about 1 us | 1.25 / 1.46 / 1.02 us | 1.53 / 1.71 / 1.30 us |
-| Closed-loop BW, wide | ota_aux_loop | >= 3 MHz | 3.09 / 2.34 / 3.40 MHz | 3.00 / 2.60 / 2.71 MHz |
-| Closed-loop BW, narrow | ota_aux_loop | | 12.2 / 7.2 / 12.9 MHz | 12.9 / 11.0 / 9.4 MHz |
-| PM, follower (narrow) | ota_aux_loop | >= 60 deg | 66.9 / 70.7 / 60.8 deg | 62.3 / 62.3 / 61.7 deg |
-| PM, gain of two (wide) | ota_aux_loop | >= 55 deg | 79.4 / 80.7 / 74.1 deg | 67.7 / 69.3 / 64.5 deg |
+| Wake to 1 % of 0.6 V (wide) | ota_aux_wake | about 1 us | 1.25 / 1.46 / 1.02 us | 0.94 / 1.45 / 0.75 us |
+| Closed-loop BW, wide | ota_aux_loop | >= 3 MHz | 3.09 / 2.34 / 3.40 MHz | 2.62 / 2.26 / 2.35 MHz |
+| Closed-loop BW, narrow | ota_aux_loop | | 12.2 / 7.2 / 12.9 MHz | 12.3 / 10.4 / 9.0 MHz |
+| PM, follower (narrow) | ota_aux_loop | >= 60 deg | 66.9 / 70.7 / 60.8 deg | 68.5 / 68.5 / 68.0 deg |
+| PM, gain of two (wide) | ota_aux_loop | >= 55 deg | 79.4 / 80.7 / 74.1 deg | 72.8 / 75.5 / 68.4 deg |
 | Minimum A0 | ota_aux_loop | >= 60 dB | 59.8 / 56.2 / 55.9 dB | 58.4 / 56.0 / 48.6 dB |
 | Supply current, narrow | ota_aux_dc | 0.6 uA | 0.81 / 0.81 / 0.82 uA | 0.96 / 0.96 / 0.95 uA |
 | Supply current, wide | ota_aux_dc | | 1.15 / 1.11 / 1.29 uA | 1.28 / 1.25 / 1.42 uA |
 | Power-down current (with atten) | ota_aux_dc | < 5 nA | 0.30 / 0.48 / 5.12 nA | 0.35 / 0.63 / 5.76 nA |
-| Wide step, overshoot | ota_aux_step | | 14.3 / 10.5 / 11.8 % | 19.7 / 16.6 / 13.2 % |
-| Wide step, 1 % settling | ota_aux_step | | 582 / 723 / 453 ns | 618 / 735 / 553 ns |
+| Wide step, overshoot | ota_aux_step | | 14.3 / 10.5 / 11.8 % | 17.4 / 14.7 / 10.7 % |
+| Wide step, 1 % settling | ota_aux_step | | 582 / 723 / 453 ns | 661 / 781 / 601 ns |
 
-At ss_cold the loop bench gives, before and after: wide BW 2.63 and 2.89 MHz, follower PM 69.9 and 63.4 deg, gain-of-two PM 83.4 and 68.8 deg, minimum A0 60.6 and 63.0 dB.
+At ss_cold the benches give, before and now: wide BW 2.63 and 2.50 MHz, follower PM 69.9 and 69.8 deg, gain-of-two PM 83.4 and 79.5 deg, minimum A0 60.6 and 63.0 dB, and a wake of 2.32 us now. The block benches drive node A from an ideal source, so they do not see the load of the main loop's CG on it; the loop bench of the whole circuit does (doc/mirror_out.md).
 
 The supply current in power-down includes the attenuator, because the bench measures I(Vdd) of both. The minimum A0 is at the bottom of each range (node A at 0.05 V wide and 0.1 V narrow), where MNO and its resistor leave saturation. In the middle of the range A0 is 70 dB to 85 dB.
 
@@ -88,12 +92,14 @@ The redesign took these attempts, each run on ota_aux_loop at tt, ss_hot and ff_
 - Power-down current at ff_hot was 6.35 nA with 1u/0.5u cascodes, which leak from D1 and O1 (pulled to VDD) into F1 and F2. Cascodes of 1u/1u gave 6.23 nA and 1 deg to 7 deg more follower PM.
 - With CC of 8u and an output sink of 360 nA the block met its PM rows, but pm_wide of the whole loop fell to 50.1 deg at ss_cold (loop bench, schematic), because the wide BW of ota_aux dropped to 2.1 MHz to 2.7 MHz. CC went to 7.5u, the pair to 12u/1.5u and the output sink to 450 nA, which brought pm_wide back to 53.5 deg or more.
 - A shorter output sink (1.4u/2u) and a shorter MNR (0.43u/5u), tried to lighten the IB node, changed the mirror ratios through the short-channel Vt. The follower PM at ff_hot fell to 58.7 deg and 57.6 deg, and the shorter MNR raised the supply to 0.99 uA. MNR was halved in width instead, with RR doubled, which saved 30 nA.
+- **Follower margin lost to the main loop's CG.** When CG moved across T1 (commit 416a440), the follower loop in the whole circuit had 49.1 deg with slow MOS and wcs passives at 1.32 V and 0 C, narrow range, VIN = 0.1 V (loop bench, `signoff sim` at ss_cold with `--at vdd=1.32 --at temp=0`, extracted core), against 52.4 deg on commit 616de33. In that run's deck with the extracted netlist edited: CG's plate moved from A to VDD gave 52.3 deg (and the main loop -18 deg), 100 fF more from A to VSS 48.7 deg with the crossover up from 4.95 MHz to 5.06 MHz, the two plates of CG swapped no change, RZG 1.5 times larger 49.4 deg with pm_wide down from 62.9 deg to 58.9 deg, CC at 7.8u 55.1 deg and CC at 8u 58.8 deg with pm_wide at 62.5 deg. A quieter node A raises this loop's gain, and the load cannot come off node A without the main loop's compensation, so CC went to 8u. The own rows pm_aux_wide_1v32_0c and pm_aux_narrow_1v32_0c hold it.
+- **Slow wake of the IB line.** In the settle bench on the extracted core (ss at 1.32 V and 0 C, wide wake at VIN = 0.1 V, commits 616de33 and 416a440 alike), IB rose from VSS on its 100 nA in about 3 us, and FB stayed near VSS until 3.4 us after EN, so the main loop began to slew only then. A kick of 0.3 pF straight from ENA (extracted settle deck edited) took that wake from 13.59 us to 11.36 us and the narrow wake at 0.1 V at ss_cold from 10.17 us to 5.20 us. In the mission bench at tt it raised the peak of IOUT after EN falls from 1.092 to 1.102 times its settled value, because its load slowed ENA's edge against ENA_B's; with 30 kOhm in series (RKX) the same deck gave 1.094, and without the kick 1.094.
 
 ## Open items
 
 - The supply current is 0.96 uA in the narrow range, above 0.6 uA and above the 0.81 uA of the previous sizes. The output sink's 450 nA buys the follower PM that the larger pair costs.
-- The wide closed-loop BW is 2.60 MHz at ss_hot, 2.71 MHz at ff_hot and 2.89 MHz at ss_cold against 3 MHz.
-- Wake is 1.3 us to 1.7 us against 1 us. The IB node now carries about 0.44 pF of gate (0.3 pF before), mostly the larger sinks, and charges on 100 nA.
+- The wide closed-loop BW is 2.62 MHz at tt, 2.26 MHz at ss_hot, 2.35 MHz at ff_hot and 2.50 MHz at ss_cold against 3 MHz; CC at 8u cut it by about 13 %. The main loop's margin did not fall with it (doc/mirror_out.md).
+- Wake is 0.94 us at tt, 1.45 us at ss_hot, 0.75 us at ff_hot and 2.32 us at ss_cold against 1 us, with the kick of CKI. The IB node carries about 0.44 pF of gate, mostly the larger sinks.
 - The power-down current with the attenuator is 5.76 nA at ff_hot, against 5 nA.
 - A0 is 48.6 dB at ff_hot and 56 dB at ss_hot at the bottom of the range.
 - The wide step overshoots by 13 % to 20 %. The overshoot follows the feedforward through C_F.

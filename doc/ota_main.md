@@ -46,7 +46,7 @@ The bias lines of the core are diodes fed by 25 nA units. A diode line wakes fas
 | Device | Size | Reason |
 |--------|------|--------|
 | CKI | 10u x 10u MIM, KA to IB | 0.15 pF, IB line above its level at wake |
-| CKP | 8u x 8u MIM, KB to VBP | 0.1 pF, VBP below its level at wake |
+| CKP | 11u x 11u MIM, KB to VBP | 0.18 pF, VBP to about its level at wake |
 | CKN | 11u x 11u MIM, KA to VBNC | 0.18 pF, VBNC above its level at wake |
 | CKO | 6u x 6u MIM, KB to O1 | 55 fF, O1 below its level at wake |
 | RKA, RKB | 28u rhigh, ENA to KA, ENA_B to KB | kicks follow the edge by a few ns |
@@ -64,6 +64,8 @@ The booster has its own small rail-to-rail sense pairs (MPS1/MPS2, MNS1/MNS2) wi
 The nMOS pair cannot drive a diode directly, because at VDD - 0.05 V input its tail node TNS sits only about 0.2 V below VDD. Its drains are folded. MFU and MFD each source 1.2 times the nMOS sense tail (a copy through MSS3 and MFS) into the fold nodes FU and FD, and the cascodes MCFU and MCFD pass the rest to DA and DD. The extra 0.2 of the tail is common to both sums and keeps the folded current from clipping at zero.
 
 Node CU is sourced by half of the up sum (MDA2, MPU, MPU2) and sunk by twice the down sum (MDD3). Where the half up sum exceeds the sink, the excess flows into the diode MEU, and MSU copies twice that excess into the pull-up mirror MPBU/MBU at OI. CD is built the same way for the pull-down MSD. In weak inversion the ratio of the sums is exp(Vd/(n Ut)), so the booster starts where that ratio is four, near n Ut ln 4, about 48 mV, whatever the common mode. Beyond that its current rises with the error and saturates near 100 mV. At balance CU and CD sit at about 15 mV, the pull-up and the pull-down cannot both carry current, and the booster changes neither gm nor offset. The booster scales with IB through VBP.
+
+MPBK, a 0.25u/30u pMOS on VBP, sources about 3.5 nA into PBU at tt in the wide range (a copy of the VBP diode's 25 nA unit, twice that in the narrow range). While MSU pulls PBU down it changes nothing. Once the error is back inside the dead zone and MSU stops, it charges PBU up at about 0.05 V/us (ss_cold), which cuts MBU's current by a decade about every 2 us, and at balance it holds PBU at VDD, so the pull-up half adds nothing to OI. Without it only MPBU's own current, which falls exponentially as PBU nears its level, charged PBU back: PBU stayed tens of millivolts low for more than 10 us, and MBU's remaining current shifted ota_main's offset by up to 0.8 mV, which IOUT followed out of its 0.5 % band (see failures). The keeper widens the pull-up's dead zone by its own current, a few nA against the boost of up to 0.15 uA.
 
 The booster is weak on purpose. A booster engaged beyond a dead zone d with a maximum current I_max has a describing-function gain of at most about 2 I_max/(pi d). The loop bench data give 8.4 dB (ss_cold) to 12.6 dB (ff_hot) of gain margin at full scale in the wide range, so the booster and the class-A stage together must stay well below 2.6 to 4 times the class-A gm. With twice the excess (0.15 uA at IB = 100 nA, at most 2.3 times the class-A gm in ota_main_transfer.sp) the loop recovers from kicks at G of 1 uA for 0.3 us without a limit cycle (afe_steps.sp). With four times the excess in the pull-up and three or six times in both directions, the wide range at full scale rang or went into a limit cycle of about 1 us period (see failures). The limit cycle is held up by ota_aux: its output, 2 VA = VDD - 0.1 V at full scale, saturates near VDD when IOUT overshoots by about 8 %, and the loop opens until it recovers.
 
@@ -84,6 +86,7 @@ The booster is weak on purpose. A booster engaged beyond a dead zone d with a ma
 | MEU, MED | 0.25u/8u | take the excess, W/L of 1/32 keeps them below 1 nA at balance at ff_hot |
 | MSU, MSD | 0.5u/8u | twice the excess |
 | MPBU, MBU | 4u/1u | pull-up mirror |
+| MPBK | 0.25u/30u on VBP | keeper, about 3.5 nA into PBU at tt, ends the pull-up boost |
 
 ## Output switch
 
@@ -165,58 +168,61 @@ afe_steps.sp keeps ENA high and steps VIN between mid-scale and both ends of the
 The main loop's crossover and margin are set by the compensation across T1 in
 mirror_out; doc/mirror_out.md gives the loop bench on the extracted core.
 
-Settle bench (`signoff run signoff/duivi.toml -j 5` on the circuit of commit
-416a440, extracted core), each event timed from its pin edge to the last exit
-from 0.5 % of the operating point of its final state:
+Settle bench (`signoff run signoff/duivi.toml -j 6` on the present circuit,
+extracted core), each event timed from its pin edge to the last exit from
+0.5 % of the operating point of its final state. The rows with 1.08 V and
+70 C or 1.32 V and 0 C run each corner's process and passives there, so ss
+at 1.08 V and 70 C is ss_hot:
 
-| Corner | settle_en | events above 10 us | settle_range | ready_order |
-|--------|-----------|--------------------|--------------|-------------|
-| tt | 12.42 us | wake, wide, 0.1 V | 5.77 us | -0.92 us |
-| ss_cold | 14.69 us | wakes, wide at 0.1 V and VDD - 0.1 V (11.11 us), narrow at 0.1 V (10.17 us) | 5.60 us | -3.19 us |
-| ss_hot | 13.79 us | wakes, wide and narrow at 0.1 V (10.74 us) | 8.39 us | -2.29 us |
-| ff_hot | 7.71 us | none | 6.56 us | +3.79 us |
+| Corner | settle_en | slowest event | settle_range | ready_order |
+|--------|-----------|---------------|--------------|-------------|
+| tt | 8.14 us | wake, wide, 0.1 V | 6.09 us | +3.37 us |
+| ss_cold | 9.60 us | wake, wide, 0.1 V (VDD - 0.1 V: 9.58 us) | 6.19 us | +1.90 us |
+| ss_hot | 9.12 us | wake, wide, 0.1 V | 6.21 us | +2.38 us |
+| ff_hot | 6.69 us | wake, wide, 0.1 V | 6.57 us | +4.82 us |
+| tt, 1.08 V, 70 C | 7.70 us | wake, wide, 0.1 V | 6.26 us | +3.80 us |
+| ff, 1.08 V, 70 C | 7.88 us | wake, wide, 0.1 V | 7.09 us | +3.62 us |
+| tt, 1.32 V, 0 C | 8.68 us | wake, wide, 0.1 V | 5.77 us | +2.82 us |
+| ss, 1.32 V, 0 C | 9.69 us | wake, wide, 0.1 V | 5.94 us | +1.81 us |
+| ff, 1.32 V, 0 C | 7.67 us | wake, wide, 0.1 V | 7.26 us | +3.83 us |
 
-The slowest RANGE change is narrow to wide at VIN = 0.1 V at ss_hot.
+settle_en is met everywhere with 0.3 us to spare at the slowest case, and
+READY rises 1.8 us or more after IOUT has settled.
 
 ## Low-input settling
 
 The wake at VIN = 0.1 V in the wide range is the slowest event at every
 corner. The precharge leaves IOUT at about four times its final value
-there, and after PRE is released the booster slews G up. At ss_cold IOUT
-crosses its final value 6.9 us after EN, undershoots by 50 % and comes within
-0.5 % about 10.4 us after EN. It then drifts down again to 0.57 % below its
-final value and comes back into the band only at 14.7 us.
+there. ota_aux's kick brings FB up about 1.5 us after EN (doc/ota_aux.md),
+PRE is released, and the booster slews G up. G is lighter at this input
+than at full scale, because CG across T1 counts only 1 + gm(T1) RS times,
+about two at 100 nA, so G runs past its final level and IOUT undershoots.
+It then returns from below at the loop's pace at the bottom of the range,
+whose crossover is lowest there (92 kHz at ss_hot, doc/mirror_out.md).
+MPBK ends the pull-up boost once the error is inside the dead zone, so
+IOUT no longer drifts out of its band after it has come in. At ss_cold FB is
+up 1.5 us after EN, IOUT undershoots by 51 % 6 us after EN and stays inside
+its band from 9.6 us after EN (a deck of the settle run above with the
+inner nodes saved).
 
-The drift is the booster's pull-up mirror recovering. While the booster pulls
-G up, MSU pulls PBU, the gate of MPBU and MBU, about 0.2 V down. Once the
-error is inside the dead zone MSU stops, and only MPBU's own diode current,
-which falls exponentially as PBU approaches its level, charges PBU back. At
-tt PBU was still 64 mV low 9 us after EN and 13 mV low 27 us after EN, and
-MBU's extra current into OI meanwhile shifts ota_main's offset by up to
-0.8 mV, which IOUT follows with a time constant near 6 us. We saw it in a
-deck of the settle bench at tt (extracted core of commit 616de33, EN held
-high for 57 us) that saved ota_main's nodes, against the operating point.
-An ideal 3 nA source from VDD into PBU, added to the extracted netlist of
-the ss_cold run of 416a440 as a diagnosis, took the wake at 0.1 V from
-14.69 us to 11.45 us and ready_order from -3.19 us to +0.05 us; the wake at
-VDD - 0.1 V stayed at 11.10 us. It is not built. A standing current on PBU
-also widens the booster's dead zone by the same current, and the wake would
-still miss 10 us at ss_cold.
-
-Before CG moved across T1, the crossover at VIN = 0.1 V was the limit (61 kHz
-at ss_hot). It is now 92 kHz there (doc/mirror_out.md), and the RANGE change
-at 0.1 V settles within 8.4 us at every corner.
+At full scale (VIN = VDD - 0.1 V) the precharge leaves IOUT low, and G must
+fall into a Miller load of CG (1 + gm(T1) RS), about 3.5 pF on top of G's
+own 1 pF, on the tail and the booster. CKP takes VBP to about its level at wake,
+so the tails carry their current when FB comes up. At ss_cold G then falls
+at about 11 mV/us, and IOUT settles 9.58 us after EN, as late as at the
+bottom of the range. A faster fall needs more slew current than the
+booster may give (see the booster above).
 
 ## Open points
 
-- settle_en misses 10 us at tt, ss_cold and ss_hot, worst on the wake at VIN = 0.1 V in the wide range. See low-input settling.
-- G moves at 0.05 V/us to 0.19 V/us in the steps, not the 0.3 V/us of the plan. The booster current is bounded by the loop's gain margin at full scale, and a stronger booster rang or went into a limit cycle there (failures). The precharge takes most of the distance, so the wake at full scale settles within 4.5 us.
+- settle_en is met at every corner and at 1.08 V, 70 C and 1.32 V, 0 C, but with 0.3 us to spare with ss at 1.32 V and 0 C and 0.4 us at ss_cold, where both ends of the wide range take about 9.6 us. See low-input settling.
+- G moves at 0.05 V/us to 0.19 V/us in the steps, not the 0.3 V/us of the plan. The booster current is bounded by the loop's gain margin at full scale, and a stronger booster rang or went into a limit cycle there (failures). The precharge takes most of the distance; at ss_cold the wake at full scale still needs 9.58 us in the whole circuit, because G falls into the Miller load of CG at about 11 mV/us.
 - A0 is 56.6 dB at tt and 52.3 dB at ss_hot (62.2 dB and 58.5 dB before), and 41 dB at OUT = VDD - 0.2 V. M7/M8 and M9/M10 now have L = 8u for a fast wake. The dc bench still gives gm_ratio 1.998 and INL below 0.04 % at every corner.
-- The fold sinks M9/M10 have 80 um2 each instead of 168 um2. From the areas we expect their share of sigma(Vos) to rise from about 1.2 mV to 1.6 mV, and sigma(Vos) of ota_main from about 2 mV to 2.3 mV. This estimate has not been checked with a mismatch run of the block. The dc bench with 30 mismatch samples at tt gives 10.4 mV (wide) and 5.6 mV (narrow) for the whole circuit, which ota_aux dominates.
+- sigma(Vos) of ota_main is 3.06 mV (ota_main_offset.sp, 30 seeds, tt, schematic) against its budget of 2.0 mV, and the fold sinks M9/M10 (40 um2 each, at 80 nA against 24 nA in a pair device) give 2.88 mV of it (doc/offset.md). ota_main therefore sets offset_wide, whose 30-sample sigma on the extracted core scatters around its 4 mV limit with the draw. Degenerated or larger sinks would cut it, against the wake of the IB line that the short sinks were chosen for.
 - VBPC, VREF and O1 float in power-down. Their level after a long power-down is set by leakage, which the benches only see through the operating point at the start of each run (with rshunt at 1e12 Ohm). A power-down of milliseconds has not been simulated.
 - Until ota_aux is awake, about 1.1 us after ENA, INP sits near VSS and the booster pulls G down against the replica, so IOUT runs about 10 % above the precharge level for part of PRE at tt.
 - IDD at ss_hot is 0.657 uA at IB = 100 nA, 6 % above the earlier block, from the higher sense currents of the booster there. The supply current at input common modes above VREF was not rerun.
-- At ff_hot the booster leaks about 4 nA in each half below 15 mV (net 0.7 nA at balance), close to the 5 nA target.
+- At ff_hot the booster leaked about 4 nA in each half below 15 mV (net 0.7 nA at balance) in ota_main_booster.sp before the keeper. With MPBK the pull-up half sits at VDD at balance, so only the pull-down half's leakage is left; the booster benches were not run again, and the dc bench without mismatch at ff_hot gives an offset of 0.38 mV (wide) and 0.41 mV (narrow), against 2.76 mV and 1.97 mV on the circuit of 416a440 (`signoff sim ... dc --corner ff_hot --samples 0`, extracted core), so the pull-up half leaked more than the pull-down half there.
 
 ## Failures met
 
@@ -252,6 +258,8 @@ Rows that name MCU, MCD, MCU2, MCD2, CU2 or CD2 concern the earlier booster with
 | G down by 0.9 mV and IOUT up by 3 % at VIN = 0.1 V when EN fell | afe_wake.sp, tt | the kick capacitors moved OI within the edge of ENA, before MOP had opened | RKA, RKB |
 | 17 nA more supply current in power-down at ff_hot | operating point of the core in power-down | with VBPC floating low the fold cascodes conducted the leakage of the fold sources, and the off devices MK4/MK8 that were to let VBPC and VREF drift down fought MS4/MS8 | PFS to VDD (MD11), MK4/MK8 removed, MS4/MS8 at L = 0.5u |
 | IDD at ss_cold from a latched operating point, booster on | ota_main_dc.sp, ss_cold | the servo resistor of the gain copy (1e14 Ohm) is weaker than gmin, so the transient operating point found OUT at VDD | IDD taken from the copy with OUT held by a source |
+| IOUT drifted out of its 0.5 % band for about 4 us after the wake at VIN = 0.1 V, wide (14.69 us) | settle bench, ss_cold, extracted core of 416a440 | after a pull-up boost only MPBU's own current, which falls exponentially near its level, charged PBU back, and MBU kept feeding OI | keeper MPBK on VBP: 10.67 us at 0.1 V in the deck edited, with ota_aux's kick |
+| G flat for about 2 us after FB came up in the wake at VDD - 0.1 V, wide (11.03 us) | settle bench, ss_cold, extracted core of 416a440 with ota_aux's kick | VBP was still at 0.72 V to 0.63 V in those 2 us against its level of 0.61 V, so the tails and the booster ran below their current | CKP from 0.1 pF to 0.18 pF: 8.54 us in the deck edited |
 
 ## In the whole circuit
 
@@ -288,5 +296,9 @@ class-A slew of about 0.02 V/us at G. The attempts since, each measured with
 | 6 | CG 1.6 pF, CX 73 fF | 7.71 us | 10.15 us | 11.19 us | not run |
 | 7 | replica at 22u/3.5u, MPSP, MD11, MS4/MS8 at L = 0.5u | 7.54 us | 9.82 us | 10.97 us | 6.74 us |
 | 9 | CG across T1 (doc/mirror_out.md), extracted core, timed against the operating point | 12.42 us | 14.69 us | 13.79 us | 7.71 us |
+| 10 | ota_aux's IB kicked at wake (0.3 pF from ENA) and its CC at 8u (doc/ota_aux.md), extracted deck edited | not run | 14.02 us | not run | not run |
+| 11 | 10 with CKP at 0.18 pF, extracted deck edited | not run | 12.51 us | not run | not run |
+| 12 | 10 with the keeper MPBK, extracted deck edited | not run | 11.48 us | not run | not run |
+| 13 | 10, 11 and 12 together, RKX in series with ota_aux's kick, drawn and extracted | 8.14 us | 9.60 us | 9.12 us | 6.69 us |
 
-Attempts 3 to 7 were timed against IOUT at the end of each event's window, which reads early while IOUT still drifts, and attempt 9 against the operating point of the final state, so the two are not comparable. Attempt 8, the tail of ota_main following T1, was reviewed and not built (doc/design_review.rst, T1 to T8). Attempt 4 was not kept because of its phase margin. In every attempt the worst event was the wake at VIN = 0.1 V in the wide range, except the limit cycle of attempt 3. With HOLD = 10 READY rises 11.5 us after EN, so ready_order follows settle_en.
+Attempts 3 to 7 were timed against IOUT at the end of each event's window, which reads early while IOUT still drifts, and attempt 9 against the operating point of the final state, so the two are not comparable. Attempt 8, the tail of ota_main following T1, was reviewed and not built (doc/design_review.rst, T1 to T8). Attempt 4 was not kept because of its phase margin. In every attempt the worst event was the wake at VIN = 0.1 V in the wide range, except the limit cycle of attempt 3 and attempts 11 and 12, where it was the wake at VDD - 0.1 V (attempt 11: 8.54 us at full scale, 12.51 us at 0.1 V; attempt 12: 11.48 us at full scale, 10.67 us at 0.1 V). Attempts 10 to 12 ran the settle deck of the ss_cold run of 416a440 with its extracted netlist edited, and attempt 10 also at ss with 1.32 V and 0 C (13.59 us to 11.38 us) and at tt with 1.08 V and 70 C (10.00 us to 8.73 us). Attempt 13 is `signoff run signoff/duivi.toml -j 6` on the drawn circuit. With HOLD = 10 READY rises 11.5 us after EN, so ready_order follows settle_en.
