@@ -509,3 +509,21 @@ with duivi_core from its Magic extraction:
   passives (doc/crossings.md).
 - `signoff run signoff/duivi_core.toml --only drc,lvs`: no DRC violation and
   an LVS match of 161 devices.
+
+ota_aux's CC went to 8u, ota_aux's IB line and ota_main's VBP were kicked
+harder at wake and the booster got the keeper MPBK (M7).
+`signoff run signoff/duivi.toml -j 6` on that circuit, extracted core:
+
+- DR2, DR3, M3, M7: settle_en was 8.14 us (tt), 9.60 us (ss_cold),
+  9.12 us (ss_hot) and 6.69 us (ff_hot), and 9.69 us at worst in the own
+  rows at 1.08 V, 70 C and 1.32 V, 0 C; ready_order +1.81 us or more.
+  Both are met.
+- M7: ota_aux's follower loop kept 56.3 deg with ss and wcs passives at
+  1.32 V and 0 C, and the main loop 57.1 deg or more.
+- M2: IOUT rose to 1.083 to 1.102 times its settled value when EN fell;
+  iout_at_power_down stays open.
+- DR8: offset_wide was 3.66 mV at the CI seed, but 5.11 mV and 4.11 mV at
+  seeds 2 and 3 (doc/offset.md).
+- `make crossings`: the main loop kept 54.6 deg or more at every crossing,
+  and ota_aux's follower loop 43.2 deg with slow MOS and low passives
+  (doc/crossings.md).

@@ -35,44 +35,47 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 ## Results
 
 The table is written by flow/results_table.py from `signoff run
-signoff/duivi.toml -j 5` on the circuit of commit 416a440 (16 minutes on 5
-cores). Everything that failed there is in signoff/pending. The benches took duivi_core from its Magic extraction (layout/duivi_core.tcl) and
+signoff/duivi.toml -j 6` on the present circuit (21 minutes on 6 cores).
+Everything that failed there is in signoff/pending. The benches took duivi_core from its Magic extraction (layout/duivi_core.tcl) and
 the bias block and the sequencer from their schematics: xschem for bias, the
 hand-written always-on level and the gate-level netlist of the sequencer's
 core. The headroom bench simulates mirror_out's schematic alone, because node
 A is not a pin of the drawn core, and the wake bench the sequencer alone
 ("configured" marks a command that runs its own decks). The settle bench
 times each event against the operating point of the analog core in the
-event's final state, from a deck of its own. The rows with temp=0 and vdd=1.32
-run the loop bench at each corner's process and passives at 1.32 V and 0 C,
-where the main loop's crossover is highest. The settle and mission runs take the sequencer's logic from its gate-level Verilog in
+event's final state, from a deck of its own. The rows with temp and vdd
+run their bench at each corner's process and passives at that supply and
+temperature: the loop bench at 1.32 V and 0 C, where both loops' crossovers
+are highest, and the settle bench there and at 1.08 V and 70 C, the two
+pairings that the corners leave out. In those rows the ss_cold and ss_hot
+columns are the same run. The settle and mission runs take the sequencer's logic from its gate-level Verilog in
 ngspice's d_cosim with kit buffers at its outputs; the power bench uses the
 transistor-level sequencer with its switched supply (doc/simulation.md,
 doc/power_domain.md). Every row has a figure at every corner it is judged at.
 `signoff run signoff/duivi_core.toml` on the same circuit ended in SIGNOFF PASS: zero
-DRC errors in the kit's deck, an LVS match of 161 devices, 4503 fF of
-extracted wiring, an area of 122057 um2, and both planted faults caught
+DRC errors in the kit's deck, an LVS match of 164 devices, 4595 fF of
+extracted wiring, an area of 124207 um2, and both planted faults caught
 (doc/layout.md).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 2 | 1.999 | 1.999 | extracted core, schematic bias and sequencer |
-| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.993 to 2.006 (30 samples) |  |  |  | extracted core, schematic bias and sequencer |
-| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.008292 | 0.003428 | 0.008455 | 0.03703 | extracted core, schematic bias and sequencer |
-| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.004365 | 0.0018 | 0.003084 | 0.02051 | extracted core, schematic bias and sequencer |
-| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.59 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
-| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 3.36 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
-| pm_wide | loop.pm_wide_deg | >= 50 deg | 65.56 | 66.41 | 67.04 | 55.82 | extracted core, schematic bias and sequencer |
-| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 70.45 | 72.51 | 73.24 | 65.8 | extracted core, schematic bias and sequencer |
-| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 62.96 | 68.05 | 65.88 | 57.5 | extracted core, schematic bias and sequencer |
-| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 55.04 | 54.94 | 54.58 | 52.49 | extracted core, schematic bias and sequencer |
-| settle_en | settle.settle_en_us | <= 10 us | 12.42 | 14.69 | 13.79 | 7.709 | extracted core, schematic bias and sequencer |
-| settle_range | settle.settle_range_us | <= 10 us | 5.772 | 5.6 | 8.389 | 6.56 | extracted core, schematic bias and sequencer |
-| ready_order | settle.ready_margin_us | >= 0 us | -0.9165 | -3.191 | -2.286 | 3.792 | extracted core, schematic bias and sequencer |
-| power_active | power.power_uw | <= 10 uW | 4.877 |  |  |  | extracted core, schematic bias and sequencer |
-| ipd | power.ipd_na | <= 100 nA | 5.098 | 0.6599 | 5.804 | 80.96 | extracted core, schematic bias and sequencer |
-| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.009111 |  |  |  | extracted core, schematic bias and sequencer |
-| function | mission.track_err_pct | <= 1 % of full scale | 0.009111 | 0.00621 | 0.009463 | 0.02119 | extracted core, schematic bias and sequencer |
+| gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 1.999 | 1.999 | 1.999 | extracted core, schematic bias and sequencer |
+| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.991 to 2.006 (30 samples) |  |  |  | extracted core, schematic bias and sequencer |
+| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.007799 | 0.003314 | 0.00799 | 0.03537 | extracted core, schematic bias and sequencer |
+| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.0043 | 0.001866 | 0.004471 | 0.01861 | extracted core, schematic bias and sequencer |
+| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.66 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 2.75 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| pm_wide | loop.pm_wide_deg | >= 50 deg | 64.87 | 65.88 | 66.28 | 57.11 | extracted core, schematic bias and sequencer |
+| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 70.14 | 72.19 | 72.98 | 66.79 | extracted core, schematic bias and sequencer |
+| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 66.19 | 71.48 | 69.18 | 61.06 | extracted core, schematic bias and sequencer |
+| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 61.13 | 60.87 | 60.64 | 57.86 | extracted core, schematic bias and sequencer |
+| settle_en | settle.settle_en_us | <= 10 us | 8.136 | 9.597 | 9.122 | 6.685 | extracted core, schematic bias and sequencer |
+| settle_range | settle.settle_range_us | <= 10 us | 6.093 | 6.189 | 6.211 | 6.573 | extracted core, schematic bias and sequencer |
+| ready_order | settle.ready_margin_us | >= 0 us | 3.365 | 1.905 | 2.379 | 4.816 | extracted core, schematic bias and sequencer |
+| power_active | power.power_uw | <= 10 uW | 4.878 |  |  |  | extracted core, schematic bias and sequencer |
+| ipd | power.ipd_na | <= 100 nA | 5.099 | 0.6609 | 5.805 | 80.96 | extracted core, schematic bias and sequencer |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005159 |  |  |  | extracted core, schematic bias and sequencer |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.005159 | 0.001876 | 0.005743 | 0.02278 | extracted core, schematic bias and sequencer |
 | model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
 | model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
 | seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
@@ -80,41 +83,50 @@ extracted wiring, an area of 122057 um2, and both planted faults caught
 | flow_setup | flow.setup_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
-| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1056 | 1163 | 1175 | 968 | extracted core, schematic bias and sequencer |
-| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 726.6 | 933.4 | 563.5 | 611.5 | extracted core, schematic bias and sequencer |
-| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 708.5 | 941.2 | 502.4 | 509.8 | extracted core, schematic bias and sequencer |
-| pm_wide_1v32_0c | loop.pm_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 62.91 | 62.94 | 62.94 | 61.01 | extracted core, schematic bias and sequencer |
-| pm_narrow_1v32_0c | loop.pm_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 68.63 | 70.15 | 70.15 | 67.48 | extracted core, schematic bias and sequencer |
-| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.343 | 2.006 | 2.12 | 2.797 | extracted core, schematic bias and sequencer |
-| overload_recover | overload.recover_us | <= 10 us | 7.075 | 8.817 | 8.136 | 6.731 | extracted core, schematic bias and sequencer |
+| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1057 | 1163 | 1176 | 979.9 | extracted core, schematic bias and sequencer |
+| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 727.5 | 920.6 | 566 | 613.5 | extracted core, schematic bias and sequencer |
+| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 711.7 | 938.1 | 507.5 | 511.5 | extracted core, schematic bias and sequencer |
+| pm_wide_1v32_0c | loop.pm_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 62.33 | 62.35 | 62.35 | 59.8 | extracted core, schematic bias and sequencer |
+| pm_narrow_1v32_0c | loop.pm_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 68.28 | 69.8 | 69.8 | 67 | extracted core, schematic bias and sequencer |
+| pm_aux_wide_1v32_0c | loop.pm_aux_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 67.04 | 72.33 | 72.33 | 62.28 | extracted core, schematic bias and sequencer |
+| pm_aux_narrow_1v32_0c | loop.pm_aux_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 60.58 | 56.34 | 56.34 | 63.81 | extracted core, schematic bias and sequencer |
+| settle_en_1v08_70c | settle.settle_en_us | <= 10 us, temp=70, vdd=1.08 | 7.699 | 9.122 | 9.122 | 7.885 | extracted core, schematic bias and sequencer |
+| ready_order_1v08_70c | settle.ready_margin_us | >= 0 us, temp=70, vdd=1.08 | 3.802 | 2.379 | 2.379 | 3.616 | extracted core, schematic bias and sequencer |
+| settle_en_1v32_0c | settle.settle_en_us | <= 10 us, temp=0, vdd=1.32 | 8.679 | 9.687 | 9.687 | 7.673 | extracted core, schematic bias and sequencer |
+| ready_order_1v32_0c | settle.ready_margin_us | >= 0 us, temp=0, vdd=1.32 | 2.822 | 1.814 | 1.814 | 3.828 | extracted core, schematic bias and sequencer |
+| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.344 | 2.013 | 2.122 | 2.802 | extracted core, schematic bias and sequencer |
+| overload_recover | overload.recover_us | <= 10 us | 7.04 | 8.686 | 8.054 | 6.602 | extracted core, schematic bias and sequencer |
 | overload_monotonic | overload.falling_steps | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
 | mirror_headroom | headroom.copy_spread_pct | <= 0.1 % | 0.0266 | 0.04712 | 0.03663 | 0.01054 | schematic |
 | ready_fall | settle.ready_fall_ns | <= 100 ns | 1.235 | 1.267 | 1.263 | 1.216 | extracted core, schematic bias and sequencer |
 | rng_edges | settle.rng_extra_edges | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
-| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1452 | 0.06069 | extracted core, schematic bias and sequencer |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1452 | 0.06088 | extracted core, schematic bias and sequencer |
 | ready_at_points | mission.ready_low_points | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
-| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.092 | 1.098 | 1.08 | 1.08 | extracted core, schematic bias and sequencer |
+| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.094 | 1.102 | 1.083 | 1.083 | extracted core, schematic bias and sequencer |
 | wake_en_ok | wake.en_ok_us | <= 0.2 us | 0.05056 | 0.1036 | 0.09569 | 0.03298 | schematic |
 | wake_reset_order | wake.reset_margin_ns | >= 0 ns | 21.94 | 34.31 | 34.9 | 17.8 | schematic |
 | wake_flops | wake.flops_not_reset | <= 0  | 0 | 0 | 0 | 0 | schematic |
 | wake_rng | wake.rng_dips | <= 0  | 0 | 0 | 0 | 0 | schematic |
 
-settle_en and ready_order miss their limits at tt, ss_cold and ss_hot and
-are met at ff_hot. The late event is the wake at VIN = 0.1 V in the wide
-range, whose last microseconds are a drift from ota_main's slew booster
-(doc/ota_main.md). settle_range is met at every corner, in both directions
-at VIN = 0.1 V and 0.45 V.
+settle_en and ready_order are met at every corner and in their own rows at
+1.08 V, 70 C and 1.32 V, 0 C. The slowest event is the wake at VIN = 0.1 V
+in the wide range, 9.69 us with ss at 1.32 V and 0 C, and READY rises
+1.81 us or more after IOUT has settled (doc/ota_main.md). offset_wide passes
+at the seed that CI draws, but the same bench at seeds 2 to 5 gives 5.11,
+4.11, 3.33 and 3.81 mV, so the converter does not hold its 4 mV with any
+margin; ota_main's fold sinks set most of it (doc/offset.md).
+iout_at_power_down stays open (signoff/pending).
 
 ![mission run at tt](doc/mission_tt.png)
 
 The plot is made by `make demo` (mission bench, tt, extracted duivi_core,
-sequencer logic in d_cosim) on the circuit of commit 416a440. The two spikes of IOUT at the
+sequencer logic in d_cosim) on the present circuit. The two spikes of IOUT at the
 wake, 1.4 ns after EN and at the release of PRE, come from PRE's wiring beside
 IOUT's in the drawn core (doc/layout.md); READY is low through both.
 
 ![duivi_core layout](doc/layout_duivi_core.png)
 
-The layout of duivi_core at commit 416a440, drawn by `make layout-png` from
+The present layout of duivi_core, drawn by `make layout-png` from
 build/layout/duivi_core.gds: ota_main at the left, atten with its rhigh units
 in the middle, ota_aux at the bottom right with mirror_out upside down above
 it (doc/layout.md).
@@ -131,7 +143,7 @@ it (doc/layout.md).
 | HOLD[3:0] | input | static | hold count in CLK cycles, at least 10, and 0 means 16 |
 | CLK | input | 1 MHz CMOS | sequencer clock, may run in power-down |
 | IOUT | output | 0 to 1.8 uA in range, below 3 uA in overload | sourced into the next stage's diode-connected nMOS |
-| READY | output | CMOS | rises HOLD clock cycles after EN or a RANGE change and falls at once when RANGE changes; with HOLD = 10 it can rise before IOUT is within 0.5 % of its final value (ready_order, unmet) |
+| READY | output | CMOS | rises HOLD clock cycles after EN or a RANGE change and falls at once when RANGE changes; with HOLD = 10 it rose 1.8 us or more after IOUT came within 0.5 % of its final value in every event of the settle bench (ready_order) |
 
 duivi has no power-on reset of its own. The hub's power-on reset must hold EN
 low while VDD ramps.

@@ -75,34 +75,36 @@ The drawn core makes both weak cases worse than the schematic did:
   full scale follows the resistors, so this crossing and overload_peak at
   ff_hot pull the threshold in opposite directions.
 
-## Run with CG across T1
+## Present run
 
-`make crossings` on commit 416a440, where CG (0.5 pF) sits across T1 from G
-to A (doc/mirror_out.md), again with duivi_core from its Magic extraction
-and the bias block from its schematic:
+`make crossings` on the present circuit (CG across T1, ota_aux's CC at 8u
+and its kick, ota_main's keeper and CKP at 0.18 pF), with duivi_core from
+its Magic extraction and the bias block from its schematic:
 
 | crossing | gm_ratio | inl_wide % | inl_narrow % | pm_wide | pm_narrow | pm_aux_wide | pm_aux_narrow | copy_spread % |
 |---|---|---|---|---|---|---|---|---|
-| ss_0C_1v08 | 1.9995 | 0.003 | 0.002 | 66.4 | 72.5 | 68.0 | 54.9 | 0.047 |
-| ff_70C_1v08 | 1.9981 | 0.035 | 0.015 | 58.5 | 65.6 | 58.6 | 53.6 | 0.034 |
-| ss_bcs_1v08_0C | 1.9994 | 0.011 | 0.011 | 64.3 | 72.0 | 60.8 | **39.6** | 0.047 |
-| ss_bcs_1v08_70C | 1.9946 | 0.012 | 0.704 | 64.9 | 72.9 | 59.4 | **38.8** | 0.037 |
-| ss_bcs_1v32_0C | 1.9993 | 0.012 | 0.006 | 65.1 | 70.3 | 60.8 | **31.6** | 0.015 |
-| ss_bcs_1v32_70C | 1.9992 | 0.102 | 0.007 | 65.0 | 71.3 | 59.2 | **30.7** | 0.011 |
-| ff_wcs_1v08_0C | 1.9986 | 0.177 | 0.157 | 61.4 | 68.1 | 60.7 | 54.0 | 0.066 |
-| ff_wcs_1v08_70C | 1.9985 | 0.232 | 0.216 | 58.8 | 67.0 | 62.3 | 51.8 | 0.034 |
-| ff_wcs_1v32_0C | 2.0011 | 0.340 | 0.337 | 55.8 | 63.6 | 61.5 | **49.5** | 0.023 |
-| ff_wcs_1v32_70C | 2.0020 | 0.346 | 0.369 | 54.2 | 63.6 | 63.5 | **47.6** | 0.011 |
+| ss_0C_1v08 | 1.9995 | 0.003 | 0.002 | 65.9 | 72.2 | 71.5 | 60.9 | 0.047 |
+| ff_70C_1v08 | 1.9977 | 0.031 | 0.011 | 59.5 | 66.2 | 62.1 | 59.4 | 0.034 |
+| ss_bcs_1v08_0C | 1.9994 | 0.011 | 0.012 | 63.6 | 71.6 | 63.3 | **49.4** | 0.047 |
+| ss_bcs_1v08_70C | 1.9945 | 0.010 | 0.710 | 64.3 | 72.6 | 62.4 | **49.3** | 0.037 |
+| ss_bcs_1v32_0C | 1.9993 | 0.012 | 0.006 | 64.3 | 70.0 | 63.4 | **43.7** | 0.015 |
+| ss_bcs_1v32_70C | 1.9992 | 0.105 | 0.007 | 64.3 | 71.0 | 62.2 | **43.2** | 0.011 |
+| ff_wcs_1v08_0C | 1.9985 | 0.176 | 0.157 | 60.3 | 67.4 | 64.2 | 57.3 | 0.066 |
+| ff_wcs_1v08_70C | 1.9980 | 0.214 | 0.209 | 60.0 | 67.9 | 65.5 | 57.3 | 0.034 |
+| ff_wcs_1v32_0C | 2.0011 | 0.339 | 0.336 | 54.6 | 62.8 | 64.8 | 53.8 | 0.023 |
+| ff_wcs_1v32_70C | 2.0019 | 0.327 | 0.356 | 56.3 | 64.7 | 66.3 | 52.5 | 0.011 |
 
-The main loop keeps 54.2 deg or more at every crossing, because its
-crossover no longer follows gm(T1) RS. The transfer and headroom columns are
-the same as in the run above, as a change of compensation should leave them.
-ota_aux's follower loop lost 2 deg to 5 deg
-with slow MOS and low passives (30.7 deg to 39.6 deg), because node A now
-sees CG and RZG towards G, and it stays just below 50 deg with fast MOS and
-high passives at 1.32 V. The clamp still reaches into the narrow range with
-slow MOS and low passives at 1.08 V and 70 C (inl_narrow 0.70 %).
+The main loop keeps 54.6 deg or more at every crossing, because its
+crossover does not follow gm(T1) RS. ota_aux's follower loop holds 50 deg
+with fast MOS and high passives (52.5 deg or more), and with slow MOS and
+low passives it has 43.2 deg to 49.4 deg. On commit 416a440, with CC at
+7.5u, the same run gave 30.7 deg to 39.6 deg there and 47.6 deg and
+49.5 deg with fast MOS and high passives at 1.32 V; CG and RZG on node A
+had cost it 2 deg to 5 deg (doc/ota_aux.md). The clamp still reaches into
+the narrow range with slow MOS and low passives at 1.08 V and 70 C
+(inl_narrow 0.71 %). The transfer columns moved by at most 0.02
+percentage points against that run, and the headroom column not at all.
 
 These cases have no row of their own and stand in signoff/pending. Mending
-them needs ota_aux's follower loop made robust to the resistor corner and to
-the load at A, and a clamp threshold set by a resistor like RS.
+them needs ota_aux's follower loop made robust to the resistor corner, and
+a clamp threshold set by a resistor like RS.

@@ -63,10 +63,21 @@ the netlist. The dc bench at tt with 30 samples gave:
 | commit 616de33, `--seed 2` | 4.43 mV | 3.91 mV |
 | commit 416a440, seed 1 | 3.59 mV | 3.36 mV |
 | commit 416a440, `--seed 2` | 4.17 mV | 3.71 mV |
+| present circuit, seed 1 (CI) | 3.66 mV | 2.75 mV |
+| present circuit, `--seed 2` | 5.11 mV | 4.74 mV |
+| present circuit, `--seed 3` | 4.11 mV | 3.72 mV |
+| present circuit, `--seed 4` | 3.33 mV | 2.88 mV |
+| present circuit, `--seed 5` | 3.81 mV | 3.22 mV |
 
 416a440 changed only the compensation of the main loop, which has no part in
 the DC offset, but its netlist has four MIM devices fewer, so every sample
-draws other values. The 30-sample sigma of offset_wide therefore scatters
-across the 4 mV limit. The four figures of offset_wide average 3.8 mV,
-above the sum of squares of the block shares. The block shares were not run
-on the extracted netlists.
+draws other values; the present circuit added a MOS device, a MIM and an
+rhigh unit (ota_main's keeper, ota_aux's kick), with the same effect. The
+present rows are `signoff run signoff/duivi.toml -j 6` (seed 1) and
+`signoff sim signoff/duivi.toml dc --corner tt --samples 30 --seed N`. Over
+the five seeds of the present circuit, 150 samples, sigma of offset_wide is
+4.05 mV and of offset_narrow 3.54 mV. offset_wide therefore does not hold
+its 4 mV limit with any margin: the CI seed passes, two of five seeds fail.
+The sum of squares of the present block shares (3.8 mV wide, 3.2 mV narrow)
+agrees with it, and ota_main's fold sinks M9/M10 set most of it (see the
+budget). The block shares were not run on the extracted netlists.

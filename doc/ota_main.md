@@ -40,7 +40,7 @@ The bias lines of the core are diodes fed by 25 nA units. A diode line wakes fas
 - VBPC and VREF hold their levels in power-down. The switches MS4 and MS8 sit in the drains of their diodes and open with ENA_B, and MB3 and MB7 leak more than MS4 and MS8, so in a long power-down both lines drift down, to the fast side of their pMOS diodes.
 - O1 floats in power-down. Where it sits depends on the leakage of M3 against M9, and at wake the capacitor CKO takes it below its working level, from where M3 pulls it up.
 - The fold sinks M9 and M10 now hang on the IB line, which carries 100 nA, instead of their own diode on 25 nA. Their gate area went from 336 um2 at L = 24u to 80 um2 at L = 8u, which raises their share of the offset (see open points).
-- IB, VBP and VBNC are parked at their rails, and capacitors from ENA and ENA_B (CKI, CKP, CKN) carry them past their levels at wake, to the fast side of their diodes.
+- IB, VBP and VBNC are parked at their rails, and capacitors from ENA and ENA_B (CKI, CKP, CKN) carry them to or past their levels at wake, to the fast side of their diodes.
 - RKA and RKB (about 30 kOhm) delay the kicks by a few ns, so that at power-down they act after the output switch has opened.
 
 | Device | Size | Reason |
