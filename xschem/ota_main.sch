@@ -391,7 +391,7 @@ C {lab_pin.sym} 1330 4200 0 0 {name=l241 lab=VBP}
 C {lab_pin.sym} 1370 4170 0 1 {name=l242 lab=VDD}
 C {lab_pin.sym} 1370 4230 0 1 {name=l243 lab=PBU}
 C {lab_pin.sym} 1370 4200 0 1 {name=l244 lab=VDD}
-T {keeper, a few nA from VDD into PBU at VBP: ends the pull-up boost within a fraction of a microsecond once the error is inside the dead zone, which MPBU alone takes microseconds to do} 1390 4130 0 0 0.2 0.2 {}
+T {keeper, about 3.5 nA from VDD into PBU at VBP (tt, wide range): once the error is inside the dead zone it charges PBU up at about 0.05 V/us and holds it at VDD at balance, where MPBU alone left PBU tens of mV low for more than 10 us} 1390 4130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4200 0 0 {name=MSD l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 4200 0 0 {name=l245 lab=CD}
 C {lab_pin.sym} 1820 4170 0 1 {name=l246 lab=OI}

@@ -73,7 +73,7 @@ All figures are from the schematic netlist (build/netlist/ota_aux.spice written 
 | Wide step, overshoot | ota_aux_step | | 14.3 / 10.5 / 11.8 % | 17.4 / 14.7 / 10.7 % |
 | Wide step, 1 % settling | ota_aux_step | | 582 / 723 / 453 ns | 661 / 781 / 601 ns |
 
-At ss_cold the benches give, before and now: wide BW 2.63 and 2.50 MHz, follower PM 69.9 and 69.8 deg, gain-of-two PM 83.4 and 79.5 deg, minimum A0 60.6 and 63.0 dB, and a wake of 2.32 us now. The block benches drive node A from an ideal source, so they do not see the load of the main loop's CG on it; the loop bench of the whole circuit does (doc/mirror_out.md).
+At ss_cold the benches give, before and now: wide BW 2.63 and 2.50 MHz, follower PM 69.9 and 69.8 deg, gain-of-two PM 83.4 and 79.5 deg, minimum A0 60.6 and 63.0 dB, and a wake of 2.33 us now. The block benches drive node A from an ideal source, so they do not see the load of the main loop's CG on it; the loop bench of the whole circuit does (doc/mirror_out.md).
 
 The supply current in power-down includes the attenuator, because the bench measures I(Vdd) of both. The minimum A0 is at the bottom of each range (node A at 0.05 V wide and 0.1 V narrow), where MNO and its resistor leave saturation. In the middle of the range A0 is 70 dB to 85 dB.
 
@@ -99,7 +99,7 @@ The redesign took these attempts, each run on ota_aux_loop at tt, ss_hot and ff_
 
 - The supply current is 0.96 uA in the narrow range, above 0.6 uA and above the 0.81 uA of the previous sizes. The output sink's 450 nA buys the follower PM that the larger pair costs.
 - The wide closed-loop BW is 2.62 MHz at tt, 2.26 MHz at ss_hot, 2.35 MHz at ff_hot and 2.50 MHz at ss_cold against 3 MHz; CC at 8u cut it by about 13 %. The main loop's margin did not fall with it (doc/mirror_out.md).
-- Wake is 0.94 us at tt, 1.45 us at ss_hot, 0.75 us at ff_hot and 2.32 us at ss_cold against 1 us, with the kick of CKI. The IB node carries about 0.44 pF of gate, mostly the larger sinks.
+- Wake is 0.94 us at tt, 1.45 us at ss_hot, 0.75 us at ff_hot and 2.33 us at ss_cold against 1 us, with the kick of CKI. The IB node carries about 0.44 pF of gate, mostly the larger sinks.
 - The power-down current with the attenuator is 5.76 nA at ff_hot, against 5 nA.
 - A0 is 48.6 dB at ff_hot and 56 dB at ss_hot at the bottom of the range.
 - The wide step overshoots by 13 % to 20 %. The overshoot follows the feedforward through C_F.

@@ -198,7 +198,7 @@ PRE is released, and the booster slews G up. G is lighter at this input
 than at full scale, because CG across T1 counts only 1 + gm(T1) RS times,
 about two at 100 nA, so G runs past its final level and IOUT undershoots.
 It then returns from below at the loop's pace at the bottom of the range,
-whose crossover is lowest there (92 kHz at ss_hot, doc/mirror_out.md).
+whose crossover is lowest there (93 kHz at ss_hot, doc/mirror_out.md).
 MPBK ends the pull-up boost once the error is inside the dead zone, so
 IOUT no longer drifts out of its band after it has come in. At ss_cold FB is
 up 1.5 us after EN, IOUT undershoots by 51 % 6 us after EN and stays inside
