@@ -15,6 +15,13 @@ vddb vddb 0 {vdd}
 xiref iref 0 iref_source
 rsrc vsrc vin 10k
 
+* START IN POWER-DOWN
+* At the operating point d_cosim has not yet driven its output bridges, so
+* every control line would sit at VSS. The operating point holds the lines
+* that are high in power-down (ENA_B, RNG_B) at VDD, so the first wake comes
+* from the levels that leakage sets in a power-down of any length.
+.ic v(xdut.ena_b)={vdd} v(xdut.rng_b)={vdd}
+
 * EVENTS
 * HOLD = 10, the shortest count, so READY comes as early as it can. EN rises
 * at 3, 21 and 39 us in the wide range (VIN 0.1 V, VDD/2, VDD - 0.1 V) and at

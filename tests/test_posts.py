@@ -244,6 +244,9 @@ SETTLE_CASES = {  # EN time constants, second RANGE time constant, READY margins
 SETTLE_STARTS = [2 * US, 14 * US, 26 * US, 40 * US]
 SETTLE_STOPS = [12 * US, 26 * US, 40 * US, 60 * US]
 SETTLE_CREEP = (0.02, 4 * US)  # slow tail of the first wake: share of the final value, time constant
+# settle_long.txt: one wake at 2 us after a long power-down, time constant and READY margin (us);
+# the slowest wake of both tables and the least margin in worst_last, neither in worst_first
+SETTLE_LONG = {"worst_first": (0.5 * US, 0.6), "worst_last": (0.9 * US, 0.1)}
 
 
 def settle_current(t, taus, range_tau, creep=False):
@@ -286,6 +289,18 @@ def make_settle(folder, order="worst_first", creep=False, narrow_final=20 * US):
         ("v(range)", logic(time, [14.05 * US, 26 * US, 40 * US], SETTLE_VDD)),
         ("v(vsrc)", [SETTLE_VIN] * len(time)),
         ("v(xdut.rng)", logic(time, [14.15 * US, 26.1 * US, 40.1 * US, 50 * US, 50.5 * US], SETTLE_VDD))])
+    long_tau, long_margin = SETTLE_LONG[order]
+    long_time = grid(16 * US, 10 * NS)
+    long_settle = exponential_settle(long_tau, 10, 10)
+    long_delay = on_grid(long_settle + long_margin * US)
+    write_table(folder, "settle_long.txt", [
+        ("time", long_time),
+        ("i(vmeas)", [0.0 if t < 2 * US else 10 * US * (1 - math.exp(-(t - 2 * US) / long_tau)) for t in long_time]),
+        ("v(ready)", logic(long_time, [2 * US + long_delay], SETTLE_VDD)),
+        ("v(en)", logic(long_time, [2 * US], SETTLE_VDD)),
+        ("v(range)", [0.0] * len(long_time)),
+        ("v(vsrc)", [SETTLE_VIN] * len(long_time)),
+        ("v(xdut.rng)", [0.0] * len(long_time))])
     # operating points of both ranges at the bench's VIN, and one that the run never ends in
     finals = [10 * US, narrow_final]
     write_table(folder, "settle_final.txt", [
@@ -310,9 +325,14 @@ def make_settle(folder, order="worst_first", creep=False, narrow_final=20 * US):
         expected[f"event{number}_{kind}_settle_us"] = pytest.approx(settle / US, abs=tolerance)
         expected[f"event{number}_{kind}_ready_us"] = pytest.approx(delay / US, abs=2e-3)
         expected[f"event{number}_{kind}_end_error_pct"] = pytest.approx(100 * (end - final) / final, abs=1e-4)
-    expected["settle_en_us"] = pytest.approx(max(settles[:2]) / US, abs=tolerance)
+    long_end = 10 * US * (1 - math.exp(-(max(t for t in long_time if t <= 16 * US - 20 * NS) - 2 * US) / long_tau))
+    expected["event5_en_settle_us"] = pytest.approx(long_settle / US, abs=2e-3)
+    expected["event5_en_ready_us"] = pytest.approx(long_delay / US, abs=2e-3)
+    expected["event5_en_end_error_pct"] = pytest.approx(100 * (long_end - finals[0]) / finals[0], abs=1e-4)
+    expected["settle_en_us"] = pytest.approx(max(settles[:2] + [long_settle]) / US, abs=tolerance)
     expected["settle_range_us"] = pytest.approx(max(settles[2:]) / US, abs=tolerance)
-    expected["ready_margin_us"] = pytest.approx(min(d - s for d, s in zip(delays, settles)) / US, abs=tolerance)
+    expected["ready_margin_us"] = pytest.approx(
+        min([d - s for d, s in zip(delays, settles)] + [long_delay - long_settle]) / US, abs=tolerance)
     expected["ready_fall_ns"] = pytest.approx(60.0, abs=1.0)
     expected["rng_extra_edges"] = 2
     expected["unsettled_events"] = unsettled
@@ -338,6 +358,20 @@ def test_settle_unsettled_events_count_their_window(tmp_path):
     assert expected["unsettled_events"] == 2
     assert expected["settle_range_us"] == pytest.approx(19.98, abs=0.011)  # one sample of the grid
     check(figures(run_post("settle", tmp_path, SETTLE_VDD)), expected)
+
+
+def test_settle_takes_the_long_power_down_wakes(tmp_path):
+    expected = make_settle(tmp_path, "worst_last")
+    assert expected["settle_en_us"] == expected["event5_en_settle_us"]
+    check(figures(run_post("settle", tmp_path, SETTLE_VDD)), expected)
+
+
+def test_settle_fails_without_long_power_down_table(tmp_path):
+    make_settle(tmp_path)
+    os.remove(tmp_path / "settle_long.txt")
+    result = run_post("settle", tmp_path, SETTLE_VDD)
+    assert result.returncode != 0
+    assert "settle_long.txt" in result.stderr, result.stderr
 
 
 def test_settle_fails_without_operating_point(tmp_path):

@@ -25,38 +25,16 @@ def final_for(table, vin, narrow):
     return table[key]
 
 
-def main():
-    # --run simulates first: the operating points in their own deck, because
-    # a second analysis in the transient's deck restarts d_cosim without its
-    # logic. Without it the tables already in SIGNOFF_DIR are measured.
-    if sys.argv[1:] == ["--run"]:
-        folder = decks.folder()
-        decks.run("benches/settle_final.sp", "settle_final", folder)
-        decks.run("benches/settle.sp", "settle", folder)
-    elif sys.argv[1:]:
-        raise measure.MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}")
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-    table = measure.read_table(os.path.join(folder, "settle.txt"))
-    settled_values = finals(os.path.join(folder, "settle_final.txt"))
+def measure_events(table, settled_values, threshold, first_number, settle, margins, falls):
+    """Time each event of one transient table; returns how many stayed unsettled."""
     time = measure.column(table, "time")
     iout = measure.column(table, "i(vmeas)")
     ready = measure.column(table, "v(ready)")
     select = measure.column(table, "v(range)")
     vin = measure.column(table, "v(vsrc)")
-    threshold = events.supply() / 2
-
     found = events.events(time, measure.column(table, "v(en)"), select, threshold)
-    if not any(kind == "en" for kind, _, _ in found) or not any(kind == "range" for kind, _, _ in found):
-        raise measure.MeasureError("the run holds no EN or no RANGE event")
-
-    settle = {"en": [], "range": []}
-    margins = []
-    falls = []
     unsettled = 0
-    for number, (kind, start, stop) in enumerate(found, start=1):
+    for number, (kind, start, stop) in enumerate(found, start=first_number):
         end = events.sample_before(time, stop)
         index = time.index(end)
         final = final_for(settled_values, vin[index], select[index] > threshold)
@@ -80,9 +58,47 @@ def main():
             if not ready_fall:
                 raise measure.MeasureError(f"READY did not fall in event {number}")
             falls.append(ready_fall[0] - start)
+    return len(found), unsettled
 
-    range_edges = len(events.edges(time, select, threshold))
-    rng_edges = len(events.edges(time, measure.column(table, "v(xdut.rng)"), threshold))
+
+def main():
+    # --run simulates first: the operating points in their own deck, because
+    # a second analysis in the transient's deck restarts d_cosim without its
+    # logic. Without it the tables already in SIGNOFF_DIR are measured.
+    if sys.argv[1:] == ["--run"]:
+        folder = decks.folder()
+        decks.run("benches/settle_final.sp", "settle_final", folder)
+        decks.run("benches/settle.sp", "settle", folder)
+        decks.run("benches/settle_long.sp", "settle_long", folder)
+    elif sys.argv[1:]:
+        raise measure.MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}")
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise measure.MeasureError("SIGNOFF_DIR is not set")
+    settled_values = finals(os.path.join(folder, "settle_final.txt"))
+    threshold = events.supply() / 2
+
+    # settle.txt holds the eleven events of settle.sp; settle_long.txt the
+    # wide-range wakes after long power-downs, numbered after them.
+    settle = {"en": [], "range": []}
+    margins = []
+    falls = []
+    unsettled = 0
+    number = 1
+    range_edges = 0
+    rng_edges = 0
+    for name in ("settle.txt", "settle_long.txt"):
+        table = measure.read_table(os.path.join(folder, name))
+        count, missed = measure_events(table, settled_values, threshold, number, settle, margins, falls)
+        if count == 0:
+            raise measure.MeasureError(f"{name} holds no event")
+        number += count
+        unsettled += missed
+        range_edges += len(events.edges(measure.column(table, "time"), measure.column(table, "v(range)"), threshold))
+        rng_edges += len(events.edges(measure.column(table, "time"), measure.column(table, "v(xdut.rng)"), threshold))
+    if not settle["en"] or not settle["range"]:
+        raise measure.MeasureError("the runs hold no EN or no RANGE event")
 
     measure.emit("settle_en_us", measure.worst(settle["en"], max) * 1e6)
     measure.emit("settle_range_us", measure.worst(settle["range"], max) * 1e6)

@@ -66,13 +66,14 @@ sequencer's XNOR and AND3 cells.
 
 ## Settling figures
 
-The settle bench is a command (benches/post/settle.py --run) that runs two
+The settle bench is a command (benches/post/settle.py --run) that runs three
 decks at each corner with the corner's models and the listed blocks:
 
 | deck | circuit | what it gives |
 |---|---|---|
 | benches/settle_final.sp | duivi_afe with its control lines held (ENA high, PRE low), one operating point per final state | IOUT that each event settles to, for VIN 0.1 V, VDD/2 (0.325 V narrow), VDD - 0.1 V (0.55 V narrow) and 0.45 V in both ranges |
 | benches/settle.sp | duivi_cosim, the sequencer's logic in d_cosim | the transient of eleven events: seven wakes and four RANGE changes with EN high |
+| benches/settle_long.sp | duivi_cosim, as settle.sp | four wakes in the wide range: from the operating point in power-down (VDD - 0.1 V), after 1 ms of power-down (0.1 V and VDD - 0.1 V) and after 3 us (0.1 V) |
 
 Each event is timed from its EN or RANGE pin edge to the last exit of IOUT
 from 0.5 % of the operating point of its final state. A response that still
@@ -81,7 +82,29 @@ one. An event that is still outside its band when its window ends counts as
 the whole window and is counted in unsettled_events. The operating points run
 in a deck of their own because a second analysis in the transient's deck
 restarts d_cosim, which then runs without its logic (READY never rose in such
-a run at tt).
+a run at tt). The events of settle_long.sp are numbered after those of
+settle.sp (event12 to event15).
+
+### Power-down before a wake
+
+Both transients start from an operating point in power-down. At the
+operating point d_cosim has not yet driven its output bridges, so every
+control line would sit at VSS, ENA_B and RNG_B included, and the first wake
+of settle.sp used to start from a state that no power-down gives. `.ic` holds
+ENA_B and RNG_B at VDD for the operating point, so the first wake of each deck
+comes from the levels that leakage sets in a power-down of any length: at
+VIN = 0.1 V in settle.sp and at VDD - 0.1 V in settle_long.sp. The nodes that
+float in power-down drift by leakage over milliseconds, so a wake after 3 us
+and one after 1 ms start from different states, and settle_long.sp has both.
+
+CLK is held low in settle_long.sp through most of each 1 ms power-down. In
+the d_cosim view CLK reaches only the logic, whose clock is gated off while
+EN is low, and with CLK running each clock edge took about 45 of the 108
+time points per microsecond. The deck of the first three wakes of
+settle_long.sp with CLK running throughout took 34 min at ss_cold and 35 min
+at ss (wcs), 1.08 V, 70 C, against 4 min with CLK held, and gave the same
+settling and READY times to 0.01 us (circuit of commit e40f2b1, extracted
+core, ngspice -b on copies of signoff's run folders).
 
 ## Supply figures
 
