@@ -358,6 +358,13 @@ project's run that covers each finding, on the extracted core of 416a440.
      - blocks pm_aux, settle_en
      - CC 8u; kicks CKI, CKP; keeper MPBK.
      - own rows at 1.32 V, 0 C and 1.08 V, 70 C
+   * - M8
+     - Long power-down: floating VBPC, VREF, O1 and booster fold nodes
+       drift by leakage; wake 10.62 us at ss_cold.
+     - blocks settle_en
+     - VBPC, VREF, O1 parked at VDD and kicked; fold keeper MFK; MPBK
+       0.5u/15u.
+     - settle bench, settle_long.sp
 
 The review found sound, in its stand-in: a small-signal margin of 69.8 deg
 or more at 37 combinations of corner, supply and temperature with fc from
@@ -526,4 +533,23 @@ harder at wake and the booster got the keeper MPBK (M7).
   seeds 2 and 3 (doc/offset.md).
 - `make crossings`: the main loop kept 54.6 deg or more at every crossing,
   and ota_aux's follower loop 43.2 deg with slow MOS and low passives
+  (doc/crossings.md).
+
+VBPC, VREF and O1 were parked at VDD in power-down with kicks at wake, the
+booster got the fold keeper MFK and MPBK went to 0.5u/15u (M8), and the
+settle bench got the wakes after long power-downs (settle_long.sp).
+`signoff run signoff/duivi.toml -j 7` on that circuit, extracted core:
+
+- DR2, DR3, M3, M8: settle_en was 8.32 us (tt), 10.02 us (ss_cold),
+  8.45 us (ss_hot) and 10.77 us (ff_hot), the two misses in the wake at
+  VIN = 0.1 V that comes 3 us after full scale; every wake after a long
+  power-down took 9.91 us or less. ready_order +0.49 us or more. settle_en
+  stays open.
+- M7: ota_aux's follower loop kept 56.3 deg with ss and wcs passives at
+  1.32 V and 0 C, and the main loop 57.6 deg or more.
+- M2: IOUT rose to 1.077 to 1.099 times its settled value when EN fell;
+  iout_at_power_down stays open.
+- DR8: offset_wide was 3.74 mV at the CI seed.
+- `make crossings`: the main loop kept 53.9 deg or more at every crossing,
+  and ota_aux's follower loop 43.1 deg with slow MOS and low passives
   (doc/crossings.md).

@@ -40,6 +40,8 @@ section('WAKE KICKS', [
     ('CKP', 'c', 'KB', 'VBP'),
     ('CKN', 'c', 'KA', 'VBNC'),
     ('CKO', 'c', 'KB', 'O1'),
+    ('CKC', 'c', 'KB', 'VBPC'),
+    ('CKR', 'c', 'KB', 'VREF'),
 ])
 section('INPUT PAIRS AND TAIL STEERING', [
     ('MT', 'p', 'TP', 'VBP', 'VDD', 'VDD'),
@@ -71,6 +73,7 @@ section('SLEW SENSE PAIRS', [
     ('MSS1', 'n', 'NSS', 'NSS', 'VSS', 'VSS'),
     ('MSS2', 'n', 'TNS', 'NSS', 'VSS', 'VSS'),
     ('MSS3', 'n', 'PFS', 'NSS', 'VSS', 'VSS'),
+    ('MFK', 'n', 'PFS', 'IB', 'VSS', 'VSS'),
     ('MFS', 'p', 'PFS', 'PFS', 'VDD', 'VDD'),
     ('MFU', 'p', 'FU', 'PFS', 'VDD', 'VDD'),
     ('MFD', 'p', 'FD', 'PFS', 'VDD', 'VDD'),
@@ -113,6 +116,9 @@ section('POWER-DOWN', [
     ('MS4', 'p', 'VBPC', 'ENA_B', 'SB4', 'VDD'),
     ('MS8', 'p', 'VREF', 'ENA_B', 'SB8', 'VDD'),
     ('MD11', 'p', 'PFS', 'ENA', 'VDD', 'VDD'),
+    ('MD12', 'p', 'VBPC', 'ENA', 'VDD', 'VDD'),
+    ('MD13', 'p', 'VREF', 'ENA', 'VDD', 'VDD'),
+    ('MD14', 'p', 'O1', 'ENA', 'VDD', 'VDD'),
 ])
 
 

@@ -19,10 +19,12 @@ variable devices {
     MB8   pmos  1     40    {SB8 VREF VDD VDD}
     RKA   rhigh 1.4   28    {ENA KA VSS}
     RKB   rhigh 1.4   28    {ENA_B KB VSS}
-    CKI   cmim  10    10    {KA IB}
-    CKP   cmim  11    11    {KB VBP}
-    CKN   cmim  11    11    {KA VBNC}
-    CKO   cmim  6     6     {KB O1}
+    CKI   cmim  12.5  8     {KA IB}
+    CKP   cmim  15.1  8     {KB VBP}
+    CKN   cmim  15.1  8     {KA VBNC}
+    CKO   cmim  12    8     {KB O1}
+    CKC   cmim  16    8     {KB VBPC}
+    CKR   cmim  20    8     {KB VREF}
     MT    pmos  0.75  8     {TP VBP VDD VDD}
     MP1   pmos  8     8     {NF1 INP TP VDD}
     MP2   pmos  8     8     {NF2 INN TP VDD}
@@ -48,6 +50,7 @@ variable devices {
     MSS1  nmos  2     8     {NSS NSS VSS VSS}
     MSS2  nmos  2     8     {TNS NSS VSS VSS}
     MSS3  nmos  1     8     {PFS NSS VSS VSS}
+    MFK   nmos  0.25  16    {PFS IB VSS VSS}
     MFS   pmos  0.5   2     {PFS PFS VDD VDD}
     MFU   pmos  1.2   2     {FU PFS VDD VDD}
     MFD   pmos  1.2   2     {FD PFS VDD VDD}
@@ -67,7 +70,7 @@ variable devices {
     MED   nmos  0.25  8     {CD CD VSS VSS}
     MSU   nmos  0.5   8     {PBU CU VSS VSS}
     MPBU  pmos  4     1     {PBU PBU VDD VDD}
-    MPBK  pmos  0.25  30    {PBU VBP VDD VDD}
+    MPBK  pmos  0.5   15    {PBU VBP VDD VDD}
     MBU   pmos  4     1     {OI PBU VDD VDD}
     MSD   nmos  0.5   8     {OI CD VSS VSS}
     MON   nmos  1     0.13  {OUT ENA OI VSS}
@@ -82,6 +85,9 @@ variable devices {
     MS4   pmos  0.5   0.5   {VBPC ENA_B SB4 VDD}
     MS8   pmos  0.5   0.5   {VREF ENA_B SB8 VDD}
     MD11  pmos  0.5   0.13  {PFS ENA VDD VDD}
+    MD12  pmos  0.5   0.13  {VBPC ENA VDD VDD}
+    MD13  pmos  0.5   0.13  {VREF ENA VDD VDD}
+    MD14  pmos  0.5   0.13  {O1 ENA VDD VDD}
 }
 
 # FLOORPLAN
@@ -90,12 +96,12 @@ variable devices {
 # signal path stand at the left end of their rows, next to the trunks, and
 # the bias devices further right.
 variable rows {
-    {M9 M10 MS1 MS2 MD6 MB0A MB0B MB0C MB0D MB1 MB3 MB7 MD4 MD5}
+    {M9 M10 MS1 MS2 MD6 MB0A MB0B MB0C MB0D MB1 MB3 MB7 MD4 MD5 MFK}
     {MN1/2 MN2/2 MN2/2 MN1/2 MNS1/2 MNS2/2 MNS2/2 MNS1/2 MB6}
     {M7 M8 MON MSD MSS1 MSS2 MSS3 MD8 MDA MDA2 MDA3 MDD MDD2 MDD3 MEU MED MSU MD9 MD10}
     {MBU MOP MTS MPS1/2 MPS2/2 MPS2/2 MPS1/2 MSWS MFS MFU MFD MCFU MCFD MPU MPU2 MPD MPD2 MPBU MD11}
-    {MP1/2 MP2/2 MP2/2 MP1/2 MSW MT M3 M4 M5 M6}
-    {MB2 MB5 MD1 MB4 MS4 MB8 MS8 MPBK}
+    {MP1/2 MP2/2 MP2/2 MP1/2 MSW MT M3 M4 M5 M6 MD14 CKC CKR}
+    {MB2 MB5 MD1 MB4 MS4 MD12 MB8 MS8 MD13 MPBK}
     {CKO RKA RKB CKI CKN CKP}
 }
 

@@ -35,7 +35,7 @@ the narrow range, so IOUT is VIN/(2 RS) or VIN/RS.
 ## Results
 
 The table is written by flow/results_table.py from `signoff run
-signoff/duivi.toml -j 6` on the present circuit (21 minutes on 6 cores).
+signoff/duivi.toml -j 7` on the present circuit (35 minutes on 7 cores).
 Everything that failed there is in signoff/pending. The benches took duivi_core from its Magic extraction (layout/duivi_core.tcl) and
 the bias block and the sequencer from their schematics: xschem for bias, the
 hand-written always-on level and the gate-level netlist of the sequencer's
@@ -53,29 +53,29 @@ ngspice's d_cosim with kit buffers at its outputs; the power bench uses the
 transistor-level sequencer with its switched supply (doc/simulation.md,
 doc/power_domain.md). Every row has a figure at every corner it is judged at.
 `signoff run signoff/duivi_core.toml` on the same circuit ended in SIGNOFF PASS: zero
-DRC errors in the kit's deck, an LVS match of 164 devices, 4595 fF of
-extracted wiring, an area of 124207 um2, and both planted faults caught
+DRC errors in the kit's deck, an LVS match of 170 devices, 4716 fF of
+extracted wiring, an area of 123846 um2, and both planted faults caught
 (doc/layout.md).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
 | gm_ratio | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.999 | 1.999 | 1.999 | 1.999 | extracted core, schematic bias and sequencer |
-| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.991 to 2.006 (30 samples) |  |  |  | extracted core, schematic bias and sequencer |
-| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.007799 | 0.003314 | 0.00799 | 0.03537 | extracted core, schematic bias and sequencer |
-| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.0043 | 0.001866 | 0.004471 | 0.01861 | extracted core, schematic bias and sequencer |
-| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.66 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
-| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 2.75 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
-| pm_wide | loop.pm_wide_deg | >= 50 deg | 64.87 | 65.88 | 66.28 | 57.11 | extracted core, schematic bias and sequencer |
-| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 70.14 | 72.19 | 72.98 | 66.79 | extracted core, schematic bias and sequencer |
-| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 66.19 | 71.48 | 69.18 | 61.06 | extracted core, schematic bias and sequencer |
-| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 61.13 | 60.87 | 60.64 | 57.86 | extracted core, schematic bias and sequencer |
-| settle_en | settle.settle_en_us | <= 10 us | 8.136 | 9.597 | 9.122 | 6.685 | extracted core, schematic bias and sequencer |
-| settle_range | settle.settle_range_us | <= 10 us | 6.093 | 6.189 | 6.211 | 6.573 | extracted core, schematic bias and sequencer |
-| ready_order | settle.ready_margin_us | >= 0 us | 3.365 | 1.905 | 2.379 | 4.816 | extracted core, schematic bias and sequencer |
-| power_active | power.power_uw | <= 10 uW | 4.878 |  |  |  | extracted core, schematic bias and sequencer |
-| ipd | power.ipd_na | <= 100 nA | 5.099 | 0.6609 | 5.805 | 80.96 | extracted core, schematic bias and sequencer |
-| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.005159 |  |  |  | extracted core, schematic bias and sequencer |
-| function | mission.track_err_pct | <= 1 % of full scale | 0.005159 | 0.001876 | 0.005743 | 0.02278 | extracted core, schematic bias and sequencer |
+| gm_ratio_mismatch | dc.gm_ratio | >= 1.96 and <= 2.04  | 1.994 to 2.004 (30 samples) |  |  |  | extracted core, schematic bias and sequencer |
+| inl_wide | dc.inl_wide_pct | <= 1 % of full scale | 0.007735 | 0.00331 | 0.00795 | 0.03488 | extracted core, schematic bias and sequencer |
+| inl_narrow | dc.inl_narrow_pct | <= 1 % of full scale | 0.004294 | 0.001868 | 0.004563 | 0.01788 | extracted core, schematic bias and sequencer |
+| offset_wide | dc.offset_wide_mv | <= 4 (sigma) mV | 3.74 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| offset_narrow | dc.offset_narrow_mv | <= 4 (sigma) mV | 3.09 (sigma of 30) |  |  |  | extracted core, schematic bias and sequencer |
+| pm_wide | loop.pm_wide_deg | >= 50 deg | 64.06 | 64.95 | 64.92 | 57.56 | extracted core, schematic bias and sequencer |
+| pm_narrow | loop.pm_narrow_deg | >= 50 deg | 69.43 | 71.43 | 72.26 | 66.39 | extracted core, schematic bias and sequencer |
+| pm_aux_wide | loop.pm_aux_wide_deg | >= 50 deg | 66.19 | 71.47 | 69.17 | 61.11 | extracted core, schematic bias and sequencer |
+| pm_aux_narrow | loop.pm_aux_narrow_deg | >= 50 deg | 61.08 | 60.81 | 60.59 | 57.84 | extracted core, schematic bias and sequencer |
+| settle_en | settle.settle_en_us | <= 10 us | 8.321 | 10.02 | 8.448 | 10.77 | extracted core, schematic bias and sequencer |
+| settle_range | settle.settle_range_us | <= 10 us | 6.744 | 6.666 | 7.184 | 6.81 | extracted core, schematic bias and sequencer |
+| ready_order | settle.ready_margin_us | >= 0 us | 3.015 | 1.227 | 2.804 | 0.4851 | extracted core, schematic bias and sequencer |
+| power_active | power.power_uw | <= 10 uW | 4.963 |  |  |  | extracted core, schematic bias and sequencer |
+| ipd | power.ipd_na | <= 100 nA | 4.947 | 0.6491 | 5.546 | 80.23 | extracted core, schematic bias and sequencer |
+| function_tt | mission.track_err_pct | <= 1 % of full scale | 0.004745 |  |  |  | extracted core, schematic bias and sequencer |
+| function | mission.track_err_pct | <= 1 % of full scale | 0.004745 | 0.002039 | 0.004952 | 0.02343 | extracted core, schematic bias and sequencer |
 | model_gm_wide | model.gm_err_wide_pct | <= 2 % | not run | not run | not run | not run | none |
 | model_gm_narrow | model.gm_err_narrow_pct | <= 2 % | not run | not run | not run | not run | none |
 | seq_bench | seq.failures | <= 0  | 0 |  |  |  | configured |
@@ -83,38 +83,44 @@ extracted wiring, an area of 124207 um2, and both planted faults caught
 | flow_setup | flow.setup_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | not run |  |  |  | none |
 | flow_route | flow.route_violations | <= 0  | not run |  |  |  | none |
-| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1057 | 1163 | 1176 | 979.9 | extracted core, schematic bias and sequencer |
-| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 727.5 | 920.6 | 566 | 613.5 | extracted core, schematic bias and sequencer |
-| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 711.7 | 938.1 | 507.5 | 511.5 | extracted core, schematic bias and sequencer |
-| pm_wide_1v32_0c | loop.pm_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 62.33 | 62.35 | 62.35 | 59.8 | extracted core, schematic bias and sequencer |
-| pm_narrow_1v32_0c | loop.pm_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 68.28 | 69.8 | 69.8 | 67 | extracted core, schematic bias and sequencer |
-| pm_aux_wide_1v32_0c | loop.pm_aux_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 67.04 | 72.33 | 72.33 | 62.28 | extracted core, schematic bias and sequencer |
-| pm_aux_narrow_1v32_0c | loop.pm_aux_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 60.58 | 56.34 | 56.34 | 63.81 | extracted core, schematic bias and sequencer |
-| settle_en_1v08_70c | settle.settle_en_us | <= 10 us, temp=70, vdd=1.08 | 7.699 | 9.122 | 9.122 | 7.885 | extracted core, schematic bias and sequencer |
-| ready_order_1v08_70c | settle.ready_margin_us | >= 0 us, temp=70, vdd=1.08 | 3.802 | 2.379 | 2.379 | 3.616 | extracted core, schematic bias and sequencer |
-| settle_en_1v32_0c | settle.settle_en_us | <= 10 us, temp=0, vdd=1.32 | 8.679 | 9.687 | 9.687 | 7.673 | extracted core, schematic bias and sequencer |
-| ready_order_1v32_0c | settle.ready_margin_us | >= 0 us, temp=0, vdd=1.32 | 2.822 | 1.814 | 1.814 | 3.828 | extracted core, schematic bias and sequencer |
-| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.344 | 2.013 | 2.122 | 2.802 | extracted core, schematic bias and sequencer |
-| overload_recover | overload.recover_us | <= 10 us | 7.04 | 8.686 | 8.054 | 6.602 | extracted core, schematic bias and sequencer |
+| noise_narrow | noise.vn_1k_nv | <= 400, stretch nV/rtHz | 1057 | 1163 | 1176 | 985.4 | extracted core, schematic bias and sequencer |
+| bw_wide | ac.bw_wide_khz | >= 300, stretch kHz | 662 | 893.4 | 521.8 | 565.5 | extracted core, schematic bias and sequencer |
+| bw_narrow | ac.bw_narrow_khz | >= 300, stretch kHz | 650.2 | 871.1 | 461.2 | 478.7 | extracted core, schematic bias and sequencer |
+| pm_wide_1v32_0c | loop.pm_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 61.47 | 61.44 | 61.44 | 59.51 | extracted core, schematic bias and sequencer |
+| pm_narrow_1v32_0c | loop.pm_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 67.54 | 69.02 | 69.02 | 66.29 | extracted core, schematic bias and sequencer |
+| pm_aux_wide_1v32_0c | loop.pm_aux_wide_deg | >= 50 deg, temp=0, vdd=1.32 | 67.03 | 72.32 | 72.32 | 62.27 | extracted core, schematic bias and sequencer |
+| pm_aux_narrow_1v32_0c | loop.pm_aux_narrow_deg | >= 50 deg, temp=0, vdd=1.32 | 60.53 | 56.28 | 56.28 | 63.78 | extracted core, schematic bias and sequencer |
+| settle_en_1v08_70c | settle.settle_en_us | <= 10 us, temp=70, vdd=1.08 | 9.12 | 8.448 | 8.448 | 9.565 | extracted core, schematic bias and sequencer |
+| ready_order_1v08_70c | settle.ready_margin_us | >= 0 us, temp=70, vdd=1.08 | 2.131 | 2.804 | 2.804 | 1.686 | extracted core, schematic bias and sequencer |
+| settle_en_1v32_0c | settle.settle_en_us | <= 10 us, temp=0, vdd=1.32 | 7.369 | 8.788 | 8.788 | 7.617 | extracted core, schematic bias and sequencer |
+| ready_order_1v32_0c | settle.ready_margin_us | >= 0 us, temp=0, vdd=1.32 | 3.98 | 2.65 | 2.65 | 3.711 | extracted core, schematic bias and sequencer |
+| overload_peak | overload.iout_peak_ua | <= 3 uA | 2.389 | 2.047 | 2.152 | 2.84 | extracted core, schematic bias and sequencer |
+| overload_recover | overload.recover_us | <= 10 us | 6.06 | 8.44 | 8.117 | 5.682 | extracted core, schematic bias and sequencer |
 | overload_monotonic | overload.falling_steps | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
 | mirror_headroom | headroom.copy_spread_pct | <= 0.1 % | 0.0266 | 0.04712 | 0.03663 | 0.01054 | schematic |
 | ready_fall | settle.ready_fall_ns | <= 100 ns | 1.235 | 1.267 | 1.263 | 1.216 | extracted core, schematic bias and sequencer |
 | rng_edges | settle.rng_extra_edges | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
-| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1288 | 0.2173 | 0.1452 | 0.06088 | extracted core, schematic bias and sequencer |
+| ready_in_ramp | mission.ready_before_en_v | printed, stretch V | 0.1289 | 0.2173 | 0.1453 | 0.06102 | extracted core, schematic bias and sequencer |
 | ready_at_points | mission.ready_low_points | <= 0  | 0 | 0 | 0 | 0 | extracted core, schematic bias and sequencer |
-| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.094 | 1.102 | 1.083 | 1.083 | extracted core, schematic bias and sequencer |
+| iout_at_power_down | mission.pd_peak_ratio | <= 1.005  | 1.099 | 1.094 | 1.077 | 1.085 | extracted core, schematic bias and sequencer |
 | wake_en_ok | wake.en_ok_us | <= 0.2 us | 0.05056 | 0.1036 | 0.09569 | 0.03298 | schematic |
 | wake_reset_order | wake.reset_margin_ns | >= 0 ns | 21.94 | 34.31 | 34.9 | 17.8 | schematic |
 | wake_flops | wake.flops_not_reset | <= 0  | 0 | 0 | 0 | 0 | schematic |
 | wake_rng | wake.rng_dips | <= 0  | 0 | 0 | 0 | 0 | schematic |
 
-settle_en and ready_order are met at every corner and in their own rows at
-1.08 V, 70 C and 1.32 V, 0 C. The slowest event is the wake at VIN = 0.1 V
-in the wide range, 9.69 us with ss at 1.32 V and 0 C, and READY rises
-1.81 us or more after IOUT has settled (doc/ota_main.md). offset_wide passes
-at the seed that CI draws, but the same bench at seeds 2 to 5 gives 5.11,
-4.11, 3.33 and 3.81 mV, so the converter does not hold its 4 mV with any
-margin; ota_main's fold sinks set most of it (doc/offset.md).
+settle_en misses at ff_hot (10.77 us) and at ss_cold (10.02 us), both in
+the wake at VIN = 0.1 V in the wide range that comes 3 us after EN fell from
+full scale (settle_long.sp); it is listed in signoff/pending. Every wake
+after a long power-down, from the operating point in power-down or after
+1 ms, settles within 9.91 us at every corner and in the own rows at
+1.08 V, 70 C and 1.32 V, 0 C, and the own rows of settle_en are met (9.57 us
+and 8.79 us at worst). READY rises 0.49 us or more after IOUT has settled
+(ready_order), the least at ff_hot in the wake that misses
+(doc/ota_main.md). offset_wide passes at the seed that CI draws (3.74 mV),
+but the same bench at seeds 2 to 5 gave 5.11, 4.11, 3.33 and 3.81 mV on the
+circuit before the parked lines (e40f2b1), so the converter does not hold
+its 4 mV with any margin; ota_main's fold sinks set most of it
+(doc/offset.md).
 iout_at_power_down stays open (signoff/pending).
 
 ![mission run at tt](doc/mission_tt.png)
@@ -143,7 +149,7 @@ it (doc/layout.md).
 | HOLD[3:0] | input | static | hold count in CLK cycles, at least 10, and 0 means 16 |
 | CLK | input | 1 MHz CMOS | sequencer clock, may run in power-down |
 | IOUT | output | 0 to 1.8 uA in range, below 3 uA in overload | sourced into the next stage's diode-connected nMOS |
-| READY | output | CMOS | rises HOLD clock cycles after EN or a RANGE change and falls at once when RANGE changes; with HOLD = 10 it rose 1.8 us or more after IOUT came within 0.5 % of its final value in every event of the settle bench (ready_order) |
+| READY | output | CMOS | rises HOLD clock cycles after EN or a RANGE change and falls at once when RANGE changes; with HOLD = 10 it rose 0.49 us or more after IOUT came within 0.5 % of its final value in every event of the settle bench (ready_order), the least at ff_hot in a wake whose settling misses settle_en |
 
 duivi has no power-on reset of its own. The hub's power-on reset must hold EN
 low while VDD ramps.

@@ -78,32 +78,33 @@ The drawn core makes both weak cases worse than the schematic did:
 ## Present run
 
 `make crossings` on the present circuit (CG across T1, ota_aux's CC at 8u
-and its kick, ota_main's keeper and CKP at 0.18 pF), with duivi_core from
-its Magic extraction and the bias block from its schematic:
+and its kick, ota_main's VBPC, VREF and O1 parked at VDD in power-down with
+their kicks, the fold keeper MFK and the keeper MPBK at 0.5u/15u), with
+duivi_core from its Magic extraction and the bias block from its schematic:
 
 | crossing | gm_ratio | inl_wide % | inl_narrow % | pm_wide | pm_narrow | pm_aux_wide | pm_aux_narrow | copy_spread % |
 |---|---|---|---|---|---|---|---|---|
-| ss_0C_1v08 | 1.9995 | 0.003 | 0.002 | 65.9 | 72.2 | 71.5 | 60.9 | 0.047 |
-| ff_70C_1v08 | 1.9977 | 0.031 | 0.011 | 59.5 | 66.2 | 62.1 | 59.4 | 0.034 |
-| ss_bcs_1v08_0C | 1.9994 | 0.011 | 0.012 | 63.6 | 71.6 | 63.3 | **49.4** | 0.047 |
-| ss_bcs_1v08_70C | 1.9945 | 0.010 | 0.710 | 64.3 | 72.6 | 62.4 | **49.3** | 0.037 |
-| ss_bcs_1v32_0C | 1.9993 | 0.012 | 0.006 | 64.3 | 70.0 | 63.4 | **43.7** | 0.015 |
-| ss_bcs_1v32_70C | 1.9992 | 0.105 | 0.007 | 64.3 | 71.0 | 62.2 | **43.2** | 0.011 |
-| ff_wcs_1v08_0C | 1.9985 | 0.176 | 0.157 | 60.3 | 67.4 | 64.2 | 57.3 | 0.066 |
-| ff_wcs_1v08_70C | 1.9980 | 0.214 | 0.209 | 60.0 | 67.9 | 65.5 | 57.3 | 0.034 |
-| ff_wcs_1v32_0C | 2.0011 | 0.339 | 0.336 | 54.6 | 62.8 | 64.8 | 53.8 | 0.023 |
-| ff_wcs_1v32_70C | 2.0019 | 0.327 | 0.356 | 56.3 | 64.7 | 66.3 | 52.5 | 0.011 |
+| ss_0C_1v08 | 1.9995 | 0.003 | 0.002 | 65.0 | 71.4 | 71.5 | 60.8 | 0.047 |
+| ff_70C_1v08 | 1.9975 | 0.029 | 0.010 | 59.6 | 65.7 | 62.1 | 59.4 | 0.034 |
+| ss_bcs_1v08_0C | 1.9994 | 0.011 | 0.012 | 62.4 | 70.8 | 63.3 | **49.3** | 0.047 |
+| ss_bcs_1v08_70C | 1.9945 | 0.010 | 0.711 | 63.2 | 71.8 | 62.4 | **49.3** | 0.037 |
+| ss_bcs_1v32_0C | 1.9993 | 0.012 | 0.006 | 63.6 | 69.3 | 63.4 | **43.6** | 0.015 |
+| ss_bcs_1v32_70C | 1.9992 | 0.105 | 0.007 | 63.4 | 70.2 | 62.2 | **43.1** | 0.011 |
+| ff_wcs_1v08_0C | 1.9985 | 0.176 | 0.157 | 59.5 | 66.7 | 64.2 | 57.3 | 0.066 |
+| ff_wcs_1v08_70C | 1.9978 | 0.205 | 0.206 | 60.2 | 67.6 | 65.4 | 57.2 | 0.034 |
+| ff_wcs_1v32_0C | 2.0011 | 0.338 | 0.336 | 53.9 | 62.1 | 64.8 | 53.8 | 0.023 |
+| ff_wcs_1v32_70C | 2.0019 | 0.318 | 0.351 | 56.6 | 64.4 | 66.1 | 52.4 | 0.011 |
 
-The main loop keeps 54.6 deg or more at every crossing, because its
+The main loop keeps 53.9 deg or more at every crossing, because its
 crossover does not follow gm(T1) RS. ota_aux's follower loop holds 50 deg
-with fast MOS and high passives (52.5 deg or more), and with slow MOS and
-low passives it has 43.2 deg to 49.4 deg. On commit 416a440, with CC at
-7.5u, the same run gave 30.7 deg to 39.6 deg there and 47.6 deg and
-49.5 deg with fast MOS and high passives at 1.32 V; CG and RZG on node A
-had cost it 2 deg to 5 deg (doc/ota_aux.md). The clamp still reaches into
-the narrow range with slow MOS and low passives at 1.08 V and 70 C
-(inl_narrow 0.71 %). The transfer columns moved by at most 0.02
-percentage points against that run, and the headroom column not at all.
+with fast MOS and high passives (52.4 deg or more), and with slow MOS and
+low passives it has 43.1 deg to 49.3 deg. Before the parked lines and MFK
+(e40f2b1) the same run gave 54.6 deg for the main loop and 43.2 deg to
+49.4 deg for the follower there. On commit 416a440, with CC at 7.5u, it gave
+30.7 deg to 39.6 deg there and 47.6 deg and 49.5 deg with fast MOS and high
+passives at 1.32 V; CG and RZG on node A had cost it 2 deg to 5 deg
+(doc/ota_aux.md). The clamp still reaches into the narrow range with slow
+MOS and low passives at 1.08 V and 70 C (inl_narrow 0.71 %).
 
 These cases have no row of their own and stand in signoff/pending. Mending
 them needs ota_aux's follower loop made robust to the resistor corner, and

@@ -4,13 +4,15 @@
 
 layout/ota_main.tcl draws the cell in seven rows of devices from the kit's Magic generators. Every transistor and resistor has its own tap ring, a ptap ring at VSS for nMOS devices and an ntap ring in its own N-well for pMOS devices. From the bottom the rows are:
 
-- the fold sinks M9 and M10 and the steering mirror MS1/MS2, then the bias nMOS (IB diode units, MB1, MB3, MB7)
+- the fold sinks M9 and M10 and the steering mirror MS1/MS2, then the bias nMOS (IB diode units, MB1, MB3, MB7) and the booster's fold keeper MFK
 - the nMOS input pair, the nMOS sense pair and MB6
 - the nMOS cascodes M7 and M8, the output switch MON and MSD, then the nMOS devices of the slew booster
 - MBU and MOP, then the pMOS devices of the slew booster and MD11
-- the pMOS core: the pMOS input pair, MSW, MT, the load mirror M3/M4 and the cascodes M5/M6
-- bias pMOS (MB2, MB4, MB5, MB8, the switches MS4, MS8 and the booster's keeper MPBK)
+- the pMOS core: the pMOS input pair, MSW, MT, the load mirror M3/M4 and the cascodes M5/M6, then O1's power-down switch MD14 and the kick capacitors CKC and CKR of VBPC and VREF
+- bias pMOS (MB2, MB4, MB5, MB8, the switches MS4, MS8, the power-down switches MD12, MD13 of VBPC and VREF, and the booster's keeper MPBK)
 - CKO, RKA, RKB and the kick capacitors CKI, CKN and CKP along the top edge
+
+Every MIM of the cell is 8 um tall, CKO, CKI, CKN and CKP in the top row and CKC and CKR at the end of the pMOS core row, whose devices are 8 um wide. Drawn as squares, CKC and CKR (10 um and 11.5 um) made the top row the longest, and the core 127058 um2; in the pMOS core row as squares they made ota_main 4.3 um taller. As 8 um-tall rectangles of the same areas, with CKI, CKN and CKP reshaped the same way, the top row lost 3 um of height, and the core came to 123091 um2 before CKO, CKC and CKR grew to their present sizes (`signoff run signoff/duivi_core.toml` on each drawing).
 
 Devices on the signal path stand at the left end of their rows, next to the trunks, and the bias devices further right. Above each row a channel holds one horizontal Metal2 track per net at a 0.6 um pitch, and every terminal rises to its track on a Metal3 stub. The inputs, OUT, and the folding and output nodes (INP, INN, OUT, OI, O1, NF1, NF2, PF1, PF2, PBU and TN) have an empty track on either side. Nets that meet in more than one channel, and the ports, join through vertical Metal3 trunks at the left edge. The trunks of OUT, INN, INP, NF2, NF1, PF2 and PF1 stand last, in that order next to the rows, at a 2 um pitch, and the other spaced nets have two empty trunk places on either side. The rings of a row are joined by a Metal1 bar along the bottom of the row, which is tapped to the channel. MPS1, MPS2 and MSWS have their bulk at TPS, so they form a group of their own with a separate bar and 1.2 um clear on each side of it.
 
@@ -234,7 +236,7 @@ A port used by one block only runs on its Metal3 column straight to the nearer e
 
 Magic drops the pSD over an rhigh body when a generated cell is written to GDS a second time in one session. The top script therefore mutes the block scripts' own `gds write` while it sources them.
 
-The cell is 680.25 um x 182.59 um (124207 um2, duivi_core.area_um2 of the sign-off run below). `make layout-png` draws doc/layout_duivi_core.png from build/layout/duivi_core.gds.
+The cell is 682.76 um x 181.39 um (123846 um2, duivi_core.area_um2 of the sign-off run below). `make layout-png` draws doc/layout_duivi_core.png from build/layout/duivi_core.gds.
 
 ![duivi_core](layout_duivi_core.png)
 
@@ -305,7 +307,7 @@ was 7.57 us at tt and 12.57 us at ss_hot.
 
 - At wake, IOUT of the extracted core spikes to +5.4 uA 1.4 ns after EN rises and to -6.3 uA at the release of PRE, each for a few nanoseconds (`make demo`, mission bench at tt, layout of commit 4c75f86). The schematic shows neither. PRE's port column in mirror_out runs beside IOUT's up to the top edge (6.6 fF between the two nets), so each edge of PRE couples into the next stage. Both spikes fall while READY is low, and no row judges them. A VSS column between the two is the next step.
 - FB and FBX carry 153 fF together. About 100 fF of it is ota_main's INP: three channel tracks across the pair rows, its trunk, and the gate contacts of MN1, MP1, MNS1 and MPS1 beside their tap rings. Less of it would need the pair rows of ota_main redrawn around a local INP and INN trunk.
-- The area is 124207 um2 against the core_area limit of 125000 um2, so a wider channel pitch in ota_main does not fit without a new floorplan.
+- The area is 123846 um2 against the core_area limit of 125000 um2, so a wider channel pitch in ota_main does not fit without a new floorplan.
 
 ## Sign-off of ota_aux, atten, mirror_out and duivi_core
 
@@ -320,14 +322,14 @@ Each cell was checked alone in a scratch signoff project outside the repository,
 
 The wiring figures are capacitance only. The areas are CELL.area_um2 of the same runs. The spec check of that project has no rows and was not counted.
 
-The present layout (`make netlists layout` on the circuit with ota_aux's kick CKI and RKX, CC at 8u, and ota_main's MPBK and CKP at 11u) was signed off as a whole with `signoff run signoff/duivi_core.toml`, which ended in SIGNOFF PASS. The blocks were not checked alone again.
+The present layout (`make netlists layout` on the circuit with ota_aux's kick CKI and RKX, CC at 8u, and in ota_main the parked VBPC, VREF and O1 with CKC, CKR and CKO, MFK, MPBK at 0.5u/15u and CKP at 0.18 pF) was signed off as a whole with `signoff run signoff/duivi_core.toml`, which ended in SIGNOFF PASS. The blocks were not checked alone again.
 
 | Check | Result |
 |-------|--------|
 | drc | pass, no violation |
-| lvs | pass, 164 devices and 18 ports match |
-| pex | 4595 fF of wiring (extracted, capacitance only) |
-| spec | core_area 124207 um2 (at most 125000), core_gm_ratio 1.9987 to 1.9995 over the three corners |
+| lvs | pass, 170 devices and 18 ports match |
+| pex | 4716 fF of wiring (extracted, capacitance only) |
+| spec | core_area 123846 um2 (at most 125000), core_gm_ratio 1.9987 to 1.9995 over the three corners |
 
 ## Kit rules
 

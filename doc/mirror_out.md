@@ -81,7 +81,7 @@ near 1 MHz at the top, where 1/gm(T1) is about 70 kOhm. A larger RZG
 decouples CG above 1/(2 pi RZG CG) and lets the top crossover rise again.
 
 Loop bench on the extracted core (`signoff run signoff/duivi.toml -j 6` on
-the present circuit), crossover at VIN = 0.1 V and at full scale, and the
+e40f2b1), crossover at VIN = 0.1 V and at full scale, and the
 worst margin over low, mid and full-scale input:
 
 | corner | wide fc | wide PM | narrow fc | narrow PM |
@@ -161,7 +161,7 @@ channel charge out of its drain, into IOUT. The order is therefore:
   of its channel goes to VDD and PDR rather than to GZ.
 
 In the mission run on the extracted core (`signoff run signoff/duivi.toml
--j 6` on the present circuit, wide range, VIN = VDD/2), IOUT is below 1 % of
+-j 6` on e40f2b1, wide range, VIN = VDD/2), IOUT was below 1 % of
 its settled value 1.42 us after EN falls at tt, 1.52 us at ss_cold, 2.10 us
 at ss_hot and 1.62 us at ff_hot, read from the run's mission.txt. No run of the project times
 this fall at other inputs. A lower input should take longer, because 1 % of
@@ -226,8 +226,9 @@ peak was 1.004. A delay of that length on MPD's gate needs about 0.5 us of RC,
 which at wake would also hold MPD on against the precharge of G, so it was not
 built; an asymmetric delay (slow on, fast off) is the next step.
 
-On the extracted core the ratio is 1.083 to 1.102 in the mission bench
-(`signoff run signoff/duivi.toml -j 6` on the present circuit). It was 1.080
+On the extracted core the ratio is 1.077 to 1.099 in the mission bench
+(`signoff run signoff/duivi.toml -j 7` on the present circuit). It was 1.083
+to 1.102 before VBPC, VREF and O1 were parked and MFK added (e40f2b1), 1.080
 to 1.098 before ota_aux's kick, CKP at 0.18 pF and the keeper MPBK (signoff
 run of 416a440), and 1.10 to 1.13 while CG ran from G to VDD (signoff run of
 bf2f2bf). The

@@ -63,20 +63,23 @@ the netlist. The dc bench at tt with 30 samples gave:
 | commit 616de33, `--seed 2` | 4.43 mV | 3.91 mV |
 | commit 416a440, seed 1 | 3.59 mV | 3.36 mV |
 | commit 416a440, `--seed 2` | 4.17 mV | 3.71 mV |
-| present circuit, seed 1 (CI) | 3.66 mV | 2.75 mV |
-| present circuit, `--seed 2` | 5.11 mV | 4.74 mV |
-| present circuit, `--seed 3` | 4.11 mV | 3.72 mV |
-| present circuit, `--seed 4` | 3.33 mV | 2.88 mV |
-| present circuit, `--seed 5` | 3.81 mV | 3.22 mV |
+| e40f2b1, seed 1 (CI) | 3.66 mV | 2.75 mV |
+| present circuit (VBPC, VREF and O1 parked, MFK), seed 1 (CI) | 3.74 mV | 3.09 mV |
+| e40f2b1, `--seed 2` | 5.11 mV | 4.74 mV |
+| e40f2b1, `--seed 3` | 4.11 mV | 3.72 mV |
+| e40f2b1, `--seed 4` | 3.33 mV | 2.88 mV |
+| e40f2b1, `--seed 5` | 3.81 mV | 3.22 mV |
 
 416a440 changed only the compensation of the main loop, which has no part in
 the DC offset, but its netlist has four MIM devices fewer, so every sample
-draws other values; the present circuit added a MOS device, a MIM and an
-rhigh unit (ota_main's keeper, ota_aux's kick), with the same effect. The
-present rows are `signoff run signoff/duivi.toml -j 6` (seed 1) and
+draws other values; e40f2b1 added a MOS device, a MIM and an rhigh unit
+(ota_main's keeper, ota_aux's kick), and the present circuit five MOS
+devices and two MIMs more (the parked lines and MFK), with the same effect.
+The rows are `signoff run signoff/duivi.toml` (seed 1) and
 `signoff sim signoff/duivi.toml dc --corner tt --samples 30 --seed N`. Over
-the five seeds of the present circuit, 150 samples, sigma of offset_wide is
-4.05 mV and of offset_narrow 3.54 mV. offset_wide therefore does not hold
+the five seeds of e40f2b1, 150 samples, sigma of offset_wide is 4.05 mV and
+of offset_narrow 3.54 mV; seeds 2 to 5 were not run on the present circuit.
+offset_wide therefore does not hold
 its 4 mV limit with any margin: the CI seed passes, two of five seeds fail.
 The sum of squares of the present block shares (3.8 mV wide, 3.2 mV narrow)
 agrees with it, and ota_main's fold sinks M9/M10 set most of it (see the

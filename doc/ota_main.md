@@ -11,7 +11,7 @@ ota_main compares VIN (INN) with the feedback voltage VFB (INP) and drives the c
 | IB | input | 100 nA (wide range) or 200 nA (narrow range) sourced into the pin while ENA is high |
 | ENA, ENA_B | input | enable and its complement |
 
-In power-down IB carries nothing. VBP is pulled to VDD, and IB, VBNC, NS, NSS, CU and CD are pulled to VSS, so every current path has a source device with its gate at a rail. PFS is pulled to VDD, so the fold sources of the booster are off as well. VBPC, VREF and O1 are left to hold their working levels (see wake). The output switch is open, and OUT is left to the pull-up of the mirror.
+In power-down IB carries nothing. VBP, VBPC, VREF and O1 are pulled to VDD, and IB, VBNC, NS, NSS, CU and CD are pulled to VSS, so every current path has a source device with its gate at a rail, and no bias line or mirror gate is left to leakage. PFS is pulled to VDD, so the fold sources of the booster are off as well. The output switch is open, and OUT is left to the pull-up of the mirror.
 
 ## Core
 
@@ -37,22 +37,26 @@ The nMOS tail is 0.8 of the steered current because the nMOS pair has about 30 %
 
 The bias lines of the core are diodes fed by 25 nA units. A diode line wakes fast from the side where the diode carries more than its current (below its level for a pMOS diode, above for an nMOS diode) and slowly from the other side, where the unit current alone must move the gate capacitance. In the earlier circuit every line was parked in power-down on its slow side, and VBN, VBNC, VBPC and O1 took 5 us to 10 us and VREF more than 10 us to settle after ENA (afe_wake.sp, tt, schematic).
 
-- VBPC and VREF hold their levels in power-down. The switches MS4 and MS8 sit in the drains of their diodes and open with ENA_B, and MB3 and MB7 leak more than MS4 and MS8, so in a long power-down both lines drift down, to the fast side of their pMOS diodes.
-- O1 floats in power-down. Where it sits depends on the leakage of M3 against M9, and at wake the capacitor CKO takes it below its working level, from where M3 pulls it up.
+- VBPC, VREF and O1 are parked at VDD (MD12, MD13, MD14), and CKC, CKR and CKO take them down from ENA_B at wake, so every wake starts from the same levels whatever the length of the power-down. The switches MS4 and MS8 in the drains of the VBPC and VREF diodes open with ENA_B. At ss_cold the kicks leave VBPC 63 mV, VREF 100 mV and O1 60 mV above their working levels, from where they settle within about 3 us: VBPC's kick stops where the channels of M5, M6 and of the fold cascodes form, and O1's where those of M3 and M4 form (deck of one wake at VIN = 0.1 V with the nodes saved, extracted netlist of attempt 23 below, which differs from the drawn core only in MFK). These lines used to float in power-down so as to hold their working levels, and leakage moved them in a long power-down (see failures).
 - The fold sinks M9 and M10 now hang on the IB line, which carries 100 nA, instead of their own diode on 25 nA. Their gate area went from 336 um2 at L = 24u to 80 um2 at L = 8u, which raises their share of the offset (see open points).
 - IB, VBP and VBNC are parked at their rails, and capacitors from ENA and ENA_B (CKI, CKP, CKN) carry them to or past their levels at wake, to the fast side of their diodes.
 - RKA and RKB (about 30 kOhm) delay the kicks by a few ns, so that at power-down they act after the output switch has opened.
 
 | Device | Size | Reason |
 |--------|------|--------|
-| CKI | 10u x 10u MIM, KA to IB | 0.15 pF, IB line above its level at wake |
-| CKP | 11u x 11u MIM, KB to VBP | 0.18 pF, VBP to about its level at wake |
-| CKN | 11u x 11u MIM, KA to VBNC | 0.18 pF, VBNC above its level at wake |
-| CKO | 6u x 6u MIM, KB to O1 | 55 fF, O1 below its level at wake |
+| CKI | 12.5u x 8u MIM, KA to IB | 0.15 pF, IB line above its level at wake |
+| CKP | 15.1u x 8u MIM, KB to VBP | 0.18 pF, VBP to about its level at wake |
+| CKN | 15.1u x 8u MIM, KA to VBNC | 0.18 pF, VBNC above its level at wake |
+| CKO | 12u x 8u MIM, KB to O1 | 0.14 pF, O1 from VDD to near its level at wake |
+| CKC | 16u x 8u MIM, KB to VBPC | 0.19 pF, VBPC from VDD to near its level at wake |
+| CKR | 20u x 8u MIM, KB to VREF | 0.24 pF, VREF from VDD to near its level at wake |
 | RKA, RKB | 28u rhigh, ENA to KA, ENA_B to KB | kicks follow the edge by a few ns |
 | MS4, MS8 | 0.5u/0.5u pMOS, gate ENA_B | diode switches at the drain |
 | MD5 | 0.5u/0.13u | VBNC to VSS in power-down |
 | MD11 | 0.5u/0.13u pMOS | PFS to VDD in power-down |
+| MD12, MD13, MD14 | 0.5u/0.13u pMOS, gate ENA | VBPC, VREF and O1 to VDD in power-down |
+
+The MIM capacitors are 8u tall, the height of the row they stand in, so that the six kicks fit in ota_main's rows without a taller cell; CKI, CKP and CKN kept their areas when they went from squares to 8u-tall rectangles.
 
 ## Slew booster
 
@@ -61,11 +65,11 @@ The booster has its own small rail-to-rail sense pairs (MPS1/MPS2, MNS1/MNS2) wi
 - The up sum is the INN-side pMOS current plus the INP-side nMOS current. It flows into the diode MDA (node DA).
 - The down sum is the INP-side pMOS current plus the INN-side nMOS current. It flows into the diode MDD (node DD).
 
-The nMOS pair cannot drive a diode directly, because at VDD - 0.05 V input its tail node TNS sits only about 0.2 V below VDD. Its drains are folded. MFU and MFD each source 1.2 times the nMOS sense tail (a copy through MSS3 and MFS) into the fold nodes FU and FD, and the cascodes MCFU and MCFD pass the rest to DA and DD. The extra 0.2 of the tail is common to both sums and keeps the folded current from clipping at zero.
+The nMOS pair cannot drive a diode directly, because at VDD - 0.05 V input its tail node TNS sits only about 0.2 V below VDD. Its drains are folded. MFU and MFD each source 1.2 times the nMOS sense tail (a copy through MSS3 and MFS) into the fold nodes FU and FD, and the cascodes MCFU and MCFD pass the rest to DA and DD. The extra 0.2 of the tail is common to both sums and keeps the folded current from clipping at zero. MFK, a 0.25u/16u nMOS on the IB line, adds about 1.6 nA to the fold source diode (W/L of 1/64 against the 1/4 of an IB unit), so that MFU and MFD still source a few nA into FU and FD while the nMOS sense pair and its tail are off at low input. Without it FU and FD floated there and drifted by leakage, and the sums, and IOUT with them, crept for about 10 us after a wake at ff_hot (see failures). The few nA that MCFU and MCFD then pass are common to both sums.
 
 Node CU is sourced by half of the up sum (MDA2, MPU, MPU2) and sunk by twice the down sum (MDD3). Where the half up sum exceeds the sink, the excess flows into the diode MEU, and MSU copies twice that excess into the pull-up mirror MPBU/MBU at OI. CD is built the same way for the pull-down MSD. In weak inversion the ratio of the sums is exp(Vd/(n Ut)), so the booster starts where that ratio is four, near n Ut ln 4, about 48 mV, whatever the common mode. Beyond that its current rises with the error and saturates near 100 mV. At balance CU and CD sit at about 15 mV, the pull-up and the pull-down cannot both carry current, and the booster changes neither gm nor offset. The booster scales with IB through VBP.
 
-MPBK, a 0.25u/30u pMOS on VBP, sources about 3.5 nA into PBU at tt in the wide range (a copy of the VBP diode's 25 nA unit, twice that in the narrow range). While MSU pulls PBU down it changes nothing. Once the error is back inside the dead zone and MSU stops, it charges PBU up at about 0.05 V/us (ss_cold), which cuts MBU's current by a decade about every 2 us, and at balance it holds PBU at VDD, so the pull-up half adds nothing to OI. Without it only MPBU's own current, which falls exponentially as PBU nears its level, charged PBU back: PBU stayed tens of millivolts low for more than 10 us, and MBU's remaining current shifted ota_main's offset by up to 0.8 mV, which IOUT followed out of its 0.5 % band (see failures). The keeper widens the pull-up's dead zone by its own current, a few nA against the boost of up to 0.15 uA.
+MPBK, a 0.5u/15u pMOS on VBP, sources a copy of the VBP diode's 25 nA unit into PBU, scaled by W/L (1/30 against the diode's 1/16), so about half a unit in the wide range and a unit in the narrow range. While MSU pulls PBU down it changes nothing. Once the error is back inside the dead zone and MSU stops, it charges PBU up at about 0.15 V/us (ss_cold, wake at VIN = 0.1 V, deck of the settle run edited to save the nodes), and at balance it holds PBU at VDD, so the pull-up half adds nothing to OI. Without it only MPBU's own current, which falls exponentially as PBU nears its level, charged PBU back: PBU stayed tens of millivolts low for more than 10 us, and MBU's remaining current shifted ota_main's offset by up to 0.8 mV, which IOUT followed out of its 0.5 % band (see failures). The keeper widens the pull-up's dead zone by its own current, about a tenth of the boost of up to 0.15 uA. At 0.25u/30u (about 3.5 nA at tt) it charged PBU at about 0.05 V/us, and the pull-up's tail after the low-input wakes left IOUT 0.56 % low 9.5 us after EN with ss at 1.32 V and 0 C once VBPC, VREF and O1 were parked (see failures).
 
 The booster is weak on purpose. A booster engaged beyond a dead zone d with a maximum current I_max has a describing-function gain of at most about 2 I_max/(pi d). The loop bench data give 8.4 dB (ss_cold) to 12.6 dB (ff_hot) of gain margin at full scale in the wide range, so the booster and the class-A stage together must stay well below 2.6 to 4 times the class-A gm. With twice the excess (0.15 uA at IB = 100 nA, at most 2.3 times the class-A gm in ota_main_transfer.sp) the loop recovers from kicks at G of 1 uA for 0.3 us without a limit cycle (afe_steps.sp). With four times the excess in the pull-up and three or six times in both directions, the wide range at full scale rang or went into a limit cycle of about 1 us period (see failures). The limit cycle is held up by ota_aux: its output, 2 VA = VDD - 0.1 V at full scale, saturates near VDD when IOUT overshoots by about 8 %, and the loop opens until it recovers.
 
@@ -79,6 +83,7 @@ The booster is weak on purpose. A booster engaged beyond a dead zone d with a ma
 | MFS | 0.5u/2u | fold source diode, short so PFS follows the nMOS sense tail |
 | MFU, MFD | 1.2u/2u | fold sources, 1.2 times the nMOS sense tail |
 | MCFU, MCFD | 1u/4u | fold cascodes at VBPC |
+| MFK | 0.25u/16u on IB | about 1.6 nA into PFS, so that FU and FD do not float while the nMOS sense pair is off |
 | MDA, MDD | 1u/2u | sum diodes, small for speed |
 | MDA2, MDD2 | 0.5u/2u | half of each sum to the pMOS side |
 | MDA3, MDD3 | 2u/2u | twice the opposite sum at the comparison node |
@@ -86,7 +91,7 @@ The booster is weak on purpose. A booster engaged beyond a dead zone d with a ma
 | MEU, MED | 0.25u/8u | take the excess, W/L of 1/32 keeps them below 1 nA at balance at ff_hot |
 | MSU, MSD | 0.5u/8u | twice the excess |
 | MPBU, MBU | 4u/1u | pull-up mirror |
-| MPBK | 0.25u/30u on VBP | keeper, about 3.5 nA into PBU at tt, ends the pull-up boost |
+| MPBK | 0.5u/15u on VBP | keeper, about half a VBP unit into PBU, ends the pull-up boost |
 
 ## Output switch
 
@@ -168,26 +173,33 @@ afe_steps.sp keeps ENA high and steps VIN between mid-scale and both ends of the
 The main loop's crossover and margin are set by the compensation across T1 in
 mirror_out; doc/mirror_out.md gives the loop bench on the extracted core.
 
-Settle bench (`signoff run signoff/duivi.toml -j 6` on the present circuit,
+Settle bench (`signoff run signoff/duivi.toml -j 7` on the present circuit,
 extracted core), each event timed from its pin edge to the last exit from
 0.5 % of the operating point of its final state. The rows with 1.08 V and
 70 C or 1.32 V and 0 C run each corner's process and passives there, so ss
-at 1.08 V and 70 C is ss_hot:
+at 1.08 V and 70 C is ss_hot. "Long wakes" is the slowest of the four wakes
+in the wide range from the operating point in power-down or after 1 ms:
 
-| Corner | settle_en | slowest event | settle_range | ready_order |
-|--------|-----------|---------------|--------------|-------------|
-| tt | 8.14 us | wake, wide, 0.1 V | 6.09 us | +3.37 us |
-| ss_cold | 9.60 us | wake, wide, 0.1 V (VDD - 0.1 V: 9.58 us) | 6.19 us | +1.90 us |
-| ss_hot | 9.12 us | wake, wide, 0.1 V | 6.21 us | +2.38 us |
-| ff_hot | 6.69 us | wake, wide, 0.1 V | 6.57 us | +4.82 us |
-| tt, 1.08 V, 70 C | 7.70 us | wake, wide, 0.1 V | 6.26 us | +3.80 us |
-| ff, 1.08 V, 70 C | 7.88 us | wake, wide, 0.1 V | 7.09 us | +3.62 us |
-| tt, 1.32 V, 0 C | 8.68 us | wake, wide, 0.1 V | 5.77 us | +2.82 us |
-| ss, 1.32 V, 0 C | 9.69 us | wake, wide, 0.1 V | 5.94 us | +1.81 us |
-| ff, 1.32 V, 0 C | 7.67 us | wake, wide, 0.1 V | 7.26 us | +3.83 us |
+| Corner | settle_en | slowest event | long wakes | settle_range | ready_order |
+|--------|-----------|---------------|------------|--------------|-------------|
+| tt | 8.32 us | wake, wide, 0.1 V, from power-down | 8.32 us | 6.74 us | +3.01 us |
+| ss_cold | 10.02 us | wake, wide, 0.1 V, 3 us after full scale | 9.91 us | 6.67 us | +1.23 us |
+| ss_hot | 8.45 us | wake, wide, 0.1 V, from power-down | 8.45 us | 7.18 us | +2.80 us |
+| ff_hot | 10.77 us | wake, wide, 0.1 V, 3 us after full scale | 6.86 us | 6.81 us | +0.49 us |
+| tt, 1.08 V, 70 C | 9.12 us | wake, wide, 0.1 V, 3 us after full scale | 7.25 us | 6.41 us | +2.13 us |
+| ff, 1.08 V, 70 C | 9.57 us | wake, wide, 0.1 V, 3 us after full scale | 7.93 us | 6.77 us | +1.69 us |
+| tt, 1.32 V, 0 C | 7.37 us | wake, wide, 0.1 V, from power-down | 7.37 us | 6.12 us | +3.98 us |
+| ss, 1.32 V, 0 C | 8.79 us | wake, wide, 0.1 V, from power-down | 8.79 us | 6.23 us | +2.65 us |
+| ff, 1.32 V, 0 C | 7.62 us | wake, wide, 0.1 V, from power-down | 7.62 us | 6.24 us | +3.71 us |
 
-settle_en is met everywhere with 0.3 us to spare at the slowest case, and
-READY rises 1.8 us or more after IOUT has settled.
+settle_en misses at ff_hot and ss_cold in the wake at VIN = 0.1 V that
+comes 3 us after EN fell from full scale, which gave 10.05 us and 9.56 us on
+e40f2b1. At ff_hot IOUT comes within 0.5 % after about 7 us and then rises
+back to about 0.5 % above its final value around 10 us after EN (deck of
+that wake with the nodes saved, extracted core, 10.77 us as in the run), and in
+decks of that wake small changes moved the figure between 7.1 us and
+11.6 us (attempts below). Every wake after a long power-down settles within
+9.91 us. READY rises 0.49 us or more after IOUT has settled.
 
 ## Low-input settling
 
@@ -202,24 +214,24 @@ whose crossover is lowest there (93 kHz at ss_hot, doc/mirror_out.md).
 MPBK ends the pull-up boost once the error is inside the dead zone, so
 IOUT no longer drifts out of its band after it has come in. At ss_cold FB is
 up 1.5 us after EN, IOUT undershoots by 51 % 6 us after EN and stays inside
-its band from 9.6 us after EN (a deck of the settle run above with the
+its band from 9.6 us after EN (a deck of the settle run of e40f2b1 with the
 inner nodes saved).
 
 At full scale (VIN = VDD - 0.1 V) the precharge leaves IOUT low, and G must
 fall into a Miller load of CG (1 + gm(T1) RS), about 3.5 pF on top of G's
 own 1 pF, on the tail and the booster. CKP takes VBP to about its level at wake,
 so the tails carry their current when FB comes up. At ss_cold G then falls
-at about 11 mV/us, and IOUT settles 9.58 us after EN, as late as at the
-bottom of the range. A faster fall needs more slew current than the
+at about 11 mV/us, and IOUT settled 9.58 us after EN on e40f2b1, as late as
+at the bottom of the range. A faster fall needs more slew current than the
 booster may give (see the booster above).
 
 ## Open points
 
-- settle_en is met at every corner and at 1.08 V, 70 C and 1.32 V, 0 C, but with 0.3 us to spare with ss at 1.32 V and 0 C and 0.4 us at ss_cold, where both ends of the wide range take about 9.6 us. See low-input settling.
+- settle_en misses at ff_hot (10.77 us) and ss_cold (10.02 us) in the wide-range wake at VIN = 0.1 V that comes 3 us after EN fell from full scale, and holds 0.4 us at 1.08 V and 70 C (ff, 9.57 us). The wakes after a long power-down are met (9.91 us at worst). See low-input settling and the attempts above.
 - G moves at 0.05 V/us to 0.19 V/us in the steps, not the 0.3 V/us of the plan. The booster current is bounded by the loop's gain margin at full scale, and a stronger booster rang or went into a limit cycle there (failures). The precharge takes most of the distance; at ss_cold the wake at full scale still needs 9.58 us in the whole circuit, because G falls into the Miller load of CG at about 11 mV/us.
 - A0 is 56.6 dB at tt and 52.3 dB at ss_hot (62.2 dB and 58.5 dB before), and 41 dB at OUT = VDD - 0.2 V. M7/M8 and M9/M10 now have L = 8u for a fast wake. The dc bench still gives gm_ratio 1.998 and INL below 0.04 % at every corner.
 - sigma(Vos) of ota_main is 3.06 mV (ota_main_offset.sp, 30 seeds, tt, schematic) against its budget of 2.0 mV, and the fold sinks M9/M10 (40 um2 each, at 80 nA against 24 nA in a pair device) give 2.88 mV of it (doc/offset.md). ota_main therefore sets offset_wide, whose 30-sample sigma on the extracted core scatters around its 4 mV limit with the draw. Degenerated or larger sinks would cut it, against the wake of the IB line that the short sinks were chosen for.
-- VBPC, VREF and O1 float in power-down. Their level after a long power-down is set by leakage, which the benches only see through the operating point at the start of each run (with rshunt at 1e12 Ohm). A power-down of milliseconds has not been simulated.
+- TP, TPS, the folding nodes and the booster's inner nodes still float in power-down. The settle bench wakes the circuit from the operating point in power-down, after 1 ms and after 3 us (settle_long.sp); power-downs between 3 us and 1 ms other than those were not simulated on the present circuit.
 - Until ota_aux is awake, about 1.1 us after ENA, INP sits near VSS and the booster pulls G down against the replica, so IOUT runs about 10 % above the precharge level for part of PRE at tt.
 - IDD at ss_hot is 0.657 uA at IB = 100 nA, 6 % above the earlier block, from the higher sense currents of the booster there. The supply current at input common modes above VREF was not rerun.
 - At ff_hot the booster leaked about 4 nA in each half below 15 mV (net 0.7 nA at balance) in ota_main_booster.sp before the keeper. With MPBK the pull-up half sits at VDD at balance, so only the pull-down half's leakage is left; the booster benches were not run again, and the dc bench without mismatch at ff_hot gives an offset of 0.38 mV (wide) and 0.41 mV (narrow), against 2.76 mV and 1.97 mV on the circuit of 416a440 (`signoff sim ... dc --corner ff_hot --samples 0`, extracted core), so the pull-up half leaked more than the pull-down half there.
@@ -260,6 +272,9 @@ Rows that name MCU, MCD, MCU2, MCD2, CU2 or CD2 concern the earlier booster with
 | IDD at ss_cold from a latched operating point, booster on | ota_main_dc.sp, ss_cold | the servo resistor of the gain copy (1e14 Ohm) is weaker than gmin, so the transient operating point found OUT at VDD | IDD taken from the copy with OUT held by a source |
 | IOUT drifted out of its 0.5 % band for about 4 us after the wake at VIN = 0.1 V, wide (14.69 us) | settle bench, ss_cold, extracted core of 416a440 | after a pull-up boost only MPBU's own current, which falls exponentially near its level, charged PBU back, and MBU kept feeding OI | keeper MPBK on VBP: 10.67 us at 0.1 V in the deck edited, with ota_aux's kick |
 | G flat for about 2 us after FB came up in the wake at VDD - 0.1 V, wide (11.03 us) | settle bench, ss_cold, extracted core of 416a440 with ota_aux's kick | VBP was still at 0.72 V to 0.63 V in those 2 us against its level of 0.61 V, so the tails and the booster ran below their current | CKP from 0.1 pF to 0.18 pF: 8.54 us in the deck edited |
+| settle_en 10.62 us at ss_cold for the wake at VDD - 0.1 V from the operating point in power-down (10.08 us after 1 ms), and 10.27 us with ss at 1.08 V and 70 C for the wake at 0.1 V (9.99 us after 1 ms) | settle bench with settle_long.sp, extracted core of e40f2b1 | VBPC, VREF and O1 floated in power-down so as to hold their levels, and leakage moved them: at 70 C VBPC and VREF fell to 0.16 V and came back over about 3 us, and with VBPC low M5 joined O1 to PF1, so that CKO's kick missed O1. At 0 C FU and FD fell from 0.83 V to 0.17 V and the pull-down boost came about 1 us late at full scale | VBPC, VREF and O1 parked at VDD and kicked down at wake (MD12 to MD14, CKC, CKR, CKO at 0.14 pF), and MFK (next row) |
+| IOUT crept by up to 0.5 % from 5 us to 15 us after the wake at VIN = 0.1 V that follows 3 us of power-down after full scale, wide (10.05 us on e40f2b1, 11.64 us with VBPC, VREF and O1 parked) | settle bench (settle_long.sp), ff_hot, extracted core | below about VDD/2 the nMOS sense pair and its tail are off, so MFU and MFD carried nothing and FU and FD floated and drifted by leakage, moving the booster's sums | MFK, about 1.6 nA into the fold source diode: 7.06 us in a deck of that wake, extracted netlist edited, with MPBK at 0.5u/8u |
+| IOUT rang back to 0.56 % below its final value 9.5 us after the wake at VIN = 0.1 V with ss at 1.32 V and 0 C (9.77 us), against 0.42 % on e40f2b1 | deck of one wake after 3 us of power-down, extracted netlist edited | after the pull-up boost the keeper, at 0.25u/30u, charged PBU at about 0.05 V/us, and the parked lines' wake made the boost a little stronger | MPBK at 0.5u/15u: 8.48 us in the same deck |
 
 ## In the whole circuit
 
@@ -302,3 +317,33 @@ class-A slew of about 0.02 V/us at G. The attempts since, each measured with
 | 13 | 10, 11 and 12 together, RKX in series with ota_aux's kick, drawn and extracted | 8.14 us | 9.60 us | 9.12 us | 6.69 us |
 
 Attempts 3 to 7 were timed against IOUT at the end of each event's window, which reads early while IOUT still drifts, and attempt 9 against the operating point of the final state, so the two are not comparable. Attempt 8, the tail of ota_main following T1, was reviewed and not built (doc/design_review.rst, T1 to T8). Attempt 4 was not kept because of its phase margin. In every attempt the worst event was the wake at VIN = 0.1 V in the wide range, except the limit cycle of attempt 3 and attempts 11 and 12, where it was the wake at VDD - 0.1 V (attempt 11: 8.54 us at full scale, 12.51 us at 0.1 V; attempt 12: 11.48 us at full scale, 10.67 us at 0.1 V). Attempts 10 to 12 ran the settle deck of the ss_cold run of 416a440 with its extracted netlist edited, and attempt 10 also at ss with 1.32 V and 0 C (13.59 us to 11.38 us) and at tt with 1.08 V and 70 C (10.00 us to 8.73 us). Attempt 13 is `signoff run signoff/duivi.toml -j 6` on the drawn circuit. With HOLD = 10 READY rises 11.5 us after EN, so ready_order follows settle_en.
+
+### Wakes after a long power-down
+
+The settle bench woke the circuit only 3 us after EN fell, or from an operating point that no power-down gives, until settle_long.sp added wakes from the operating point in power-down and after 1 ms (doc/simulation.md). On the extracted core of e40f2b1 that gave 10.62 us at ss_cold for the wake at VDD - 0.1 V from the power-down operating point (10.08 us after 1 ms) and 10.27 us with ss at 1.08 V and 70 C for the wake at 0.1 V (9.99 us after 1 ms). The nodes that floated in power-down drifted by leakage, and the kicks and the precharge had been tuned for their levels after a short power-down. Forcing one group of nodes to its level after 3 us in an otherwise long power-down (.ic in a deck of one wake) found the groups that mattered: VBPC and VREF at 70 C (10.13 us down to 9.13 us at 0.1 V), and at 0 C the fold nodes FU and FD of the booster's nMOS sense pair (10.62 us down to 9.38 us at VDD - 0.1 V), which had fallen from 0.83 V to 0.17 V and delayed the pull-down boost by about 1.5 us.
+
+The attempts, each measured in that deck of one wake from the operating point in power-down, with the extracted netlist of e40f2b1 edited: ss_cold at VDD - 0.1 V, and ss (wcs) at 1.08 V and 70 C at 0.1 V. Before any change the two gave 10.62 us and 10.13 us.
+
+| Attempt | Change | ss_cold, VDD - 0.1 V | ss, 1.08 V, 70 C, 0.1 V |
+|---------|--------|----------------------|--------------------------|
+| 14 | VBPC and VREF to VSS in power-down, kicked up from ENA by 0.3 pF and 0.4 pF | 12.17 us | 10.38 us |
+| 15 | TP and TPS to VSS in power-down, kicked up from ENA | 10.88 us | 10.44 us |
+| 16 | FU and FD kicked up from ENA by 37 fF each | 11.26 us | 10.13 us |
+| 17 | VBPC and VREF lines at 100 nA, their diodes at a quarter of their lengths | 11.45 us | 10.65 us |
+| 18 | VBPC and VREF to VDD in power-down, kicked down from ENA_B by 0.15 pF and 0.2 pF | 10.63 us | 11.70 us |
+| 19 | 17 and 18 | 10.44 us | 8.71 us |
+| 20 | 18 with O1 to VDD in power-down (MD14) | 8.97 us | 8.69 us |
+
+In attempt 14 the kicks left VBPC at 0.32 V: its gates need about 0.7 pF of kick at that level. In attempt 15 TP followed INP, which ota_aux holds at VSS until it wakes, so its kick was gone within 0.5 us. In attempt 18 O1, cut off from PF1 by the cascode at VDD, drifted to 0.32 V at 70 C, and M3 and M4 drove G up until IOUT reached zero. Attempt 20 starts VBPC, VREF and O1 from the same level after any power-down.
+
+From attempt 21 on, each was measured with the three decks of the settle bench (benches/post/settle.py on copies of signoff's run folders with each corner's models, `ngspice -b`), the last with `signoff run signoff/duivi.toml -j 7`:
+
+| Attempt | Change | worst at ss_cold | ss_hot | ss, 1.32 V, 0 C |
+|---------|--------|------------------|--------|-----------------|
+| 21 | 20 drawn (CKC 12.5u x 8u, CKR 16.5u x 8u, CKO 6u x 6u) | 10.30 us, wake at 0.1 V 3 us after full scale (VDD/2: 10.06 us) | 9.12 us | not run |
+| 22 | 21 with CKO 12u x 8u, CKC 16u x 8u, CKR 20u x 8u, extracted netlist edited | 9.97 us | 8.68 us | 9.97 us |
+| 23 | 22 with MPBK at 0.5u/15u, extracted netlist edited | 9.98 us | not run | 8.77 us |
+| 24 | 23 drawn | not run | 8.43 us | not run |
+| 25 | 24 with MFK, drawn and extracted | 10.02 us, wake at 0.1 V 3 us after full scale (long wakes: 9.91 us) | 8.45 us | 8.79 us |
+
+In attempt 21 CKO, sized for an O1 that had held its level, left O1 at 0.93 V at ss_cold, 0.25 V above its level, and the wakes at low and mid-scale input slowed. In attempt 22 the wakes at 0.1 V with ss at 1.32 V and 0 C rang back to 0.56 % below their final value 9.5 us after EN, against 0.42 % on e40f2b1: the pull-up boost's tail, which the keeper at 0.25u/30u ended at 0.05 V/us. Attempt 24 missed at ff_hot, 11.64 us for the wake at 0.1 V after 3 us of power-down that follows full scale (10.05 us on e40f2b1): FU and FD floated while the nMOS sense pair was off (failures). MFK keeps them up; in a deck of that wake it gave 7.06 us, and in the deck of one wake at ss_cold 8.28 us (0.1 V) and 8.57 us (VDD - 0.1 V) from the operating point in power-down, with MPBK at 0.5u/8u in those edited decks. The keeper stays at 0.5u/15u, the size that the drawn core of attempt 25 holds. Attempt 25 gave 10.77 us at ff_hot in the same wake after full scale, 10.68 us with MPBK at 0.5u/8u in its extracted netlist: the wake that misses is the one whose IOUT returns to the edge of its band about 10 us after EN, and no attempt moved it reliably inside.
