@@ -345,5 +345,6 @@ From attempt 21 on, each was measured with the three decks of the settle bench (
 | 23 | 22 with MPBK at 0.5u/15u, extracted netlist edited | 9.98 us | not run | 8.77 us |
 | 24 | 23 drawn | not run | 8.43 us | not run |
 | 25 | 24 with MFK, drawn and extracted | 10.02 us, wake at 0.1 V 3 us after full scale (long wakes: 9.91 us) | 8.45 us | 8.79 us |
+| 26 | 25 with MSK, a 0.25u/16u pMOS from VBP into NSS that keeps a few nA in the nMOS sense tail at low input, drawn and extracted | 10.37 us, wake at 0.1 V 3 us after full scale (long wakes: 10.33 us) | not run | not run |
 
-In attempt 21 CKO, sized for an O1 that had held its level, left O1 at 0.93 V at ss_cold, 0.25 V above its level, and the wakes at low and mid-scale input slowed. In attempt 22 the wakes at 0.1 V with ss at 1.32 V and 0 C rang back to 0.56 % below their final value 9.5 us after EN, against 0.42 % on e40f2b1: the pull-up boost's tail, which the keeper at 0.25u/30u ended at 0.05 V/us. Attempt 24 missed at ff_hot, 11.64 us for the wake at 0.1 V after 3 us of power-down that follows full scale (10.05 us on e40f2b1): FU and FD floated while the nMOS sense pair was off (failures). MFK keeps them up; in a deck of that wake it gave 7.06 us, and in the deck of one wake at ss_cold 8.28 us (0.1 V) and 8.57 us (VDD - 0.1 V) from the operating point in power-down, with MPBK at 0.5u/8u in those edited decks. The keeper stays at 0.5u/15u, the size that the drawn core of attempt 25 holds. Attempt 25 gave 10.77 us at ff_hot in the same wake after full scale, 10.68 us with MPBK at 0.5u/8u in its extracted netlist: the wake that misses is the one whose IOUT returns to the edge of its band about 10 us after EN, and no attempt moved it reliably inside.
+In attempt 21 CKO, sized for an O1 that had held its level, left O1 at 0.93 V at ss_cold, 0.25 V above its level, and the wakes at low and mid-scale input slowed. In attempt 22 the wakes at 0.1 V with ss at 1.32 V and 0 C rang back to 0.56 % below their final value 9.5 us after EN, against 0.42 % on e40f2b1: the pull-up boost's tail, which the keeper at 0.25u/30u ended at 0.05 V/us. Attempt 24 missed at ff_hot, 11.64 us for the wake at 0.1 V after 3 us of power-down that follows full scale (10.05 us on e40f2b1): FU and FD floated while the nMOS sense pair was off (failures). MFK keeps them up; in a deck of that wake it gave 7.06 us, and in the deck of one wake at ss_cold 8.28 us (0.1 V) and 8.57 us (VDD - 0.1 V) from the operating point in power-down, with MPBK at 0.5u/8u in those edited decks. The keeper stays at 0.5u/15u, the size that the drawn core of attempt 25 holds. Attempt 25 gave 10.77 us at ff_hot in the same wake after full scale, 10.68 us with MPBK at 0.5u/8u in its extracted netlist: the wake that misses is the one whose IOUT returns to the edge of its band about 10 us after EN, and no attempt moved it reliably inside. In a deck of that wake at ff_hot the nMOS sense tail node TNS was still falling by leakage 14 us after EN, and attempt 26 kept the sense tail alive with MSK: 7.45 us there (extracted netlist of attempt 25 edited), but at ss_cold the wake at 0.1 V from the power-down operating point took 10.18 us and the wake at VDD - 0.1 V after 1 ms 10.33 us in the signoff run, which was stopped after its tt and ss_cold settle runs. Attempt 26 was left out, and the circuit is that of attempt 25.
