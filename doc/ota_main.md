@@ -273,7 +273,7 @@ Rows that name MCU, MCD, MCU2, MCD2, CU2 or CD2 concern the earlier booster with
 | IOUT drifted out of its 0.5 % band for about 4 us after the wake at VIN = 0.1 V, wide (14.69 us) | settle bench, ss_cold, extracted core of 416a440 | after a pull-up boost only MPBU's own current, which falls exponentially near its level, charged PBU back, and MBU kept feeding OI | keeper MPBK on VBP: 10.67 us at 0.1 V in the deck edited, with ota_aux's kick |
 | G flat for about 2 us after FB came up in the wake at VDD - 0.1 V, wide (11.03 us) | settle bench, ss_cold, extracted core of 416a440 with ota_aux's kick | VBP was still at 0.72 V to 0.63 V in those 2 us against its level of 0.61 V, so the tails and the booster ran below their current | CKP from 0.1 pF to 0.18 pF: 8.54 us in the deck edited |
 | settle_en 10.62 us at ss_cold for the wake at VDD - 0.1 V from the operating point in power-down (10.08 us after 1 ms), and 10.27 us with ss at 1.08 V and 70 C for the wake at 0.1 V (9.99 us after 1 ms) | settle bench with settle_long.sp, extracted core of e40f2b1 | VBPC, VREF and O1 floated in power-down so as to hold their levels, and leakage moved them: at 70 C VBPC and VREF fell to 0.16 V and came back over about 3 us, and with VBPC low M5 joined O1 to PF1, so that CKO's kick missed O1. At 0 C FU and FD fell from 0.83 V to 0.17 V and the pull-down boost came about 1 us late at full scale | VBPC, VREF and O1 parked at VDD and kicked down at wake (MD12 to MD14, CKC, CKR, CKO at 0.14 pF), and MFK (next row) |
-| IOUT crept by up to 0.5 % from 5 us to 15 us after the wake at VIN = 0.1 V that follows 3 us of power-down after full scale, wide (10.05 us on e40f2b1, 11.64 us with VBPC, VREF and O1 parked) | settle bench (settle_long.sp), ff_hot, extracted core | below about VDD/2 the nMOS sense pair and its tail are off, so MFU and MFD carried nothing and FU and FD floated and drifted by leakage, moving the booster's sums | MFK, about 1.6 nA into the fold source diode: 7.06 us in a deck of that wake, extracted netlist edited, with MPBK at 0.5u/8u |
+| IOUT crept by up to 0.5 % from 5 us to 15 us after the wake at VIN = 0.1 V that follows 3 us of power-down after full scale, wide (10.05 us on e40f2b1, 11.64 us with VBPC, VREF and O1 parked) | settle bench (settle_long.sp), ff_hot, extracted core | below about VDD/2 the nMOS sense pair and its tail are off, so MFU and MFD carried nothing and FU and FD floated and drifted by leakage, moving the booster's sums | MFK, about 1.6 nA into the fold source diode: 7.06 us in a deck of that wake, extracted netlist edited, with MPBK at 0.5u/8u; the drawn circuit with MFK still gave 10.77 us, where the tail of IOUT returns to the edge of its band (attempts 25 and 26) |
 | IOUT rang back to 0.56 % below its final value 9.5 us after the wake at VIN = 0.1 V with ss at 1.32 V and 0 C (9.77 us), against 0.42 % on e40f2b1 | deck of one wake after 3 us of power-down, extracted netlist edited | after the pull-up boost the keeper, at 0.25u/30u, charged PBU at about 0.05 V/us, and the parked lines' wake made the boost a little stronger | MPBK at 0.5u/15u: 8.48 us in the same deck |
 
 ## In the whole circuit
