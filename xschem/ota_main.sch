@@ -110,15 +110,15 @@ T {0.18 pF from ENA lifts VBNC above its level at wake, from where the VBNC diod
 C {sg13g2_pr/cap_cmim.sym} 2250 850 0 0 {name=CKO model=cap_cmim w=12u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2250 820 0 1 {name=l59 lab=KB}
 C {lab_pin.sym} 2250 880 0 1 {name=l60 lab=O1}
-T {55 fF from ENA_B takes O1 down from VDD at wake, to near the threshold of M3, M4, where their gate capacitance stops the kick} 2290 780 0 0 0.2 0.2 {}
+T {0.14 pF from ENA_B takes O1 down from VDD at wake, to near the threshold of M3, M4, where their gate capacitance stops the kick} 2290 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 850 0 0 {name=CKC model=cap_cmim w=16u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 820 0 1 {name=l61 lab=KB}
 C {lab_pin.sym} 2700 880 0 1 {name=l62 lab=VBPC}
-T {0.15 pF from ENA_B takes VBPC down from VDD at wake, to a little above its level, whatever the length of the power-down} 2740 780 0 0 0.2 0.2 {}
+T {0.19 pF from ENA_B takes VBPC down from VDD at wake, to a little above its level, whatever the length of the power-down} 2740 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3150 850 0 0 {name=CKR model=cap_cmim w=20u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 3150 820 0 1 {name=l63 lab=KB}
 C {lab_pin.sym} 3150 880 0 1 {name=l64 lab=VREF}
-T {0.2 pF from ENA_B takes VREF down from VDD at wake, as CKC} 3190 780 0 0 0.2 0.2 {}
+T {0.24 pF from ENA_B takes VREF down from VDD at wake, as CKC} 3190 780 0 0 0.2 0.2 {}
 T {INPUT PAIRS AND TAIL STEERING} 0 1280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MT l=8u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1400 0 0 {name=l65 lab=VBP}
@@ -405,7 +405,7 @@ C {lab_pin.sym} 1330 4200 0 0 {name=l249 lab=VBP}
 C {lab_pin.sym} 1370 4170 0 1 {name=l250 lab=VDD}
 C {lab_pin.sym} 1370 4230 0 1 {name=l251 lab=PBU}
 C {lab_pin.sym} 1370 4200 0 1 {name=l252 lab=VDD}
-T {keeper, about 3.5 nA from VDD into PBU at VBP (tt, wide range): once the error is inside the dead zone it charges PBU up at about 0.05 V/us and holds it at VDD at balance, where MPBU alone left PBU tens of mV low for more than 10 us} 1390 4130 0 0 0.2 0.2 {}
+T {keeper, W/L of 1/30 against the VBP diode's 1/16, so about half a VBP unit from VDD into PBU: once the error is inside the dead zone it charges PBU up at about 0.15 V/us (ss_cold) and holds it at VDD at balance; at 0.25u/30u its slower charge left a tail after the low-input wakes} 1390 4130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4200 0 0 {name=MSD l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 4200 0 0 {name=l253 lab=CD}
 C {lab_pin.sym} 1820 4170 0 1 {name=l254 lab=OI}
